@@ -1,0 +1,10 @@
+// SKY130 analog layout primitives with their own netlister and tiler
+
+pub mod cell;
+pub mod describe;
+pub mod device;
+pub mod geometry;
+pub mod pattern;
+pub mod primitive;
+pub mod tech;
+pub mod views;

@@ -1,0 +1,253 @@
+// SKY130 layers and the periphery rules that the drawing code uses (lengths in nm)
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Npc,
+    Nsdm,
+    Psdm,
+    Lvtn,
+    Li,
+    Mcon,
+    Met1,
+    Via1,
+    Met2,
+    Boundary,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Purpose {
+    Drawing,
+    Label,
+    Pin,
+}
+
+impl Layer {
+    pub const ALL: [Layer; 15] = [
+        Layer::Nwell,
+        Layer::Diff,
+        Layer::Tap,
+        Layer::Poly,
+        Layer::Licon,
+        Layer::Npc,
+        Layer::Nsdm,
+        Layer::Psdm,
+        Layer::Lvtn,
+        Layer::Li,
+        Layer::Mcon,
+        Layer::Met1,
+        Layer::Via1,
+        Layer::Met2,
+        Layer::Boundary,
+    ];
+
+    /// GDS layer and datatype
+    pub fn gds(self, purpose: Purpose) -> Option<(i16, i16)> {
+        let (layer, drawing) = match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Npc => (95, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Lvtn => (125, 44),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Met2 => (69, 20),
+            Layer::Boundary => (235, 4),
+        };
+        match purpose {
+            Purpose::Drawing => Some((layer, drawing)),
+            Purpose::Label if self.is_conductor() || self == Layer::Nwell => Some((layer, 5)),
+            Purpose::Pin if self.is_conductor() || self == Layer::Nwell => Some((layer, 16)),
+            _ => None,
+        }
+    }
+
+    pub fn from_gds(layer: i16, datatype: i16) -> Option<(Layer, Purpose)> {
+        for candidate in Layer::ALL {
+            for purpose in [Purpose::Drawing, Purpose::Label, Purpose::Pin] {
+                if candidate.gds(purpose) == Some((layer, datatype)) {
+                    return Some((candidate, purpose));
+                }
+            }
+        }
+        None
+    }
+
+    pub fn is_conductor(self) -> bool {
+        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2)
+    }
+
+    /// Routing layer name in the kit's technology LEF
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            _ => None,
+        }
+    }
+}
+
+/// One design rule: its name in the kit's periphery rules and its value in nm (or nm2 for areas)
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rule {
+    pub name: &'static str,
+    pub value: i64,
+}
+
+const fn rule(name: &'static str, value: i64) -> Rule {
+    Rule { name, value }
+}
+
+// Wells and diffusion
+pub const NWELL_WIDTH: Rule = rule("nwell.1", 840);
+pub const NWELL_SPACE: Rule = rule("nwell.2a", 1270);
+pub const DIFF_WIDTH: Rule = rule("difftap.1", 150);
+pub const DIFFTAP_SPACE: Rule = rule("difftap.3", 270);
+pub const NWELL_ENCLOSE_PDIFF: Rule = rule("difftap.8", 180);
+pub const NWELL_SPACE_NDIFF: Rule = rule("difftap.9", 340);
+pub const NWELL_ENCLOSE_NTAP: Rule = rule("difftap.10", 180);
+pub const NWELL_SPACE_PTAP: Rule = rule("difftap.11", 130);
+
+// Poly
+pub const POLY_WIDTH: Rule = rule("poly.1a", 150);
+pub const POLY_SPACE: Rule = rule("poly.2", 210);
+pub const POLY_SPACE_DIFF: Rule = rule("poly.4", 75);
+pub const DIFF_EXTEND_GATE: Rule = rule("poly.7", 250);
+pub const POLY_EXTEND_DIFF: Rule = rule("poly.8", 130);
+
+// Local interconnect contact
+pub const LICON_SIZE: Rule = rule("licon.1", 170);
+pub const LICON_SPACE: Rule = rule("licon.2", 170);
+pub const DIFF_ENCLOSE_LICON: Rule = rule("licon.5a", 40);
+pub const DIFF_ENCLOSE_LICON_ONE: Rule = rule("licon.5c", 60);
+pub const TAP_ENCLOSE_LICON_ONE: Rule = rule("licon.7", 120);
+pub const POLY_ENCLOSE_LICON: Rule = rule("licon.8", 50);
+pub const POLY_ENCLOSE_LICON_ONE: Rule = rule("licon.8a", 80);
+pub const LICON_SPACE_GATE: Rule = rule("licon.11", 55);
+pub const NPC_SPACE_DIFF_LICON: Rule = rule("licon.13", 90);
+pub const POLY_LICON_SPACE_DIFF: Rule = rule("licon.14", 190);
+pub const NPC_ENCLOSE_POLY_LICON: Rule = rule("licon.15", 100);
+pub const NPC_WIDTH: Rule = rule("npc.1", 270);
+
+// Implants and threshold adjust
+pub const IMPLANT_WIDTH: Rule = rule("nsd.1", 380);
+pub const IMPLANT_ENCLOSE_DIFF: Rule = rule("nsd.5a", 125);
+pub const LVTN_WIDTH: Rule = rule("lvtn.1a", 380);
+pub const LVTN_ENCLOSE_GATE: Rule = rule("lvtn.4b", 180);
+
+// Local interconnect
+pub const LI_WIDTH: Rule = rule("li.1", 170);
+pub const LI_SPACE: Rule = rule("li.3", 170);
+pub const LI_ENCLOSE_LICON_ONE: Rule = rule("li.5", 80);
+pub const LI_AREA: Rule = rule("li.6", 56_100);
+
+// Metal 1 and its contacts
+pub const MCON_SIZE: Rule = rule("ct.1", 170);
+pub const MCON_SPACE: Rule = rule("ct.2", 190);
+pub const MET1_WIDTH: Rule = rule("m1.1", 140);
+pub const MET1_SPACE: Rule = rule("m1.2", 140);
+pub const MET1_ENCLOSE_MCON: Rule = rule("m1.4", 30);
+pub const MET1_ENCLOSE_MCON_ONE: Rule = rule("m1.5", 60);
+pub const MET1_AREA: Rule = rule("m1.6", 83_000);
+
+// Via 1 and metal 2
+pub const VIA1_SIZE: Rule = rule("via.1a", 150);
+pub const VIA1_SPACE: Rule = rule("via.2", 170);
+pub const MET1_ENCLOSE_VIA1: Rule = rule("via.4a", 55);
+pub const MET1_ENCLOSE_VIA1_ONE: Rule = rule("via.5a", 85);
+pub const MET2_WIDTH: Rule = rule("m2.1", 140);
+pub const MET2_SPACE: Rule = rule("m2.2", 140);
+pub const MET2_ENCLOSE_VIA1: Rule = rule("m2.4", 55);
+pub const MET2_ENCLOSE_VIA1_ONE: Rule = rule("m2.5", 85);
+
+/// Every rule above, for the consistency test
+pub const RULES: &[Rule] = &[
+    NWELL_WIDTH,
+    NWELL_SPACE,
+    DIFF_WIDTH,
+    DIFFTAP_SPACE,
+    NWELL_ENCLOSE_PDIFF,
+    NWELL_SPACE_NDIFF,
+    NWELL_ENCLOSE_NTAP,
+    NWELL_SPACE_PTAP,
+    POLY_WIDTH,
+    POLY_SPACE,
+    POLY_SPACE_DIFF,
+    DIFF_EXTEND_GATE,
+    POLY_EXTEND_DIFF,
+    LICON_SIZE,
+    LICON_SPACE,
+    DIFF_ENCLOSE_LICON,
+    DIFF_ENCLOSE_LICON_ONE,
+    TAP_ENCLOSE_LICON_ONE,
+    POLY_ENCLOSE_LICON,
+    POLY_ENCLOSE_LICON_ONE,
+    LICON_SPACE_GATE,
+    NPC_SPACE_DIFF_LICON,
+    POLY_LICON_SPACE_DIFF,
+    NPC_ENCLOSE_POLY_LICON,
+    NPC_WIDTH,
+    IMPLANT_WIDTH,
+    IMPLANT_ENCLOSE_DIFF,
+    LVTN_WIDTH,
+    LVTN_ENCLOSE_GATE,
+    LI_WIDTH,
+    LI_SPACE,
+    LI_ENCLOSE_LICON_ONE,
+    LI_AREA,
+    MCON_SIZE,
+    MCON_SPACE,
+    MET1_WIDTH,
+    MET1_SPACE,
+    MET1_ENCLOSE_MCON,
+    MET1_ENCLOSE_MCON_ONE,
+    MET1_AREA,
+    VIA1_SIZE,
+    VIA1_SPACE,
+    MET1_ENCLOSE_VIA1,
+    MET1_ENCLOSE_VIA1_ONE,
+    MET2_WIDTH,
+    MET2_SPACE,
+    MET2_ENCLOSE_VIA1,
+    MET2_ENCLOSE_VIA1_ONE,
+];
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lengths_on_grid_and_names_unique() {
+        let mut names: Vec<&str> = RULES.iter().map(|r| r.name).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), RULES.len());
+        for r in RULES.iter().filter(|r| !r.name.ends_with(".6")) {
+            assert_eq!(r.value % crate::geometry::GRID, 0, "{} off grid", r.name);
+        }
+    }
+
+    #[test]
+    fn gds_numbers_round_trip() {
+        for layer in Layer::ALL {
+            let (number, datatype) = layer.gds(Purpose::Drawing).unwrap();
+            assert_eq!(
+                Layer::from_gds(number, datatype),
+                Some((layer, Purpose::Drawing))
+            );
+        }
+        assert_eq!(Layer::from_gds(68, 5), Some((Layer::Met1, Purpose::Label)));
+        assert_eq!(Layer::from_gds(1, 0), None);
+    }
+}

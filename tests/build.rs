@@ -1,0 +1,189 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use gds21::{GdsElement, GdsLibrary};
+
+fn cases(folder: &str) -> Vec<PathBuf> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(folder)
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|p| p.extension().is_some_and(|e| e == "toml"))
+        .collect();
+    files.sort();
+    assert!(!files.is_empty(), "no cases in {folder}");
+    files
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+fn run(description: &Path, folder: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
+        .arg("build")
+        .arg(description)
+        .arg(folder)
+        .output()
+        .unwrap()
+}
+
+fn build(description: &str) -> PathBuf {
+    let stem = Path::new(description)
+        .file_stem()
+        .unwrap()
+        .to_str()
+        .unwrap()
+        .to_string();
+    let folder = scratch(&format!("accepted_{stem}"));
+    let output = run(Path::new(description), &folder);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    folder
+}
+
+#[test]
+fn every_accepted_case_writes_three_views() {
+    for case in cases("tests/cases/patterns") {
+        let stem = case.file_stem().unwrap().to_str().unwrap();
+        let folder = build(case.to_str().unwrap());
+        for ending in ["gds", "lef", "spice"] {
+            assert!(
+                folder.join(format!("{stem}.{ending}")).is_file(),
+                "{stem}.{ending} missing"
+            );
+        }
+    }
+}
+
+#[test]
+fn every_rejected_case_fails_with_its_reason_and_writes_nothing() {
+    for case in cases("tests/cases/patterns/rejected") {
+        let text = std::fs::read_to_string(&case).unwrap();
+        let expect = text
+            .lines()
+            .next()
+            .and_then(|l| l.strip_prefix("# expect: "))
+            .expect("first line names the error");
+        let folder = scratch("rejected");
+        let output = run(&case, &folder);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "{} was accepted", case.display());
+        assert!(
+            stderr.contains(expect),
+            "{}: expected '{expect}' in '{stderr}'",
+            case.display()
+        );
+        assert!(
+            !folder.exists(),
+            "{} left {}",
+            case.display(),
+            folder.display()
+        );
+    }
+}
+
+#[test]
+fn missing_description_fails() {
+    let folder = scratch("missing");
+    let output = run(Path::new("tests/cases/patterns/no_such_cell.toml"), &folder);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("cannot read description"));
+    assert!(!folder.exists());
+}
+
+#[test]
+fn triode_netlist_has_exactly_the_units() {
+    let folder = build("tests/cases/patterns/triode_nlvt.toml");
+    let text = std::fs::read_to_string(folder.join("triode_nlvt.spice")).unwrap();
+    let model = "sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1";
+    let mut instances: Vec<String> = text
+        .lines()
+        .filter(|l| l.starts_with('X'))
+        .map(String::from)
+        .collect();
+    instances.sort();
+    let expected = [
+        format!("XM5_0 X G5 S5 BODY {model}"),
+        format!("XM5_1 X G5 S5 BODY {model}"),
+        format!("XM6_0 X G6 S6 BODY {model}"),
+        format!("XM6_1 X G6 S6 BODY {model}"),
+        format!("Xdummy_0 BODY BODY BODY BODY {model}"),
+        format!("Xdummy_1 BODY BODY BODY BODY {model}"),
+    ];
+    assert_eq!(instances, expected);
+    assert!(text.contains(".subckt triode_nlvt X G5 S5 G6 S6 BODY\n"));
+    assert!(!text.to_lowercase().contains(" m="), "m= in the netlist");
+}
+
+#[test]
+fn triode_pins_are_labelled_on_metal_in_the_top_cell() {
+    let folder = build("tests/cases/patterns/triode_nlvt.toml");
+    let library = GdsLibrary::load(folder.join("triode_nlvt.gds")).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    let top = &library.structs[0];
+    assert_eq!(top.name, "triode_nlvt");
+    let metal = |layer: i16| -> Vec<(i32, i32, i32, i32)> {
+        top.elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsBoundary(b) if b.layer == layer && b.datatype == 20 => {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    Some((
+                        *xs.iter().min()?,
+                        *ys.iter().min()?,
+                        *xs.iter().max()?,
+                        *ys.iter().max()?,
+                    ))
+                }
+                _ => None,
+            })
+            .collect()
+    };
+    let mut labelled = Vec::new();
+    for element in &top.elems {
+        if let GdsElement::GdsTextElem(text) = element {
+            if text.texttype != 5 {
+                continue;
+            }
+            assert!(
+                [67, 68, 69].contains(&text.layer),
+                "label {} on layer {}",
+                text.string,
+                text.layer
+            );
+            let (x, y) = (text.xy.x, text.xy.y);
+            let under = metal(text.layer)
+                .iter()
+                .any(|&(l, b, r, t)| l <= x && x <= r && b <= y && y <= t);
+            assert!(under, "label {} is not on its metal", text.string);
+            labelled.push(text.string.clone());
+        }
+    }
+    labelled.sort();
+    assert_eq!(labelled, ["BODY", "G5", "G6", "S5", "S6", "X"]);
+}
+
+#[test]
+fn signoff_configuration_lists_every_pattern_cell() {
+    let text = std::fs::read_to_string("signoff/primitives.toml").unwrap();
+    let config: toml::Value = toml::from_str(&text).unwrap();
+    let mut listed: Vec<String> = config["library"]["cells"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|v| v.as_str().unwrap().to_string())
+        .collect();
+    listed.sort();
+    let mut cells: Vec<String> = cases("tests/cases/patterns")
+        .iter()
+        .map(|p| p.file_stem().unwrap().to_str().unwrap().to_string())
+        .collect();
+    cells.sort();
+    assert_eq!(listed, cells);
+}

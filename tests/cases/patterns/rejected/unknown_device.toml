@@ -1,0 +1,28 @@
+# expect: device "nfet_03v3"
+# A device this library does not draw
+name = "rejected_unknown_device"
+kit = "sky130"
+primitive = "pair"
+device = "nfet_03v3"
+w = 2.0
+l = 1.0
+pattern = "ABBA"
+dummies = true
+ring = "BODY"
+ports = ["X", "G5", "S5", "G6", "S6", "BODY"]
+
+[[member]]
+letter = "A"
+name = "M5"
+units = 2
+drain = "X"
+gate = "G5"
+source = "S5"
+
+[[member]]
+letter = "B"
+name = "M6"
+units = 2
+drain = "X"
+gate = "G6"
+source = "S6"
