@@ -70,7 +70,9 @@ Each unit is a finger stack. Units are turned so that neighbours share a source 
 | mirror_plvt | pfet_01v8_lvt, W/L = 2/0.5 | 2 + 2 | ABBA with dummies | n-tap in n-well, VDD |
 | pair_p | pfet_01v8, W/L = 1/0.35 | 2 + 2 | BAAB | n-tap in n-well, VNW |
 
-Two printed rows characterise the cells after extraction at the three corners of their specification: `triode_k`, the differential current of the triode pair over Vds times the gate split (benches/primitives/triode_pair.sp), and `mirror_copy_error`, the copy error of the pfet mirror at 20 uA (benches/primitives/mirror.sp). The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
+Two printed rows characterise the cells after extraction at the three corners of their specification: `triode_k`, the differential current of the triode pair over Vds times the gate split (benches/primitives/triode_pair.sp), and `mirror_copy_error`, the copy error of the pfet mirror at 20 uA (benches/primitives/mirror.sp). At tt the triode row reads 1020.6 uA/V2 on the extracted cell (`signoff run signoff/primitives.toml`). As a second simulation, the planning triode study gives K = 173.3 uA/V2 for one 2/1 device behind gx x gy = 0.35 at tt (`studies/README.md`), which is a beta of 173.3 / 0.35 x 2 = 990 uA/V2 for two units, 3 % below the row at a somewhat different bias. The mirror row reads 5.8 % at tt, 1.3 % at ss_cold and 14.1 % at ff_hot, where the output sits 0.9 V below VDD against a diode drop of about half that.
+
+The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
 
 ## Layout
 
