@@ -62,6 +62,17 @@ impl From<PatternError> for PrimitiveError {
     }
 }
 
+/// Nets in order of first appearance
+fn distinct<'a>(nets: impl Iterator<Item = &'a String>) -> Vec<String> {
+    let mut result: Vec<String> = Vec::new();
+    for net in nets {
+        if !result.contains(net) {
+            result.push(net.clone());
+        }
+    }
+    result
+}
+
 /// Terminal nets of one unit from left to right
 fn unit_regions(member: &Member, fingers: u32, flipped: bool) -> Vec<String> {
     (0..=fingers)
@@ -230,18 +241,8 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
     }
 
     // tracks: sources and drains below the row, gates above
-    let mut low_nets: Vec<String> = Vec::new();
-    for net in &region_nets {
-        if !low_nets.contains(net) {
-            low_nets.push(net.clone());
-        }
-    }
-    let mut high_nets: Vec<String> = Vec::new();
-    for net in &gate_nets {
-        if !high_nets.contains(net) {
-            high_nets.push(net.clone());
-        }
-    }
+    let low_nets = distinct(region_nets.iter());
+    let high_nets = distinct(gate_nets.iter());
     let low_y = |net: &String| {
         FIRST_LOW_TRACK - TRACK_PITCH * low_nets.iter().position(|n| n == net).unwrap() as i64
     };
@@ -362,12 +363,16 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
                 Rect::centred(ring.left_side.centre().x, y, via, via),
             );
         } else if !pinned.contains(net) {
-            let pin = Rect::new(edge, track.bottom, edge + 4 * TRACK_WIDTH, track.top);
+            let pin = Rect::new(
+                edge,
+                track.bottom,
+                track.right.min(edge + 4 * TRACK_WIDTH),
+                track.top,
+            );
             cell.add_pin(net, Layer::Met2, pin);
             pinned.push(net.clone());
         }
     }
-    cell.add_pin(&spec.ring, Layer::Met1, ring.left_side);
 
     cell.ports = match &spec.ports {
         Some(ports) => {
@@ -383,18 +388,11 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
             ports.clone()
         }
         None => {
-            let mut ordered: Vec<String> = Vec::new();
-            for member in &spec.members {
-                for net in [&member.drain, &member.gate, &member.source] {
-                    if !ordered.contains(net) {
-                        ordered.push(net.clone());
-                    }
-                }
-            }
-            if !ordered.contains(&spec.ring) {
-                ordered.push(spec.ring.clone());
-            }
-            ordered
+            let member_nets = spec
+                .members
+                .iter()
+                .flat_map(|m| [&m.drain, &m.gate, &m.source]);
+            distinct(member_nets.chain(std::iter::once(&spec.ring)))
         }
     };
     cell.to_origin();
@@ -410,9 +408,8 @@ pub struct Ring {
     pub left_side: Rect,
 }
 
-/// A closed tap ring around `inner`, with an n-well over all of it for a well tap.
-/// The net is only recorded by the caller's pin; the ring is one piece of tap, li and metal 1.
-pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind, _net: &str) -> Ring {
+/// A closed tap ring around `inner`, with an n-well over all of it for a well tap, pinned on its left side
+pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind, net: &str) -> Ring {
     let w = device::TAP_WIDTH;
     let outer = inner.grow(w);
     let bottom = Rect::new(outer.left, outer.bottom, outer.right, inner.bottom);
@@ -425,6 +422,7 @@ pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind, _net: &str) -> Ri
     if kind == TapKind::Well {
         cell.add(Layer::Nwell, outer.grow(tech::NWELL_ENCLOSE_NTAP.value));
     }
+    cell.add_pin(net, Layer::Met1, left);
     Ring {
         inner,
         outer,
@@ -474,5 +472,28 @@ mod tests {
         let a = member('A', "DA", "GA", "SA");
         let b = member('B', "DB", "GB", "SB");
         assert_eq!(islands(&[&a, &b, &b, &a], 1).len(), 3);
+    }
+    #[test]
+    fn every_pin_sits_on_its_metal_and_every_port_is_pinned() {
+        for case in ["triode_nlvt", "diffpair_n", "mirror_plvt", "pair_p"] {
+            let path = format!(
+                "{}/tests/cases/patterns/{case}.toml",
+                env!("CARGO_MANIFEST_DIR")
+            );
+            let cell =
+                pair(&crate::describe::read_pair(std::path::Path::new(&path)).unwrap()).unwrap();
+            for pin in &cell.pins {
+                assert!(
+                    cell.on(pin.layer).any(|r| r.contains(&pin.rect)),
+                    "{case}: pin {} off its metal",
+                    pin.net
+                );
+            }
+            let mut pinned: Vec<&String> = cell.pins.iter().map(|p| &p.net).collect();
+            pinned.sort();
+            let mut ports: Vec<&String> = cell.ports.iter().collect();
+            ports.sort();
+            assert_eq!(pinned, ports, "{case}");
+        }
     }
 }

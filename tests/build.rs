@@ -29,14 +29,9 @@ fn run(description: &Path, folder: &Path) -> std::process::Output {
         .unwrap()
 }
 
-fn build(description: &str) -> PathBuf {
-    let stem = Path::new(description)
-        .file_stem()
-        .unwrap()
-        .to_str()
-        .unwrap()
-        .to_string();
-    let folder = scratch(&format!("accepted_{stem}"));
+/// Each test builds into its own folder, because tests run in parallel
+fn build(description: &str, test: &str) -> PathBuf {
+    let folder = scratch(test);
     let output = run(Path::new(description), &folder);
     assert!(
         output.status.success(),
@@ -50,7 +45,7 @@ fn build(description: &str) -> PathBuf {
 fn every_accepted_case_writes_three_views() {
     for case in cases("tests/cases/patterns") {
         let stem = case.file_stem().unwrap().to_str().unwrap();
-        let folder = build(case.to_str().unwrap());
+        let folder = build(case.to_str().unwrap(), &format!("accepted_{stem}"));
         for ending in ["gds", "lef", "spice"] {
             assert!(
                 folder.join(format!("{stem}.{ending}")).is_file(),
@@ -69,7 +64,10 @@ fn every_rejected_case_fails_with_its_reason_and_writes_nothing() {
             .next()
             .and_then(|l| l.strip_prefix("# expect: "))
             .expect("first line names the error");
-        let folder = scratch("rejected");
+        let folder = scratch(&format!(
+            "rejected_{}",
+            case.file_stem().unwrap().to_str().unwrap()
+        ));
         let output = run(&case, &folder);
         let stderr = String::from_utf8_lossy(&output.stderr);
         assert!(!output.status.success(), "{} was accepted", case.display());
@@ -98,7 +96,7 @@ fn missing_description_fails() {
 
 #[test]
 fn triode_netlist_has_exactly_the_units() {
-    let folder = build("tests/cases/patterns/triode_nlvt.toml");
+    let folder = build("tests/cases/patterns/triode_nlvt.toml", "triode_netlist");
     let text = std::fs::read_to_string(folder.join("triode_nlvt.spice")).unwrap();
     let model = "sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1";
     let mut instances: Vec<String> = text
@@ -122,7 +120,7 @@ fn triode_netlist_has_exactly_the_units() {
 
 #[test]
 fn triode_pins_are_labelled_on_metal_in_the_top_cell() {
-    let folder = build("tests/cases/patterns/triode_nlvt.toml");
+    let folder = build("tests/cases/patterns/triode_nlvt.toml", "triode_pins");
     let library = GdsLibrary::load(folder.join("triode_nlvt.gds")).unwrap();
     assert_eq!(library.structs.len(), 1);
     let top = &library.structs[0];
