@@ -6,7 +6,7 @@ use crate::geometry::to_um;
 pub fn subcircuit(cell: &Cell) -> String {
     let mut text = String::new();
     text.push_str(&format!(
-        "* {} written by inset-bridge from its block description\n",
+        "* {} written by inset-bridge from its description\n",
         cell.name
     ));
     text.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports.join(" ")));
