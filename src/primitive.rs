@@ -337,7 +337,6 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
     // tracks run out to the left edge, where their pins are
     let edge = cell.bbox().expect("cell drawn").left;
     let track_end = via / 2 + tech::MET2_ENCLOSE_VIA1_ONE.value;
-    let mut pinned = vec![spec.ring.clone()];
     let tracks = low_nets
         .iter()
         .map(|n| (n, low_y(n)))
@@ -362,7 +361,7 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
                 Layer::Via1,
                 Rect::centred(ring.left_side.centre().x, y, via, via),
             );
-        } else if !pinned.contains(net) {
+        } else if !cell.pins.iter().any(|p| &p.net == net) {
             let pin = Rect::new(
                 edge,
                 track.bottom,
@@ -370,7 +369,6 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
                 track.top,
             );
             cell.add_pin(net, Layer::Met2, pin);
-            pinned.push(net.clone());
         }
     }
 
@@ -378,6 +376,7 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
         Some(ports) => {
             let mut wanted = ports.clone();
             wanted.sort();
+            let pinned: Vec<String> = cell.pins.iter().map(|p| p.net.clone()).collect();
             let mut present = pinned.clone();
             present.sort();
             if wanted != present {
@@ -473,15 +472,19 @@ mod tests {
         let b = member('B', "DB", "GB", "SB");
         assert_eq!(islands(&[&a, &b, &b, &a], 1).len(), 3);
     }
+
     #[test]
     fn every_pin_sits_on_its_metal_and_every_port_is_pinned() {
-        for case in ["triode_nlvt", "diffpair_n", "mirror_plvt", "pair_p"] {
-            let path = format!(
-                "{}/tests/cases/patterns/{case}.toml",
-                env!("CARGO_MANIFEST_DIR")
-            );
-            let cell =
-                pair(&crate::describe::read_pair(std::path::Path::new(&path)).unwrap()).unwrap();
+        let folder = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/patterns");
+        let mut drawn = 0;
+        for entry in std::fs::read_dir(folder).unwrap() {
+            let path = entry.unwrap().path();
+            if path.extension().is_none_or(|e| e != "toml") {
+                continue;
+            }
+            let case = path.file_stem().unwrap().to_string_lossy().to_string();
+            let cell = pair(&crate::describe::read_pair(&path).unwrap()).unwrap();
+            drawn += 1;
             for pin in &cell.pins {
                 assert!(
                     cell.on(pin.layer).any(|r| r.contains(&pin.rect)),
@@ -495,5 +498,6 @@ mod tests {
             ports.sort();
             assert_eq!(pinned, ports, "{case}");
         }
+        assert!(drawn > 0, "no pattern cells found");
     }
 }
