@@ -1,6 +1,7 @@
 // SKY130 analog layout primitives with their own netlister and tiler
 
 pub mod cell;
+pub mod dcfit;
 pub mod describe;
 pub mod device;
 pub mod geometry;

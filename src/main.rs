@@ -1,10 +1,11 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use inset_bridge::{describe, primitive, views};
+use inset_bridge::{dcfit, describe, primitive, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
+    eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
     ExitCode::from(2)
 }
 
@@ -24,21 +25,44 @@ fn build(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(vec![gds, lef, netlist])
 }
 
-fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().collect();
-    if args.len() != 4 || args[1] != "build" {
-        return usage();
-    }
-    match build(Path::new(&args[2]), Path::new(&args[3])) {
-        Ok(files) => {
-            for file in files {
-                println!("wrote {}", file.display());
-            }
+fn dc_fit(surface: &Path, predicted_k: &str) -> Result<String, String> {
+    let predicted_k: f64 = predicted_k
+        .parse()
+        .ok()
+        .filter(|k: &f64| k.is_finite())
+        .ok_or_else(|| format!("--predicted-k '{predicted_k}' is not a number"))?;
+    let figures = dcfit::read(surface)?;
+    Ok(figures.report(predicted_k))
+}
+
+fn finish(result: Result<String, String>) -> ExitCode {
+    match result {
+        Ok(text) => {
+            print!("{text}");
             ExitCode::SUCCESS
         }
         Err(error) => {
             eprintln!("error: {error}");
             ExitCode::FAILURE
         }
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().collect();
+    let args: Vec<&str> = args.iter().map(String::as_str).collect();
+    match args.as_slice() {
+        [_, "build", description, folder] => finish(
+            build(Path::new(description), Path::new(folder)).map(|files| {
+                files
+                    .iter()
+                    .map(|file| format!("wrote {}\n", file.display()))
+                    .collect()
+            }),
+        ),
+        [_, "dc-fit", surface, "--predicted-k", k] | [_, "dc-fit", "--predicted-k", k, surface] => {
+            finish(dc_fit(Path::new(surface), k))
+        }
+        _ => usage(),
     }
 }

@@ -74,12 +74,33 @@ Two printed rows characterise the cells after extraction at the three corners of
 
 The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
 
+## The multiplier's dc bench
+
+`benches/mbts/dc.sp` sweeps Vx and Vy over the 13 x 13 grid from -0.3 V to 0.3 V in 0.05 V steps. The inputs are driven differentially around VDD/2, IBIAS takes 20 uA from an ideal source tied to ground, and each output carries 100 fF, so the current of the VDD source is the block's own supply current. The deck writes `dc_surface.dat` into its run folder: a header line `vx vy vo isupply`, then one point a line in V, V, V and A, with Vo = v(OUTP) - v(OUTN).
+
+After each run signoff calls `target/release/inset-bridge dc-fit FILE --predicted-k K`, which fits Vo = K*Vx*Vy + Vos by least squares over the whole surface and prints:
+
+| figure | meaning |
+|---|---|
+| full_scale_mv | Vo at Vx = Vy = +0.3 V, signed |
+| nonlinearity_pct | largest \|Vo - K*Vx*Vy - Vos\| over the surface |
+| supply_current_ma | largest supply current over the surface |
+| gain_model_error_pct | 100 * (K predicted / K fitted - 1) |
+| vy_feedthrough_pct | largest \|Vo(0, Vy) - Vo(0, 0)\|, the term in Vy alone of design review DR-12 |
+| gain_k_per_v | fitted K |
+| offset_mv | fitted Vos |
+
+Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. Until the sizing code supplies its prediction, the post command passes the plan's tuned K of 1.778 per V.
+
+The block's netlist is not written yet, so the bench has run only on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V, which `cargo test` simulates with ngspice.
+
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `views` |
+| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `views`, and `dcfit` for the dc bench |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
+| `tests/cases/dcfit/` | dc surfaces for `dc-fit`, written by `make_cases.sh`, and the ideal multiplier stand-in |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice benches that signoff runs |
 | `studies/` | small ngspice studies behind the design review |
