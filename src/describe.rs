@@ -71,7 +71,7 @@ impl fmt::Display for DescribeError {
 
 impl std::error::Error for DescribeError {}
 
-fn plain_name(text: &str) -> bool {
+pub(crate) fn plain_name(text: &str) -> bool {
     let mut chars = text.chars();
     matches!(chars.next(), Some(c) if c.is_ascii_alphabetic())
         && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')

@@ -1,5 +1,6 @@
 // SKY130 analog layout primitives with their own netlister and tiler
 
+pub mod block;
 pub mod cell;
 pub mod describe;
 pub mod device;

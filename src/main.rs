@@ -1,10 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use inset_bridge::block::{self, BlockError};
 use inset_bridge::{describe, primitive, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
+    eprintln!("       inset-bridge netlist BLOCK.toml OUTPUT_FOLDER");
     ExitCode::from(2)
 }
 
@@ -24,20 +26,42 @@ fn build(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(vec![gds, lef, netlist])
 }
 
+/// Writes FOLDER/NAME.spice, and nothing at all for a refused description
+fn netlist(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, Vec<String>> {
+    let at = |problem: &dyn std::fmt::Display| format!("{}: {problem}", description.display());
+    let block = block::read_block(description).map_err(|error| match error {
+        BlockError::Refused(problems) => problems.iter().map(|p| at(p)).collect(),
+        other => vec![at(&other)],
+    })?;
+    let text = views::spice::block(&block, &description.display().to_string());
+    let file = folder.join(format!("{}.spice", block.name()));
+    std::fs::create_dir_all(folder).map_err(|e| vec![format!("{}: {e}", folder.display())])?;
+    std::fs::write(&file, text).map_err(|e| vec![format!("{}: {e}", file.display())])?;
+    Ok(vec![file])
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().collect();
-    if args.len() != 4 || args[1] != "build" {
+    if args.len() != 4 {
         return usage();
     }
-    match build(Path::new(&args[2]), Path::new(&args[3])) {
+    let (description, folder) = (Path::new(&args[2]), Path::new(&args[3]));
+    let result = match args[1].as_str() {
+        "build" => build(description, folder).map_err(|e| vec![e]),
+        "netlist" => netlist(description, folder),
+        _ => return usage(),
+    };
+    match result {
         Ok(files) => {
             for file in files {
                 println!("wrote {}", file.display());
             }
             ExitCode::SUCCESS
         }
-        Err(error) => {
-            eprintln!("error: {error}");
+        Err(errors) => {
+            for error in errors {
+                eprintln!("error: {error}");
+            }
             ExitCode::FAILURE
         }
     }

@@ -1,5 +1,8 @@
-// SPICE subcircuit with one instance per unit device
+// SPICE subcircuits with one instance per unit device
 
+use std::collections::BTreeSet;
+
+use crate::block::{Block, Circuit, Device, Model, scaled_name};
 use crate::cell::Cell;
 use crate::geometry::to_um;
 
@@ -26,4 +29,92 @@ pub fn subcircuit(cell: &Cell) -> String {
     }
     text.push_str(&format!(".ends {}\n", cell.name));
     text
+}
+
+/// The whole block, every subcircuit written before its first use
+pub fn block(block: &Block, source: &str) -> String {
+    let mut text = format!("* {} written by inset-bridge from {source}\n", block.name());
+    let mut written = BTreeSet::new();
+    for cell in &block.cells {
+        write_circuit(block, cell, 1, &mut written, &mut text);
+    }
+    write_circuit(block, &block.top, 1, &mut written, &mut text);
+    text
+}
+
+fn write_circuit(
+    block: &Block,
+    circuit: &Circuit,
+    factor: u32,
+    written: &mut BTreeSet<(String, u32)>,
+    text: &mut String,
+) {
+    if written.contains(&(circuit.name.clone(), factor)) {
+        return;
+    }
+    for instance in &circuit.instances {
+        let child = block
+            .cell(&instance.cell)
+            .expect("instances name described cells");
+        write_circuit(block, child, factor * instance.scale, written, text);
+    }
+    written.insert((circuit.name.clone(), factor));
+
+    let name = scaled_name(&circuit.name, factor);
+    text.push_str(&format!("\n.subckt {name} {}\n", circuit.ports.join(" ")));
+    for device in &circuit.devices {
+        write_device(device, factor, text);
+    }
+    for instance in &circuit.instances {
+        text.push_str(&format!(
+            "X{} {} {}\n",
+            instance.name,
+            instance.nets.join(" "),
+            scaled_name(&instance.cell, factor * instance.scale)
+        ));
+    }
+    text.push_str(&format!(".ends {name}\n"));
+}
+
+/// One line per unit, each branch chained from the first end to the second
+fn write_device(device: &Device, factor: u32, text: &mut String) {
+    let branches = u64::from(device.units) * u64::from(factor);
+    let series = device.series;
+    let (first, last) = device.ends();
+    let mut unit = 0u64;
+    for branch in 0..branches {
+        for position in 0..series {
+            let from = if position == 0 {
+                first.to_string()
+            } else {
+                device.inner_net(branch, position)
+            };
+            let to = if position + 1 == series {
+                last.to_string()
+            } else {
+                device.inner_net(branch, position + 1)
+            };
+            let line = match device.model {
+                Model::Mos(_) => format!(
+                    "X{}_{unit} {from} {} {to} {} {} w={} l={} nf={}\n",
+                    device.name,
+                    device.gate().unwrap(),
+                    device.body(),
+                    device.model.model(),
+                    device.width.as_ref().unwrap().text,
+                    device.length.text,
+                    device.fingers
+                ),
+                Model::Resistor(_) => format!(
+                    "X{}_{unit} {from} {to} {} {} l={}\n",
+                    device.name,
+                    device.body(),
+                    device.model.model(),
+                    device.length.text
+                ),
+            };
+            text.push_str(&line);
+            unit += 1;
+        }
+    }
 }

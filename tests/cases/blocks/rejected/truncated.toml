@@ -1,0 +1,5 @@
+# expect: does not parse
+# Truncated description
+name = "truncated"
+kit = "sky130"
+ports = ["D", "G"

@@ -8,7 +8,7 @@ The first cells are matched device pairs in one row with their guard rings. The 
 
 | command | what it does |
 |---|---|
-| `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE) |
+| `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
 | `make test` | `cargo test`, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
 
 `make test` is the test command, and `.ci/run` runs it from a clean clone.
@@ -74,12 +74,59 @@ Two printed rows characterise the cells after extraction at the three corners of
 
 The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
 
+## Block descriptions
+
+A block is described, for now without layout, as lists of kit devices and subcell instances with their nets, one SPICE-like line each. `target/release/inset-bridge netlist blocks/NAME.toml FOLDER` writes it as `FOLDER/NAME.spice`, and the block's `name` must be its file name. A small block reads:
+
+```toml
+name = "replica"
+kit = "sky130"
+ports = ["VDD", "VSS", "G", "OUT"]
+devices = [
+    "MR OUT G VSS VSS nfet_01v8_lvt w=3 l=1 series=8 units=2",
+    "RL VDD OUT VSS res_high_po_0p35 l=5 series=2",
+]
+instances = [
+    "CS OUT G VSS sink scale=2",
+]
+
+[[cell]]
+name = "sink"
+ports = ["D", "G", "VSS"]
+devices = ["MN D G VSS VSS nfet_01v8 w=2 l=1 units=2"]
+```
+
+A device line is the device name, its nets, the model and then its keys. The MOS models nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt take drain, gate, source and body. The resistors res_high_po_0p35, res_high_po_0p69 and res_high_po_1p41 take the two ends and then the body.
+
+| key | meaning | default |
+|---|---|---|
+| `w` | width of one unit in um, the width per finger times `nf` (MOS only) | required |
+| `l` | length in um, at least 0.35 for MOS and 0.5 for resistors | required |
+| `nf` | fingers of one unit, each at least 0.42 um wide (MOS only) | 1 |
+| `units` | parallel branches | 1 |
+| `series` | units in series in each branch | 1 |
+
+The netlister writes one line per unit and never uses m=. A branch chains its units from the first end to the second (drain to source for MOS), and the inner nets of branch B are NAME_bB_1 up to NAME_bB_(series - 1), net J lying between units J - 1 and J of the branch. MR above is written as XMR_0 to XMR_15, with XMR_0 to XMR_7 in branch 0:
+
+```
+XMR_0 OUT G MR_b0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1
+XMR_1 MR_b0_1 G MR_b0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1
+```
+
+Resistors are written with `l` only, because the kit's res_high_po models take their width from the model name. Every number is written back exactly as the description gives it, so `l=0.350` stays `0.350`.
+
+An instance line is its name, one net for each port of the cell in the cell's port order, the cell and optionally `scale`. `scale=N` stands for the cell with every unit count multiplied by N, down through the cell's own instances, and is written once as a derived subcircuit named CELL_xN. CS above uses `sink_x2`, which holds four MN units. Every subcell comes before the subcircuit that uses it, and the block's own subcircuit comes last with `ports` as its ports. A `[sizing]` table is kept for the sizing code and ignored by the netlister. Any other table is refused.
+
+A description is refused, and nothing is written, for an unknown model, a kit other than sky130, a wrong net count, a missing `w` or `l`, an unknown key, a count that is not a positive integer, a size below the limits in the table, a repeated name, an unknown cell, a cell that instantiates itself through any chain, a port that nothing inside its cell uses, a net that reaches only one terminal and is not a port, a name that is not plain, or a block or cell with no devices and no instances. SPICE ignores case and ngspice treats `gnd` as its global ground, so names that differ only in case, a net named gnd, and nets or instances named like the netlister's own inner nets and unit lines are refused as well. Every problem is reported with its cell and line, all at once. `tests/cases/blocks/rejected/` holds one description for each refusal, with the expected error on its first line. The block test (`tests/block.rs`) also runs both accepted cases in `tests/cases/blocks/` through ngspice at tt with the kit's combined library, which fails the test if the simulator refuses a line.
+
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `views` |
+| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `block`, `views` |
+| `blocks/` | block descriptions |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
+| `tests/cases/blocks/` | block test descriptions and rejected ones |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice benches that signoff runs |
 | `studies/` | small ngspice studies behind the design review |
