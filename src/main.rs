@@ -1,10 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use inset_bridge::block::{self, BlockError};
 use inset_bridge::{dcfit, describe, primitive, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
+    eprintln!("       inset-bridge netlist BLOCK.toml OUTPUT_FOLDER");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
     ExitCode::from(2)
 }
@@ -25,24 +27,47 @@ fn build(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(vec![gds, lef, netlist])
 }
 
-fn dc_fit(surface: &Path, predicted_k: &str) -> Result<String, String> {
+/// Writes FOLDER/NAME.spice, and nothing at all for a refused description
+fn netlist(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, Vec<String>> {
+    let at = |problem: &dyn std::fmt::Display| format!("{}: {problem}", description.display());
+    let block = block::read_block(description).map_err(|error| match error {
+        BlockError::Refused(problems) => problems.iter().map(|p| at(p)).collect(),
+        other => vec![at(&other)],
+    })?;
+    let text = views::spice::block(&block, &description.display().to_string());
+    let file = folder.join(format!("{}.spice", block.name()));
+    std::fs::create_dir_all(folder).map_err(|e| vec![format!("{}: {e}", folder.display())])?;
+    std::fs::write(&file, text).map_err(|e| vec![format!("{}: {e}", file.display())])?;
+    Ok(vec![file])
+}
+
+fn dc_fit(surface: &Path, predicted_k: &str) -> Result<String, Vec<String>> {
     let predicted_k: f64 = predicted_k
         .parse()
         .ok()
         .filter(|k: &f64| k.is_finite())
-        .ok_or_else(|| format!("--predicted-k '{predicted_k}' is not a number"))?;
-    let figures = dcfit::read(surface)?;
+        .ok_or_else(|| vec![format!("--predicted-k '{predicted_k}' is not a number")])?;
+    let figures = dcfit::read(surface).map_err(|e| vec![e])?;
     Ok(figures.report(predicted_k))
 }
 
-fn finish(result: Result<String, String>) -> ExitCode {
+fn written(files: Vec<PathBuf>) -> String {
+    files
+        .iter()
+        .map(|file| format!("wrote {}\n", file.display()))
+        .collect()
+}
+
+fn finish(result: Result<String, Vec<String>>) -> ExitCode {
     match result {
         Ok(text) => {
             print!("{text}");
             ExitCode::SUCCESS
         }
-        Err(error) => {
-            eprintln!("error: {error}");
+        Err(errors) => {
+            for error in errors {
+                eprintln!("error: {error}");
+            }
             ExitCode::FAILURE
         }
     }
@@ -53,13 +78,13 @@ fn main() -> ExitCode {
     let args: Vec<&str> = args.iter().map(String::as_str).collect();
     match args.as_slice() {
         [_, "build", description, folder] => finish(
-            build(Path::new(description), Path::new(folder)).map(|files| {
-                files
-                    .iter()
-                    .map(|file| format!("wrote {}\n", file.display()))
-                    .collect()
-            }),
+            build(Path::new(description), Path::new(folder))
+                .map(written)
+                .map_err(|e| vec![e]),
         ),
+        [_, "netlist", description, folder] => {
+            finish(netlist(Path::new(description), Path::new(folder)).map(written))
+        }
         [_, "dc-fit", surface, "--predicted-k", k] | [_, "dc-fit", "--predicted-k", k, surface] => {
             finish(dc_fit(Path::new(surface), k))
         }
