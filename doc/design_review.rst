@@ -2,24 +2,188 @@
 Design review
 =============
 
-The design is the four-quadrant multiplier in the modified bridged-triode scheme, moved to a single 1.8 V supply in SKY130, as the architecture plan describes it before any part is built. An outside reader raised three cases against that plan, and this table records each with the shortest run or arithmetic that settles it.
+The design is the four-quadrant multiplier in the modified bridged-triode scheme, moved to a single 1.8 V supply in SKY130, as the architecture plan describes it. Two reviews have raised cases against that plan. This table records each case with the run or arithmetic behind it, what the plan changed and what covers it.
 
-We ran the planning triode study (``triode_core.sp`` with its fit script, corner, temperature and levels set per run) and the new ``studies/triode_margin.sp``, both with W/L = 2/1, gx = 0.7, gy = 0.5 and the body 0.15 V below Vc. The study first gave the plan's own rows again (tt 27 C at Vc = 0.75 V gives 1.01 %). Case R2-2 needed only K from the same study, and nothing was simulated for R2-3. Every run and its figures are listed in ``studies/README.md``. All three cases hold. Their parts are not built, so each fix below is a rule for the part's description and each case stays open.
+The first review (DR-1 to DR-32) was of the plan itself, held in rounds before any part was built. Each round had fresh reviewers who saw the requirements, the plan, the specification and the planning studies under ``shared/studies/``, and a figure in doubt was rerun on the study decks. DR-11 and DR-12 came from the signal-path studies that checked the first fixes. DR-18 to DR-32 came after case R2-1 and cover the folded followers, their design point and the tuning of K. The first five were simulated on the folded-follower study's decks, and DR-28 to DR-32 come from short runs on copies of its scripts. Every finding changed the plan, and the fix column names the section of the architecture plan that now holds the change.
+
+The second review came from an outside reader, who raised three cases (R2-1 to R2-3). We settled them with the planning triode study (``triode_core.sp`` with its fit script, corner, temperature and levels set per run) and the new ``studies/triode_margin.sp``, both with W/L = 2/1, gx = 0.7, gy = 0.5 and the body 0.15 V below Vc. The study first gave the plan's own rows again (tt 27 C at Vc = 0.75 V gives 1.01 %). Case R2-2 needed only K from the same study, and nothing was simulated for R2-3. Every run and its figures are listed in ``studies/README.md``. All three cases hold.
+
+The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc bench ``benches/mbts/dc.sp``, which ``signoff`` runs on that schematic at all nine corners. There is no block layout or extraction yet, so every bench figure comes from the schematic. The ac, mismatch, tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair, the loop-break runs and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 8 24 18
+   :widths: 6 40 8 24 22
 
    * - id
      - failing case
      - severity
      - fix
      - covered by
+   * - DR-1
+     - The stacks of the headroom budget took their gate-source voltages at 100 nA per square (``vt_survey.sp``). A 10/4 mirror at 30 uA runs at 12 uA per square, where ``device_density.sp`` puts the nfet diode at 0.74 V and the lvt pfet diode at 1.13 V (1.22 V at 40 uA). At tt M1 of CSF_B then has its drain below its source and cannot source current.
+     - high
+     - Each level is taken at the real current density of its device. Mirrors stay near L = 1 um (nfet) and 0.5 um (pfet) at a few uA per square (0.59 V and 0.53 V at 40 uA), and the sizing code prints the level window of each stack at all nine corners. The folded followers later took the diodes out of the signal path (section Headroom budget).
+     - ``sizing/report.txt`` prints the level window of each stack at the peak current of its devices at all nine corners, and the dc bench runs the schematic at all nine corners.
+   * - DR-2
+     - Full scale assumed that the followers lose nothing. With G = 0.6 mS in each triode device the series loss ``d = 1/((1 + G/gmB)(1 + G/gmB + 2G/gmA))`` is 0.45 to 0.59 at tt and 0.26 to 0.47 at ff 125 C, which puts full scale at about 76 to 142 mV, below the 150 mV row. The first-order form of d left the predicted K 44 % low (arithmetic on the plan's figures).
+     - high
+     - K is computed with the series form of d, and the design target is set at ff 125 C with low resistors. The followers run in strong inversion at an idle current of at least a quarter of the peak triode current, so d costs gain and not linearity (sections The followers' output resistance, Full scale and bandwidth).
+     - The sizing unit test of d against a hand calculation, K and full scale with d in ``sizing/report.txt``, and the dc bench's gain_model row at all nine corners.
+   * - DR-3
+     - The offset budget assumed mirrors of L = 4 um, whose poles are 73 MHz (nfet) and 41 MHz (pfet) in ``device_density.sp``, which puts both bandwidths near 42 MHz. Mirrors fast enough for 400 MHz copy with 2.5 % and 3.4 % sigma (``mirror_mismatch.sp``), and the offset then comes to about 9 % of full scale at three sigma before the common-mode copies are counted. The plan's arithmetic also gave 2.0 mV where 2.9 mV follows.
+     - high
+     - Long mirrors were taken off the signal path, and offset became the second risk of the design, with the sizing code printing the expected offset with each copy counted. A row still missed after three recorded attempts stays printed as unmet with its best figure (sections Offset budget, Risks).
+     - ``sizing/report.txt`` prints the shunt-gate pole and the expected offset at three sigma at all nine corners. Not yet: the ac bench from both ports and the mismatch bench's offset row (30 seeds at nine corners).
+   * - DR-4
+     - A load-resistor fault cannot fail the offset row while R_L carries almost no DC current. Removing one unit moves the output by 0.3 to 1.5 mV against a row of 15 to 30 mV, and LVS does not compare resistor bodies.
+     - high
+     - The fault deletes one unit body from the built GDS, which opens the series string and pulls that output toward a rail. Its expected shift is worked out and written beside it when it is added. If the built design does not fail the row, the fault is listed as a miss, and no DC current is added to R_L to catch it (section Faults).
+     - Not yet. The load-unit ``[[fault]]`` entry, which must fail the offset row, comes with the drawn load resistors.
+   * - DR-5
+     - A short between the outputs planted as a patch to the block description changes the netlist and the GDS together, so netgen matches them and LVS cannot fail.
+     - medium
+     - Each fault is planted in the layer where the real mistake would sit. The output short is a metal1 bridge added to a copy of the built GDS (section Faults).
+     - Not yet. The outputs-shorted ``[[fault]]`` entry, which must fail LVS, needs the block layout.
+   * - DR-6
+     - An open-loop CSF level leaves the window at the skewed corners. At sf -40 C (``vt_survey.sp``, pfet VSG 0.632 V and nfet VGS 0.566 V at Vsb = 0.6 V) Vc rises by about 0.12 V, and M1 of CSF_A has about -0.02 V left at Vx = +0.3 V. At fs 125 C Vc falls by a similar amount and M2 leaves saturation at Vx = 0.
+     - high
+     - The CSF level comes from a replica that cancels the skew between nfet and pfet, and VBODY is taken from that replica. The windows are printed at all nine corners (section Headroom budget).
+     - The N-bias shifters with their core-level replica loop in the block schematic, the window report in ``sizing/report.txt``, and the dc bench at sf_cold and fs_hot.
+   * - DR-7
+     - The nonlinearity budget does not close at ss -40 C. The pair alone gives 1.52 % with its gates at 1.70 V (``triode_core.sp``), and at that level the gate driver's loads drop only about 0.1 V and split 1:7 at full Vy, which adds 0.7 to 1.4 %. While the row is open, the M6 fault that names it has no passing figure to break.
+     - high
+     - The cold slow corner became the first risk, with three levers: a smaller gx with a larger beta, a gate driver whose swing stays inside its load drop, and a VBODY that tracks the replica. The row follows the three-attempt rule, and the M6 fault is added once the nonlinearity row passes (sections Nonlinearity budget, Risks).
+     - The dc bench's nonlinearity row at ss_cold. Not yet: the M6 ``[[fault]]`` entry, which waits for that row to pass.
+   * - DR-8
+     - A rule of point symmetry over the whole array rejects ABBA/BAAB, although both of its centroids lie at (1.5, 0.5). A rule applied row by row accepts ABA/BAB, whose A and B centroids lie on different rows, so an accepted pattern would break the centroid invariant.
+     - medium
+     - A pattern is accepted when, for each device, the sum of its doubled unit coordinates equals its unit count times the doubled centre of the array (section Placement strings).
+     - The pattern tests in ``src/pattern.rs`` accept ABBA/BAAB and AB/BA and reject ABA/BAB, and ``tests/cases/patterns/rejected/aba_bab.toml`` must be refused. Not yet: our centroid check on each accepted pattern, and a drawn ABBA/BAAB cell, which needs the common-centroid arrays.
+   * - DR-9
+     - The ring check learned which rings exist from the compiler's sidecar. A ring that was never drawn is in neither the GDS nor the sidecar, so the check passes with nothing to test, and LVS treats taps as wires.
+     - medium
+     - The required rings follow from a rule on the block description. Each matched group and the deep n-well pair need a ring tied to a named net, and a missing ring fails the check (section Invariants and who checks them).
+     - Not yet. A ring-check test with a missing ring, which must fail, and the opened-ring ``[[fault]]`` entry come with our ring check.
+   * - DR-10
+     - The CI budget counted its single-thread runs as 40 minutes of wall time. On a machine with two cores they take about 160 minutes, far over the 60-minute limit.
+     - medium
+     - The budget is kept in core-minutes (about 70 planned), the tran bench has a short CI form, and each issue that adds runs reports its measured core-minutes (section Flow and CI).
+     - The core-minutes measured and reported in the closing note of each issue that adds runs. Not yet: the tran bench and its short CI form.
+   * - DR-11
+     - A triode device is degenerated more by resistance at its source than at its drain, so a follower output resistance at S5 and S6 makes K depend on the sign of Vx, which is a Vx^2*Vy term. At W/L = 4/1 and tt, ``follower_resistance.sp`` gives 4.5 % nonlinearity at 300 Ohm (3.2 % of it Vx^2*Vy) and 2.5 % at 100 Ohm. The plain class-AB followers at about 90 uA reached 12.5 % and 87 mV of full scale at 1.15 mA (``signal_path.sp``).
+     - high
+     - Each CSF gets local feedback to reach about 50 Ohm at a small idle current, and the sizing code reports the output resistance of each follower. The folded followers now provide the feedback (section The followers' output resistance).
+     - The output resistance at DC and at 100 MHz in ``sizing/report.txt``, its unit test against a small-signal ngspice run of one follower cell, and the dc bench's nonlinearity row at all nine corners. Not yet: the ac bench's figure of the output resistance.
+   * - DR-12
+     - When CSF_A is not a true copy of CSF_B, X and S5 sit about 5 mV apart at Vx = 0 (``signal_path.sp``), and beta*gy*Vy times that difference is a term in Vy alone.
+     - medium
+     - CSF_A is the CSF_B cell with each device doubled, at the same drain voltages (sections The multiplier, The followers' output resistance).
+     - CSF_A as the doubled cell in the block schematic, and the dc bench's nonlinearity row and Vy feedthrough figure (printed, with no limit) at all nine corners.
+   * - DR-13
+     - Two stiff follower loops on one node fight each other. With 50 Ohm units and the kit's mismatch constants (lvt nfet 5.46 mV um, lvt pfet 10.9 mV um), two CSF_A units differ by about 4.8 mV and circulate about 48 uA at one sigma, more than twice the 20 uA idle current. Inside one super source follower the pinned M1 and M2 leave the feedback devices idling at a current set by mismatch (about 34 uA at one sigma).
+     - high
+     - Each node has one loop, so CSF_A is the CSF_B cell doubled, and each follower has a class-AB control loop that sets the idle current of its shunts (section The multiplier).
+     - CSF_A doubled with one loop in the block schematic, the idle supply current in ``sizing/report.txt``, and the dc bench's supply_current row at all nine corners. Not yet: the idle current of each follower over the mismatch seeds, which needs the mismatch bench.
+   * - DR-14
+     - The offset budget fails on its own terms. At 20 uA the fast mirrors copy with 3.1 % (nfet 20/1) and 4.4 % (pfet 40/0.5) sigma, CSF_A's copies add to that, and the 4.8 mV level difference between CSF_B and CSF_C costs 1.2 % of full scale per mV through G = 0.5 mS. The sum is about 23 % at three sigma at tt against the 10 % row.
+     - high
+     - The budget counts all four terms at the weakest corner. The levers, in order, are larger level-setting devices, lower idle current, longer mirrors within the pole, a common-mode removal with no idle current at zero input, and last an offset trim with a static code searched per sample (section Offset budget).
+     - The expected offset at three sigma with four terms in ``sizing/report.txt``. Not yet: the mismatch bench's offset row with 30 seeds at nine corners.
+   * - DR-15
+     - The follower loops lose their 50 Ohm before 100 MHz. With the feedback device's gate also serving as the mirror input, its pole is 282 MHz (nfet) and 366 MHz (pfet) at 20 uA at tt and about 245 MHz at 125 C. Each CSF is then about 110 + j370 Ohm at 100 MHz at tt, d falls from 0.93 to 0.80, and both bandwidth rows sit near -3 dB at 100 MHz at tt and -5.5 dB at 125 C.
+     - high
+     - The loop node stays above about 1 GHz, or the mirror input is kept off it, and the sizing code reports the output resistance at DC and at 100 MHz (section The followers' output resistance).
+     - The output resistance at 100 MHz and the shunt-gate pole in ``sizing/report.txt``. Not yet: the ac bench's bandwidth rows at all nine corners and its output resistance at 100 MHz.
+   * - DR-16
+     - The headroom window was taken with the diodes at 40 uA. At Vx = Vy = +0.3 V the nfet under S5 carries about 68 uA and the pfet over X about 52 uA per unit, which need 0.67 V and 0.75 V at ss -40 C. Vc must then be at least 0.93 V and at most 0.80 V, a window closed by 0.13 V.
+     - high
+     - Each window is taken at the peak current of its devices at all nine corners (section Headroom budget). R2-1 then confirmed the closed window by simulation, and the folded followers replaced the diode-sensed ones.
+     - The window report at peak current in ``sizing/report.txt`` and the dc bench at ss_cold.
+   * - DR-17
+     - The nonlinearity budget is over at tt. Behind 50 Ohm followers the pair gives 1.97 % with ideal gate drive and sensing (``follower_resistance.sp``), so the followers cost 0.6 %, and the gate driver's 0.3 % takes tt to about 2.3 % before the mirrors.
+     - medium
+     - The followers are budgeted at their simulated cost. The first levers are the pair's own distortion (smaller gx and gy with a larger beta, a longer triode device) and a lower follower resistance (sections The followers' output resistance, Nonlinearity budget).
+     - The dc bench's nonlinearity row at tt and the other eight corners.
+   * - DR-18
+     - Inside the followers alone the Vx path misses 100 MHz at the cold corners. With Vy at 0.3 V DC and the output taken as the difference of the copy currents (no output pole), the folded-follower study gives -3 dB at 108 MHz at tt, 51 MHz at ss -40 C and 57 MHz at sf -40 C, which is -8.6 dB at 100 MHz at ss -40 C. The 108 and 51 MHz figures were rerun and agree. G grows with K to about 0.5 mS at ss -40 C, where the node impedance above the loop crossover (about 1/gm of M1, 2.25 kOhm at 100 MHz) is also highest, so G*Z is about 1.1. A lighter node does not help (49 MHz with 30 to 40 fF).
+     - high
+     - The ac bench at all nine corners is the followers' sizing gate, run on the schematic before any block layout. The levers raise the node's transconductance above the loop crossover or lower G at the cold corners without multiplying the supply current (section Full scale and bandwidth).
+     - Not yet. The ac bench's bandwidth_x and bandwidth_y rows at all nine corners on the schematic. ``sizing/report.txt`` prints the output resistance at 100 MHz and the output pole, but no bandwidth.
+   * - DR-19
+     - More current in M1, the bandwidth lever, breaks the supply row. Ib1 is drawn about eight times (four M1 units with CSF_A doubled, and 2*Ib1 of common mode in each output to cancel). In the folded-follower study the three cells peak at 842 uA over the DC surface at sf -40 C with Ib1 = 20 uA, about 1.10 mA with the rest of the block. At Ib1 = 32 uA, the most the row allows, the follower path reaches 87 MHz at ss -40 C. At 80 uA it reaches 237 MHz, but the supply is about 1.58 mA, and raising VCM by 2*Ib1*R_L instead would need 1.86 V.
+     - high
+     - Bandwidth and supply are budgeted together at the peak of the DC surface, with each Ib1 term counted. Levers that do not multiply Ib1 come first, led by an Ib1 return sink at each node so that the copies carry no Ib1 (sections Full scale and bandwidth, Current budget).
+     - The Ib1 return sinks in the block schematic, the idle and peak supply current in ``sizing/report.txt``, and the dc bench's supply_current row at all nine corners. Not yet: the bandwidth side, which needs the ac bench.
+   * - DR-20
+     - The follower ceiling depends on the VSG of MP at the real peak current, which the window check (-80 to +80 uA) never reached. The surface drives 205 uA of copy current in a unit cell and 271 uA in MP of CSF_A. At sf -40 C, Vx = -0.3 V and Vy = +0.3 V, MP of CSF_B sources 165 uA at VSG = 1.32 V, D falls to 1.003 V with S5 at 0.920 V, and M1 is left with 82 mV of VDS against 82 mV of saturation voltage. That point carries the whole 3.19 % (0.07 % at Vx = +0.3 V) in the folded-follower study.
+     - high
+     - Each window is checked at the simulated peak currents of the surface at all nine corners, and the ceiling is raised by a wider MP or a larger D-to-GP shift (sections Headroom budget, The followers' design point).
+     - The window report at peak current in ``sizing/report.txt`` and the dc bench's nonlinearity row at sf_cold.
+   * - DR-21
+     - The offset budget set the idle currents of tt against the full scale of fs 125 C. At fs 125 C the shunts idle at 53.1 uA (MN) and 32.1 uA (MP), so the first term alone is 2.27 uA differential at one sigma, 24.6 % of the 27.7 uA full-scale current at three sigma (not 16 %), and about 31 % with the other terms. With the copy error of the plan's 20/1 row scaled to the nearer current density (4.2 % for the nfet), the first term reaches 35 %.
+     - medium
+     - Each offset term is taken at the idle current and density of the weakest corner. The mismatch bench runs before a lever is chosen, and a trim range, if one is needed, is sized from it (section Offset budget).
+     - The expected offset at three sigma, with its four terms taken at each corner's own currents, in ``sizing/report.txt``. Not yet: the mismatch bench's offset row with 30 seeds at nine corners.
+   * - DR-22
+     - The follower loop has about 7 degrees of phase margin at 125 C. In the folded-follower study at ff 125 C a 20 uA step into 130 fF rings at 190 MHz and falls only from 18.6 mV to 1.36 mV between 30 and 70 ns, a Q of about 6.9. The X path already peaks by 1.5 dB at 100 MHz at ff and fs 125 C, and less compensation, the lever the plan then named, moves it toward oscillation before any extracted parasitics.
+     - medium
+     - A loop-break phase margin at all nine corners is part of the sizing before any lever that touches the loop, and the compensation gets a zero (a series resistor with the D-to-node capacitor) where it needs one (sections The followers' output resistance, Full scale and bandwidth).
+     - Not yet. The loop-break runs of each follower cell at nine corners, and the peaking of the bandwidth rows on the extracted netlist. ``sizing/report.txt`` prints the shunt-gate pole, not a margin.
+   * - DR-23
+     - With the output pole added, the Vx bandwidth misses the row at the cold corners. At ss -40 C with high resistors (R_L = 6.64 kOhm), 100 fF of load, 20 fF of wiring and the drains of the copies and CSF_A half copies on each output, the block reaches 88.7 MHz (89.3 MHz at sf -40 C, 96.7 MHz with nominal resistors) at the folded followers' design point. The four 40 um cascode drains on each output add about 55 fF in the models and about 85 fF with four-finger junctions, against the 30 fF allowed, and at -40 C the 175 MHz follower path stacks on a 130 to 160 MHz output pole. The Vy port passes at 255 MHz.
+     - high
+     - The followers are sized against the block's ac bench at ss and sf -40 C with high resistors and the drawn output capacitance. The follower path needs about 250 MHz from a lever that adds no supply current (feed-forward from the N-bias shifter, smaller output cascodes), because ff -40 C already peaks at 1008 uA in the cells (sections Full scale and bandwidth, The followers' design point).
+     - The output pole in ``sizing/report.txt`` and its unit test against a hand calculation. Not yet: the ac bench's bandwidth_x row at ss_cold and at sf -40 C with high resistors (a crossing), on the schematic and then after extraction.
+   * - DR-24
+     - Full scale fails at 125 C with low resistors, and a larger R_L makes DR-23 worse. At ff_hot (ff 125 C, low resistors) the design point's 177 mV falls by the low resistor at 125 C (a factor of 0.904) and by the gy of the real gate driver to 149 mV, just under the 150 mV row. At fs 125 C with low resistors, a crossing that only the crossings run holds, 168 mV falls to 140 mV with a gy of 0.462. R_L = 6.5 kOhm takes the DR-23 case to 84.1 MHz, so no R_L meets both rows.
+     - high
+     - Full scale comes from gy (about 0.53) or from the triode beta with R_L held, and constraint (7) and the nonlinearity are rerun at that point (section The followers' design point). K is now held by tuning gy (section Holding K over the corners).
+     - K and full scale in ``sizing/report.txt``, and the dc bench's full_scale row at ff_hot. Not yet: fs 125 C with low resistors, which needs the crossings run, and the bandwidth rows at the cold corners, which need the ac bench.
+   * - DR-25
+     - A replica of M5 sets the gates about 50 mV below the studied levels. The folded-follower study took VT for a body 0.15 V below the core, while the body sits 0.1 V above it, where the kit's threshold is 50 to 54 mV lower at all seven corners, so the study really ran at about 0.32 V of overdrive. A replica on VBODY set to 0.27 V lowers the gates by 50 mV, and with ideal gate drive the nonlinearity becomes 2.07 % at sf -40 C and 1.90 % at ss -40 C, before the driver's own 0.11 to 0.21 %.
+     - high
+     - The gate level is VT at the real VBODY plus the studied 0.32 V, and the surface is closed with the replica in the loop (section The followers' design point).
+     - The gate-level replica of M5 in the block schematic and the dc bench's nonlinearity row at sf_cold and ss_cold.
+   * - DR-26
+     - The gate driver cannot reach the replica's level at 125 C. The gate-driver study covers 1.50 to 1.70 V, while the design point asks for 1.40 to 1.59 V. At ff 125 C with a 1.400 V target it gives 1.409 V with nominal resistors and 1.440 V with low ones, with the bleed down to 0.3 to 0.7 uA and the common-mode loop railed, because the loads' floor is 1.8 V - 18.0 kOhm x 20 uA = 1.44 V. fs 125 C at 1.456 V is 10 mV off (29 mV with low resistors) against the 3.9 mV claimed, and at the level of DR-25 the errors grow to 67 to 88 mV.
+     - medium
+     - Each tail is raised to about 27 uA (about 14 uA more supply), so that the bleed keeps at least 2 uA at 1.35 V with low resistors at 125 C, and the driver's range is shown down to 1.30 V at the resistor corners (section The multiplier).
+     - The bleed gate driver with 27.5 uA tails and its common-mode loop in the block schematic, and the dc bench's nonlinearity row at ff_hot. Not yet: a figure of the driver's common-mode error at ff_hot and at fs 125 C with low resistors (crossings run).
+   * - DR-27
+     - The Ib1 return sinks add an offset term that nearly fills the row alone. The mismatch between each node's source and sink at 50 uA passes through the shunts to the output one to one. The kit's constants give 0.86 mV of threshold spread for the 320/1 lvt pfet sources and 1.06 mV for the 20/1 nfet_01v8 sinks, and with gm/Id of 12.2 and 11.1 per volt at fs 125 C the output sigma is 0.79 uA. Three sigma is 2.37 uA, 8.5 % of the 28 uA full-scale current against the 10 % row. Scaled copies, lower idle current and longer shunts do not touch it.
+     - medium
+     - The Ib1 sources and sinks are sized for a sigma of 0.2 uA or less in strong inversion and drawn as large common-centroid arrays, and the term is carried in the offset budget (section Offset budget).
+     - The Ib1 term among the four of the expected offset in ``sizing/report.txt``. Not yet: the mismatch bench's offset row with 30 seeds at nine corners, and the common-centroid arrays for the sources and sinks.
+   * - DR-28
+     - The low end of the gy trim falls into weak inversion or out of range. The trimmed driver still had 20 uA tails, where its common-mode loop rails at 125 C (1.441 V against 1.400 V at ff 125 C). With the 28 uA tails of DR-26 and the trim off, gy is 0.284 at ss -40 C, 0.281 at sf -40 C with high resistors and 0.276 at fs -40 C. The target of 0.291 at fs -40 C needs the trim gate at 0.86 V, in weak inversion, where the driver alone has 3.6 % of nonlinearity and the signal path 3.43 % with K on target. At the other two cold corners the loop rails at zero trim and full scale is 168 and 179 mV.
+     - high
+     - The degeneration is lengthened until the lowest gy needed, with the replica's spread below it (DR-29), is reached with the trim device at least 0.2 V above threshold over its whole source swing, and the trim range is shown again with the 28 uA tails (section Holding K over the corners).
+     - Not built yet. The tuning loop is not in the block schematic, so the dc bench's nonlinearity and full_scale rows at fs_cold, ss_cold and sf_cold run with an untuned gy. They cover the case once the loop is closed in the schematic.
+   * - DR-29
+     - The replica turns its own offsets into a gain error. The loop holds ``beta*Vds*(gy*Vsplit + e)`` at the reference, so a DC error e in the replica's gate split becomes a gain error of ``e/(gy*Vsplit)``, and at fs -40 C the split is only 87 mV. A 3/1 lvt replica pair has 4.45 mV of threshold difference, its driver's 20 kOhm loads add 2.25 mV and its input pair 0.56 mV, 5.0 mV in all or 5.75 % of K at one sigma. With an ideal loop set at tt the mean full scale at fs -40 C is 158.3 mV, about 18 % of parts fall below 150 mV, and minus three sigma is 131 mV (124 mV at sf -40 C with high resistors). The tracking itself holds, with 157.2 to 162.1 mV over eleven corners.
+     - high
+     - The replica devices and the loads of the replica driver are large series-parallel arrays of the main units (8 in series by 2 in parallel of 3/1 gives about 1.1 mV), the target K keeps minus three sigma of the residual at or above 150 mV, and the sizing code budgets the residual. Chopping the replica would come next, but it needs a clock that the block does not have (section Holding K over the corners).
+     - Not built yet. The mismatch bench's full_scale with 30 seeds at the cold corners once the replica is in the schematic, and a K-error budget in the sizing code, which ``sizing/report.txt`` does not print yet.
+   * - DR-30
+     - The gate driver is not flat at the low end of the trim. Its source capacitors were sized for 67.6 kOhm of degeneration, which is now 180 um long with the trim device's capacitance beside it. At sf -40 C with high resistors and 60 fF per gate it peaks 6.8 dB at 294 MHz with the trim at 0.81 V and 7.45 dB with the trim off, and its gain is 1.72 to 1.82 times the DC value at 100 MHz and 1.8 to 2.1 % high at 10 MHz. At fs 125 C with low resistors it peaks only 0.85 dB.
+     - medium
+     - The source capacitors are sized against the degeneration and the trim device together, and the driver is shown flat within 1.3 dB at both ends of the trim at all nine corners (section Holding K over the corners).
+     - Not built yet. The ac bench's bandwidth_y row with its peaking at all nine corners and the tran bench's thd_y stretch row, once the trim device is in the schematic.
+   * - DR-31
+     - The supply row has no room for the tuning loop. A full-size 3/1 replica pair at Vds = 0.145 V draws 104 uA at ff -40 C (101 uA at fs -40 C), so the cells' 864 uA, the other branches' 180 uA, a 60 uA replica driver and the replica reach 1208 uA at ff -40 C before the reference and the loop amplifier are counted.
+     - medium
+     - The replica is a series-parallel array that keeps the main device's model bin at about a quarter of the current (about 25 uA for the pair, which also serves DR-29), and the replica driver and the loop have their own lines in the current budget (section Current budget).
+     - Not built yet. The dc bench's supply_current row at ff_cold and fs_cold runs without the loop's budgeted 100 uA and covers the case once the loop is in the schematic.
+   * - DR-32
+     - Trimming gy down to 0.25 magnifies the main driver's offset into Vx feedthrough. Its load offset (2.98 mV at one sigma at sf -40 C with high resistors) acts as a Vy of offset/gy = 11.9 mV, which gives 4.0 % of feedthrough at one sigma and 11.9 % at mean plus three sigma against the 5 % stretch row, twice the figure at gy = 0.5.
+     - low
+     - The loads of the main driver are drawn as series-parallel units large enough to match within 0.4 % (section Holding K over the corners).
+     - Not built yet. The mismatch bench's feedthrough stretch row with 30 seeds at sf_cold, once the tuning loop and the mismatch bench exist.
    * - R2-1
      - The pair's distortion figures were taken at core levels that the follower stacks cannot reach. The section Headroom budget puts the lowest terminal at 0.75 V at tt, and the terminals span Vc ± 0.105 V (0.21 V), so Vc must be at least 0.855 V. The tt row used 0.75 V, a terminal at 0.645 V. At Vc = 0.855 V the triode study gives 1.16 % with the gates at 1.625 V (1.03 % at 1.70 V) against 1.01 %, and M5's overdrive at the highest terminal falls from 0.198 V to 0.093 V (``triode_margin.sp``, tt 27 C). At ss -40 C the peak-current levels allow terminals from 0.82 V to 0.90 V, 0.08 V against 0.21 V, so no Vc fits (the closed window of DR-16 in the first design review). The replica moves Vc and leaves the width alone. At the window centre (ss -40 C, Vc = 0.86 V) the pair gives 2.47 % at 1.625 V gates and 1.60 % at 1.70 V, with terminals still outside the window. At 1.625 V M5 sits at the edge of triode (Vgd - VT = 6 mV, Vds 0.209 V against the model's Vdsat of 0.185 V).
      - high
      - The follower's description must require that the core window, taken at the peak current of every device, holds the 0.21 V terminal span with triode margin at every corner, for example by folding the local loops so that the drains of M1 and M2 sit one saturation voltage from the rails. The triode study is then repeated at the Vc that window allows.
-     - Nothing covers it yet. The sizing code's window report at peak current at all nine corners and the triode study at the reachable Vc will cover it, then the dc bench's nonlinearity row at ss_cold.
+     - The sizing code's window report at peak current at all nine corners (``sizing/report.txt``) and the dc bench's nonlinearity row at ss_cold, run on the schematic. Not yet: the triode study repeated at the reachable Vc.
    * - R2-2
      - The mismatch bench searches the trim code in every run, so one ss sample can pass at -40 C and at 125 C with two codes, while a chip has one. Within one process K really moves with temperature. The triode study gives 250.0 uA/V2 at ss -40 C and 106.5 uA/V2 at ss 125 C (Vc = 0.85 V, gates at 1.625 V), a ratio of 2.35, nearly all of the plan's 2.4 from ss -40 C to ff 125 C (2.38 in our run). A trim current fixed in amps that cancels the 17 % level term at -40 C is then worth 0.17 x 2.35 = 40 % of the smaller full scale at 125 C and leaves -23 % if the term keeps its share, as the case assumes (-17 % with the case's factor of two, so its arithmetic is right). A code searched at 125 C and held at -40 C leaves about +10 %.
      - high
