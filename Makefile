@@ -6,7 +6,7 @@ CELLS := $(patsubst tests/cases/patterns/%.toml,build/primitives/%.gds,$(PATTERN
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all test clean
+.PHONY: all test clean characterise
 
 all: $(CELLS)
 
@@ -19,9 +19,15 @@ build/primitives/%.gds: tests/cases/patterns/%.toml $(BIN)
 # every configuration runs even when an earlier one fails
 test: all
 	$(CARGO) test --release --locked
+	sizing/test_characterise.sh
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# rebuilds the committed sizing/mos.table, about a minute on three cores
+characterise:
+	sizing/characterise.sh
+	sizing/check_table.sh
 
 clean:
 	rm -rf build
