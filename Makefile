@@ -8,7 +8,7 @@ NETLISTS := $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all test clean
+.PHONY: all test clean characterise
 
 all: $(CELLS) $(NETLISTS)
 
@@ -28,9 +28,15 @@ $(foreach block,$(BLOCKS),$(eval $(call block_netlist,$(block))))
 # every configuration runs even when an earlier one fails
 test: all
 	$(CARGO) test --release --locked
+	sizing/test_characterise.sh
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# rebuilds the committed sizing/mos.table, about a minute on three cores
+characterise:
+	sizing/characterise.sh
+	sizing/check_table.sh
 
 clean:
 	rm -rf build
