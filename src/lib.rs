@@ -6,5 +6,6 @@ pub mod device;
 pub mod geometry;
 pub mod pattern;
 pub mod primitive;
+pub mod sizing;
 pub mod tech;
 pub mod views;

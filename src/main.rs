@@ -1,10 +1,11 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use inset_bridge::{describe, primitive, views};
+use inset_bridge::{describe, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
+    eprintln!("       inset-bridge size BLOCK.toml");
     ExitCode::from(2)
 }
 
@@ -24,12 +25,8 @@ fn build(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(vec![gds, lef, netlist])
 }
 
-fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().collect();
-    if args.len() != 4 || args[1] != "build" {
-        return usage();
-    }
-    match build(Path::new(&args[2]), Path::new(&args[3])) {
+fn run_build(description: &str, folder: &str) -> ExitCode {
+    match build(Path::new(description), Path::new(folder)) {
         Ok(files) => {
             for file in files {
                 println!("wrote {}", file.display());
@@ -40,5 +37,27 @@ fn main() -> ExitCode {
             eprintln!("error: {error}");
             ExitCode::FAILURE
         }
+    }
+}
+
+fn run_size(block: &str) -> ExitCode {
+    match sizing::size(Path::new(block)) {
+        Ok(report) => {
+            print!("{report}");
+            ExitCode::SUCCESS
+        }
+        Err(error) => {
+            eprintln!("error: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().collect();
+    match (args.get(1).map(String::as_str), args.len()) {
+        (Some("build"), 4) => run_build(&args[2], &args[3]),
+        (Some("size"), 3) => run_size(&args[2]),
+        _ => usage(),
     }
 }
