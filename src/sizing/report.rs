@@ -298,6 +298,14 @@ const LIMITS: [Limit; 3] = [
     },
 ];
 
+/// A value that is not a number never meets its row
+fn meets(limit: &Limit, value: f64) -> bool {
+    match limit.worst {
+        Worst::Least => value >= limit.bound,
+        Worst::Greatest => value <= limit.bound,
+    }
+}
+
 fn specification_rows(sheet: &mut Sheet, f: &[Figures]) {
     sheet.heading("specification rows, worst corner");
     for limit in &LIMITS {
@@ -309,11 +317,15 @@ fn specification_rows(sheet: &mut Sheet, f: &[Figures]) {
         let Some((corner, value)) = worst_corner(&values, limit.worst) else {
             continue;
         };
-        let (relation, meets) = match limit.worst {
-            Worst::Least => ("min", value >= limit.bound),
-            Worst::Greatest => ("max", value <= limit.bound),
+        let relation = match limit.worst {
+            Worst::Least => "min",
+            Worst::Greatest => "max",
         };
-        let verdict = if meets { "meets" } else { "misses" };
+        let verdict = if meets(limit, value) {
+            "meets"
+        } else {
+            "misses"
+        };
         let _ = writeln!(
             sheet.text,
             "{:<16}{corner:<9}{value:>9.2} {:<16}{relation} {} {verdict}",
@@ -415,6 +427,37 @@ mod tests {
         assert!(corner == "ss_cold" && value.is_nan());
         let (corner, _) = worst_corner(&values, Worst::Least).unwrap();
         assert_eq!(corner, "ss_cold");
+    }
+
+    #[test]
+    fn negative_margin_is_marked() {
+        let mut sheet = Sheet {
+            text: String::new(),
+            negative: false,
+        };
+        sheet.row(Row {
+            label: "margin".to_string(),
+            values: vec![0.0, 12.5],
+            decimals: 1,
+            margin: true,
+        });
+        assert!(!sheet.negative && !sheet.text.contains('*'));
+        sheet.row(Row {
+            label: "margin".to_string(),
+            values: vec![0.0, -0.1],
+            decimals: 1,
+            margin: true,
+        });
+        assert!(sheet.negative && sheet.text.contains("-0.1*"));
+    }
+
+    #[test]
+    fn values_just_past_each_row_miss() {
+        let [full_scale, supply, offset] = &LIMITS;
+        assert!(meets(full_scale, 150.01) && !meets(full_scale, 149.99));
+        assert!(meets(supply, 1.1999) && !meets(supply, 1.2001));
+        assert!(meets(offset, 9.99) && !meets(offset, 10.01));
+        assert!(!meets(full_scale, f64::NAN) && !meets(offset, f64::NAN));
     }
 
     #[test]
