@@ -74,12 +74,57 @@ Two printed rows characterise the cells after extraction at the three corners of
 
 The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
 
+## Sizing
+
+`inset-bridge size BLOCK.toml` turns a candidate design into numbers before anything is simulated. It reads only the `[sizing]` table of a block description, and the device table named there, and prints one column per corner (tt, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot) and one row per figure: the triode fit, gate level, G, gx, gy, d, R_L, K and full scale, the followers' loop and output resistance, the triode margin of (7), alpha of (11), the mismatch terms (13) and (16), the triode and follower currents over the DC surface, the level windows at peak current, the poles, the supply current and the four offset terms. The equations are those of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme", section 2 and section 3.1. A negative margin is printed as it is and marked with a star. Under the table, each figure with a specification row (full scale, supply current, offset) gets its worst corner. The report goes to stdout and its first line names the command, so `inset-bridge size blocks/mbts_multiplier.toml > sizing/report.txt` is the committed form. `inset_bridge::sizing::predict_k(block, corner)` returns the same K for the dc bench.
+
+A relative table path is taken from the folder the command runs in, which is the project root. The device table holds `sat`, `tri`, `res` and `mm` records. A saturation value is interpolated in log density and linearly in VSB and L, and a request outside the records is an error. Resistors are fitted to a + b*L. When the table has no `mm` record for a device, `[sizing.mismatch]` must give the same two numbers for it, and the report names where each came from.
+
+| key of `[sizing]` | meaning |
+|---|---|
+| `table` | device table |
+| `vdd`, `input_full` | supply, and \|Vx\| and \|Vy\| at full scale (V) |
+| `core`, `body`, `overdrive` | triode terminals at Vx = 0, VBODY, and the gate level above core + VT (V) |
+| `output_level` | VCM of the output loads (V) |
+| `r_load`, `c_out_ff` | output load (`model`, `l` in um, `series` units) and capacitance per output |
+| `triode` | M5 and M6 (`device`, `w`, `l`) |
+| `follower` | unit cell: `ib1`, `iq`, `isf` (A), `c_node_ff`, `c_comp_ff`, and the devices `m1`, `ib1_source`, `ib1_sink`, `mp`, `mn`, `kp`, `kn` (cascodes), `sf`, `floating_p`, `floating_n` |
+| `driver` | gate driver: `input` device, `tail` current, `r_load` and `r_deg` |
+| `budget.other` | branches outside the follower cells, `name` and idle `current` each |
+| `mismatch` | per device, `sigma_dvt_mv` and `sigma_dbeta_pct` of a 4/1 pair, used only without `mm` records |
+
+CSF_A is the unit cell with every device doubled. Its half copies have the unit size.
+
+### Models
+
+The triode device is fitted per corner at VSB = core - body to I = beta*[(Vgs - VT)*Vds - Vds^2/2] / (1 + theta*(Vgs - VT)), over the `tri` points that are at least 0.1 V inside triode. With VT fixed the fit is linear in beta and theta, and VT is searched around the extrapolated threshold. The mobility term enters both G = beta*Vov/(1 + theta*Vov) and the product slope beta/(1 + theta*Vov)^2 that K uses, so K = R_L * slope * gx * gy * d. We take gx = gm1/(gm1 + gds1) and the N-bias shifter as exact, and gy = 2 R_load/(R_deg + 2/gm) with the driver's input source at VDD/2 - VGS.
+
+The follower node is driven by M1's source. The loop senses M1's drain current at D, whose resistance rD comes from the gds of M1 and of the Ib1 source, and drives MP through SF and MN through the floating class-AB pair. Because the pair's sink holds its sum current, E follows GP by gm_fp/gm_fn, which in the kit is well below one. The node then sees
+
+    Z = 1 / (gm1*(1 + T) + s*c_node),   T = rD*a_sf*(gmP + gmN*gm_fp/gm_fn) / ((1 + s*rD*c_comp)*(1 + s*c_gate/gm_sf))
+
+where c_gate is the Cgg of MP and its copies. The class-AB shunts split a load current I as Ip - In = I with sqrt(Ip*In) = iq.
+
+The offset terms are taken at each corner's own idle densities and given at three sigma against the full-scale difference current. The copies are matched to their own shunts. The level term is the M1 of CSF_B against that of CSF_C through G. The Ib1 term is the source and the sink of CSF_B against those of CSF_C, because the shared bias references and the Ib1 error of CSF_A reach both outputs alike.
+
+### Tests and the synthetic table
+
+Until the characterisation lands, the tests run on `tests/cases/sizing/mos.table`, made by `tests/cases/sizing/synthetic_table.sh` from textbook square-law numbers. Its figures are therefore not kit figures. The follower model is checked against the kit by `tests/cases/sizing/follower_rout.sp`, one unit cell at the candidate's sizes at tt with 0.2 pF from D to ground and 130 fF on the node. The test takes the small-signal values from that run's own operating point and compares the model with the simulated |Z|:
+
+| frequency | model | ngspice |
+|---|---|---|
+| 1 kHz | 54.0 Ohm | 54.3 Ohm |
+| 100 MHz | 229 Ohm | 286 Ohm |
+
+(`cargo test --release --test sizing follower_impedance_matches_ngspice -- --nocapture`). The gap at 100 MHz is the junction capacitance of the Ib1 source and M1 at D, which the table does not give. The first model, without the floating pair's gain, predicted 34 Ohm at DC. The deck leaves out the 0.2 pF from D to the node of the study, and loop stability is not checked here.
+
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `views` |
+| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `views`, `sizing` |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
+| `tests/cases/sizing/` | the sizing candidate, the synthetic device table with its script, bad tables and the follower deck |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice benches that signoff runs |
 | `studies/` | small ngspice studies behind the design review |
