@@ -2,12 +2,14 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
-use inset_bridge::{dcfit, describe, primitive, views};
+use inset_bridge::{dcfit, describe, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
     eprintln!("       inset-bridge netlist BLOCK.toml OUTPUT_FOLDER");
+    eprintln!("       inset-bridge size BLOCK.toml");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
+    eprintln!("       inset-bridge dc-fit SURFACE_FILE --block BLOCK.toml --corner CORNER");
     ExitCode::from(2)
 }
 
@@ -51,6 +53,13 @@ fn dc_fit(surface: &Path, predicted_k: &str) -> Result<String, Vec<String>> {
     Ok(figures.report(predicted_k))
 }
 
+/// The gain-model row compares the fit with the K that the sizing code predicts at the run's corner
+fn dc_fit_against_sizing(surface: &Path, block: &Path, corner: &str) -> Result<String, Vec<String>> {
+    let predicted_k = sizing::predict_k(block, corner).map_err(|e| vec![e])?;
+    let figures = dcfit::read(surface).map_err(|e| vec![e])?;
+    Ok(figures.report(predicted_k))
+}
+
 fn written(files: Vec<PathBuf>) -> String {
     files
         .iter()
@@ -85,9 +94,13 @@ fn main() -> ExitCode {
         [_, "netlist", description, folder] => {
             finish(netlist(Path::new(description), Path::new(folder)).map(written))
         }
+        [_, "size", block] => finish(sizing::size(Path::new(block)).map_err(|e| vec![e])),
         [_, "dc-fit", surface, "--predicted-k", k] | [_, "dc-fit", "--predicted-k", k, surface] => {
             finish(dc_fit(Path::new(surface), k))
         }
+        [_, "dc-fit", surface, "--block", block, "--corner", corner] => finish(
+            dc_fit_against_sizing(Path::new(surface), Path::new(block), corner),
+        ),
         _ => usage(),
     }
 }
