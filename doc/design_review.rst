@@ -8,6 +8,8 @@ The first review (DR-1 to DR-32) was of the plan itself, held in rounds before a
 
 The second review came from an outside reader, who raised three cases (R2-1 to R2-3). We settled them with the planning triode study (``triode_core.sp`` with its fit script, corner, temperature and levels set per run) and the new ``studies/triode_margin.sp``, both with W/L = 2/1, gx = 0.7, gy = 0.5 and the body 0.15 V below Vc. The study first gave the plan's own rows again (tt 27 C at Vc = 0.75 V gives 1.01 %). Case R2-2 needed only K from the same study, and nothing was simulated for R2-3. Every run and its figures are listed in ``studies/README.md``. All three cases hold.
 
+The first block netlist filled in what the plan leaves open and departed from it in five points (the output common mode, the N-bias shifters, the gate level, the fixed gy and the bias network). One fresh reviewer saw only the specification, the plan and a description of those points, built the parts from the description with ideal sources around them, and reported C-1 to C-5. Where the block's own dc runs differ from the reviewer's subcircuit runs, the row says so.
+
 The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc bench ``benches/mbts/dc.sp``, which ``signoff`` runs on that schematic at all nine corners. There is no block layout or extraction yet, so every bench figure comes from the schematic. The ac, mismatch, tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair, the loop-break runs and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
 
 .. list-table::
@@ -194,3 +196,28 @@ The covered-by column says what exists today and what does not. Today there is t
      - medium
      - The centroid check's description must take each unit's identity from the nets traced in the GDS to its gate, source and drain, and compare it with the block description instead of the sidecar's labels.
      - Nothing covers it yet. A centroid-check test with ABBA labels and ABAB wiring, which must fail, will cover it.
+   * - C-1
+     - The output common-mode loop on VCM is barely stable. Broken at the sink gate at ss_cold with 30 uA of common-mode current per output, it has 59 dB at DC, crosses over at 28 MHz and has 2.6 degrees of phase margin, and 2.6 to 27 degrees over the nine corners at 10 to 30 uA. VCM is a high-resistance node that sees both outputs' capacitance through R_L, and the sense node adds a pole near crossover, so the sink gate's 1.7 pF is not the dominant pole. The sense resistors also cost 5.6 % of K.
+     - high
+     - Not fixed yet. The levers are to remove the common-mode current where it arises (C-5), or to inject the correction into the outputs instead of through VCM and bypass the sense resistors.
+     - Nothing in the project runs it yet; the reviewer's loop-break runs stand. Not yet: a loop-break ac run of the block at nine corners, with the ac bench.
+   * - C-2
+     - The N-bias shifter's range would be too narrow at the skew corners. With a plain M1 of the plan's size the core spans 0.40 V (fs_hot) to 0.95 V (sf_cold) before the resistor's drop, and the drop moves it by about 0.4 V, so fs_hot stops at 0.57 V.
+     - high
+     - None needed in the block as built. Its replica loop holds the core between 0.747 and 0.758 V at all nine corners, with the shifter units matched to the replica's (operating points of the committed netlist at Vx = 0 with the dc bench's sources, run once and not kept as a bench); the reviewer's sizes differ from the block's.
+     - The dc bench at all nine corners on the schematic. Not yet: a printed figure of the core level and the loop amplifier's output at every corner.
+   * - C-3
+     - The gate replica at constant current gives 0.23 to 0.24 V of overdrive at the four cold corners and 0.38 to 0.39 V at the hot ones, against the plan's 0.32 V. The 4/1 pair alone from ideal terminals at gy = 0.48 then reaches 2.56 to 2.74 % at the cold corners.
+     - high
+     - None yet. In the block, with its gy of 0.60 to 0.69 (the same operating-point runs as C-2), the cold corners give 1.19 to 1.89 % (fs_cold the highest). The lever is a replica at low density that gives VT, plus 0.32 V from a poly ratio of VDD.
+     - The dc bench's nonlinearity row at the four cold corners.
+   * - C-4
+     - The supply row has no room once the overdrive of C-3 is restored: the pair's peak summed current at the cold corners rises from about 210 to about 290 uA, and CSF_A and its half copies repeat it (reasoned from the earlier 1.20 to 1.23 mA).
+     - high
+     - The plan's answer: a 3/1 pair with K held by tuning gy. The block as committed peaks at 1.155 mA (ff_hot), because the core now sits at 0.75 V where it had fallen to 0.61 to 0.70 V.
+     - The dc bench's supply row at all nine corners. Not yet: the tuning loop.
+   * - C-5
+     - The Ib1 sources and sinks, uncascoded at the bias diodes' density, differ between the CSF_B and CSF_C nodes by 0.98 uA at one sigma (30 seeds at tt), which reaches the outputs one to one: 16.3 mV at three sigma, 10.5 % of the 155 mV full scale at ff_hot on its own. Their systematic part is also the common-mode current of C-1.
+     - medium
+     - Not fixed yet. Long, strong-inversion, cascoded, common-centroid Ib1 sources and sinks sized for 0.2 uA of sigma or less, each sink referenced to a copy of its own source.
+     - The sizing report's Ib1 offset term (3.8 to 6.8 %). Not yet: the mismatch bench's offset row.

@@ -60,6 +60,9 @@ pub struct Driver {
     pub tail: f64,
     pub r_load: Resistor,
     pub r_deg: Resistor,
+    /// common-mode sense resistor from each gate to the sense node, across the load for the split
+    #[serde(default)]
+    pub r_sense: Option<Resistor>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -94,6 +97,9 @@ pub struct Sizing {
     pub overdrive: f64,
     pub output_level: f64,
     pub r_load: Resistor,
+    /// output common-mode sense resistor from each output, across R_L for the difference
+    #[serde(default)]
+    pub r_sense: Option<Resistor>,
     pub c_out_ff: f64,
     pub triode: Device,
     pub follower: Follower,
@@ -168,11 +174,21 @@ fn check(sizing: &Sizing) -> Result<(), String> {
             return Err(format!("[sizing] {name} must be positive"));
         }
     }
+    let senses = [
+        ("r_sense", sizing.r_sense.as_ref()),
+        ("driver.r_sense", sizing.driver.r_sense.as_ref()),
+    ];
+    let optional = senses
+        .into_iter()
+        .filter_map(|(name, resistor)| resistor.map(|r| (name, r)));
     for (name, resistor) in [
         ("r_load", &sizing.r_load),
         ("driver.r_load", &sizing.driver.r_load),
         ("driver.r_deg", &sizing.driver.r_deg),
-    ] {
+    ]
+    .into_iter()
+    .chain(optional)
+    {
         if !(resistor.l > 0.0 && resistor.series > 0) {
             return Err(format!("[sizing] {name}: L and series must be positive"));
         }

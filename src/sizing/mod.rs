@@ -13,7 +13,7 @@ pub mod table;
 use std::f64::consts::PI;
 use std::path::Path;
 
-use candidate::Sizing;
+use candidate::{Resistor, Sizing};
 use fit::TriodeFit;
 use follower::{FollowerLoop, Window};
 use table::Table;
@@ -100,7 +100,7 @@ pub fn predict_k(block: &Path, corner: &str) -> Result<f64, String> {
     Ok(evaluate(&sizing, &table, corner)?.gain)
 }
 
-fn resistance(table: &Table, corner: &str, resistor: &candidate::Resistor) -> Result<f64, String> {
+fn resistance(table: &Table, corner: &str, resistor: &Resistor) -> Result<f64, String> {
     Ok(resistor.series as f64 * table.resistance(corner, &resistor.model, resistor.l)?)
 }
 
@@ -125,6 +125,20 @@ pub fn distortion_ratio(theta: f64, overdrive: f64) -> f64 {
     1.0 / (x * (2.0 + x).powi(2))
 }
 
+/// Two resistors in parallel
+fn parallel(first: f64, second: f64) -> f64 {
+    first * second / (first + second)
+}
+
+/// A load with its sense resistor across it, as the differential signal sees it
+fn loaded(table: &Table, corner: &str, load: &Resistor, sense: Option<&Resistor>) -> Result<f64, String> {
+    let load = resistance(table, corner, load)?;
+    match sense {
+        Some(sense) => Ok(parallel(load, resistance(table, corner, sense)?)),
+        None => Ok(load),
+    }
+}
+
 /// Degenerated pair, gy = 2 R_load / (R_deg + 2/gm), input source at VDD/2 - VGS
 fn gate_driver(
     sizing: &Sizing,
@@ -141,9 +155,10 @@ fn gate_driver(
             .map_err(|e| format!("driver input: {e}"))?;
     }
     let load = resistance(table, corner, &driver.r_load)?;
+    let split_load = loaded(table, corner, &driver.r_load, driver.r_sense.as_ref())?;
     let degeneration = resistance(table, corner, &driver.r_deg)?;
     figures.driver_gm = input.gm;
-    figures.gy = 2.0 * load / (degeneration + 2.0 / input.gm);
+    figures.gy = 2.0 * split_load / (degeneration + 2.0 / input.gm);
     figures.driver_floor = sizing.vdd - load * driver.tail;
     Ok(())
 }
@@ -455,7 +470,7 @@ fn gain(
         figures.resistance_unit,
         figures.resistance_doubled,
     );
-    figures.r_load = resistance(table, corner, &sizing.r_load)?;
+    figures.r_load = loaded(table, corner, &sizing.r_load, sizing.r_sense.as_ref())?;
     figures.gain = gain_constant(
         figures.r_load,
         figures.product_slope,
@@ -531,6 +546,24 @@ mod tests {
     fn distortion_ratio_by_hand() {
         let alpha = distortion_ratio(0.4, 0.32);
         assert!((alpha - 1.7252).abs() < 1e-3, "{alpha}");
+    }
+
+    // the committed table's res records at tt (5938.03, 10912.7 and 20862.2 Ohm at 5, 10 and 20 um)
+    // fit a = 963.4 Ohm and b = 994.94 Ohm/um, so 5938.1 Ohm at 5 um and 100457 Ohm at 100 um;
+    // in parallel 5938.1 * 100457 / 106395 = 5606.7 Ohm
+    #[test]
+    fn load_across_its_sense_resistor_by_hand() {
+        let table = Table::read(Path::new("sizing/mos.table")).unwrap();
+        let unit = |l: f64| Resistor {
+            model: "res_high_po_0p35".to_string(),
+            l,
+            series: 1,
+        };
+        let alone = loaded(&table, "tt", &unit(5.0), None).unwrap();
+        assert!((alone - 5938.1).abs() < 0.5, "{alone}");
+        let sensed = loaded(&table, "tt", &unit(5.0), Some(&unit(100.0))).unwrap();
+        assert!((sensed - 5606.7).abs() < 1.0, "{sensed}");
+        assert!((parallel(100.0, 300.0) - 75.0).abs() < 1e-9);
     }
 
     #[test]

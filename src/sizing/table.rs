@@ -157,8 +157,10 @@ impl Table {
             "res" => {
                 expect_fields(&name, line, fields, 6)?;
                 let v = numbers(&name, line, &fields[3..])?;
+                // the model may carry the kit's prefix, as the characterisation writes it
+                let model = fields[2].trim_start_matches("sky130_fd_pr__");
                 self.resistor
-                    .entry((fields[1].to_string(), fields[2].to_string()))
+                    .entry((fields[1].to_string(), model.to_string()))
                     .or_default()
                     .push((v[1], v[2]));
             }

@@ -1,0 +1,139 @@
+==================
+Recorded attempts
+==================
+
+A binding row that the design misses gets its attempts written down here, each with what was changed, why, and the figures it reached. A row still missed after three recorded attempts stays in ``signoff/pending`` as unmet with its best figure.
+
+Every figure below is the dc bench (``benches/mbts/dc.sp``, the 13 x 13 surface of Vx and Vy from -0.3 V to 0.3 V) on the schematic netlist, at the nine corners of the specification. The figures of the design as committed come from ``signoff run signoff/mbts_multiplier.toml``. The intermediate steps were run with the same surface and the same corner models on netlists that were not kept, so only their figures are recorded.
+
+Attempt 1: the first complete netlist
+=====================================
+
+The block was built as the architecture plan describes it at the followers' design point (``blocks/mbts_multiplier.toml``): three folded followers with Ib1 = 50 uA and a return sink at each node, CSF_A as the doubled cell with half copies into both outputs, the triode pair at W/L = 4/1 with its body on VBODY = 0.85 V, and the bleed gate driver with 27.5 uA tails. The K tuning loop is not built, so gy is fixed by the driver's load-to-degeneration ratio and full scale follows beta over the corners. The plan leaves the N-bias shifters, the core and gate-level replicas, VCM and the bias network open, and the first netlist filled them in as follows.
+
+- Each N-bias shifter is an lvt pfet follower and a poly resistor to the M1 gate node, whose drop is set by a sink. A quarter-size replica of one shifter and one M1, with its input on a 0.9 V divider tap, is held at the 0.75 V tap by an amplifier that drives every shifter's sink.
+- The gate level is the gate of a diode-connected M5 replica (four 2/1 units in series) at a fixed current, standing on the core replica's node.
+- VCM is a poly divider, and every current comes from IBIAS through lvt mirrors.
+
+The first run missed three rows. Full scale was 141 mV at ff_hot and 143 mV at fs_hot. The nonlinearity reached 3.33 % at fs_hot and 2.70 % at ss_hot, and was just over 2 % at ss_cold and sf_cold. The supply peaked at 1.214 mA at ff_hot. Two faults of the filling-in showed up in the operating points. At 125 C the lvt pfet follower shifts too little, so the sink was off and the core fell to 0.62 V at ff_hot. The copies' idle mismatch (the Ib1 source against the return sink) also drove 10 to 30 uA of common mode into the outputs, which pulled the divider's tap up by 0.15 V and sat the outputs at 1.1 to 1.26 V at the cold corners.
+
+The steps that followed, each rerun at all nine corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - change
+     - full scale, least
+     - nonlinearity, worst
+     - supply, worst
+     - reason
+   * - first netlist, as above
+     - 141 mV (ff_hot)
+     - 3.33 % (fs_hot)
+     - 1.214 mA (ff_hot)
+     -
+   * - output common-mode loop (sense resistors, amplifier, sink on VCM); the shifter resistor driven both ways by a fixed source and the sink; the M1 replica's drain on a pfet diode
+     - 129 mV (ff_hot)
+     - 3.47 % (fs_hot)
+     - 1.274 mA (ff_cold)
+     - outputs at 0.900 V and the core at 0.75 V at every corner
+   * - driver loads from 19.1 um to 22 um (gy up about 15 %); shifter currents from 35 to 20 uA; the VCM divider from 60 to 10 uA
+     - 147 mV (ff_hot)
+     - 3.16 % (fs_hot)
+     - 1.232 mA (ff_cold)
+     - full scale through gy, which leaves the pair's common current alone
+   * - bias mirrors at half the current density; the driver's cascode bias raised (RB from 150 um to 120 um); MP and MPC from 60 to 80 um
+     - 150 mV (ff_hot)
+     - 2.35 % (fs_hot)
+     - 1.238 mA (ff_cold)
+     - the driver's input device left saturation at 125 C, and the floating nfet of CSF_A at the cold peaks (DR-20)
+   * - driver loads 23 um; shifter currents halved again; the gate-level replica from 10 to 5 uA
+     - 155 mV (ff_hot)
+     - 2.48 % (fs_hot)
+     - 1.225 mA (fs_cold)
+     - supply
+   * - shifter and replica devices drawn as equal units (the replica's 0.5 um sink had set a wrong ratio, and the core sat 60 to 140 mV below 0.75 V)
+     - 152 mV (ff_hot)
+     - 2.76 % (fs_hot)
+     - 1.140 mA (ff_hot)
+     - the core at 0.75 V at every corner, so less overdrive in the pair and less common current
+   * - the gate-level replica at 6.25 uA (committed)
+     - 151 mV (ff_hot)
+     - 2.68 % (fs_hot)
+     - 1.155 mA (ff_hot)
+     - between 5 uA (2.15 % at fs_cold) and 7.5 uA (150 mV at ff_hot)
+
+The committed netlist gives, from ``signoff run signoff/mbts_multiplier.toml``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - full scale, mV
+     - 262
+     - 406
+     - 173
+     - 355
+     - 151
+     - 367
+     - 165
+     - 396
+     - 159
+   * - nonlinearity, %
+     - 0.84
+     - 1.47
+     - 1.44
+     - 1.19
+     - 0.82
+     - 1.23
+     - 0.74
+     - 1.89
+     - 2.68
+   * - supply, mA
+     - 1.091
+     - 1.031
+     - 1.056
+     - 1.150
+     - 1.155
+     - 1.031
+     - 1.066
+     - 1.133
+     - 1.150
+   * - K, 1/V
+     - 2.91
+     - 4.53
+     - 1.95
+     - 3.97
+     - 1.69
+     - 4.11
+     - 1.85
+     - 4.41
+     - 1.82
+   * - gain model error, %
+     - 16.3
+     - 15.0
+     - 26.0
+     - 11.1
+     - 21.8
+     - 20.8
+     - 25.1
+     - 8.2
+     - 24.4
+
+Full scale and the supply current now hold at every corner. Two rows are still missed.
+
+- **nonlinearity** at fs_hot, 2.68 % against 2 %. The largest error sits at Vx = +0.3 V and Vy = +0.25 V. It has the same sign at both signs of Vx (at most 2.68 % along Vx = +0.3 V, 2.03 % along -0.3 V, 1.97 % along -0.15 V and 0.27 % along +0.15 V), so it is a term even in Vx times Vy, mostly Vx^2*Vy, and it is larger on the negative side of Vx. That points at the followers' output resistance (DR-11) and at the X path, whose gain from the input to the triode terminals is only about 0.84 at tt. No device of the signal path is out of saturation at that point; the devices nearest their edge there are MRP2, MTG and MDR of the replicas.
+- **gain_model**, the sizing code's K against the bench's, 8 to 26 % high, past 20 % at five corners (26.0 % at ss_hot). The sizing code takes the N-bias shifters as exact. Operating points of the netlist give the X path 0.935 through the pfet follower, 0.94 through the resistor path (the fixed source and the sink load it) and 0.953 through M1, 0.84 in all at tt, where the code has 0.98. The driver's gy comes out within a few per cent once its sense resistors are counted (0.60 to 0.69 simulated, 0.59 to 0.60 predicted). Modelling the shifter's gain, or raising it with longer devices, is the next step. A first try at longer shifter devices raised the X path to 0.88 at tt but left sf_cold with too little shifter current (K fell to 2.95 per V there) and took the nonlinearity past 2 % at ss_cold and sf_cold, so it was not kept.
+
+The next attempt for the nonlinearity is the one the plan gives: the K tuning loop with the triode pair at 3/1, which holds full scale at about 160 mV at every corner, with a better X path gain. The design review's C-1 to C-5 add the output common-mode loop's stability and the Ib1 matching to the same attempt.

@@ -1,15 +1,16 @@
 # inset-bridge
 
-inset-bridge is a Rust library that draws SKY130 analog layout primitives and writes every view of a cell from one cell database: GDS, LEF and a SPICE subcircuit from our own netlister. Its first block will be a four-quadrant multiplier in the modified bridged-triode scheme of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme" (Li and Cha), on a single 1.8 V supply, meant to sit beside an oscillator as a modulator or mixer cell.
+inset-bridge is a Rust library that draws SKY130 analog layout primitives and writes every view of a cell from one cell database: GDS, LEF and a SPICE subcircuit from our own netlister. Its first block is a four-quadrant multiplier in the modified bridged-triode scheme of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme" (Li and Cha), on a single 1.8 V supply, meant to sit beside an oscillator as a modulator or mixer cell.
 
-The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier block itself is not built yet, and its specification rows stay open in `signoff/pending`.
+The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges on the dc rows at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
 
 ## Building and testing
 
 | command | what it does |
 |---|---|
 | `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
-| `make test` | `cargo test`, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
+| `make test` | `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
+| `make characterise` | reruns the device characterisation and rewrites `sizing/mos.table` (about a minute, not part of `make test`) |
 
 `make test` is the test command, and `.ci/run` runs it from a clean clone.
 
@@ -119,11 +120,36 @@ An instance line is its name, one net for each port of the cell in the cell's po
 
 A description is refused, and nothing is written, for an unknown model, a kit other than sky130, a wrong net count, a missing `w` or `l`, an unknown key, a count that is not a positive integer, a size below the limits in the table, a repeated name, an unknown cell, a cell that instantiates itself through any chain, a port that nothing inside its cell uses, a net that reaches only one terminal and is not a port, a name that is not plain, or a block or cell with no devices and no instances. SPICE ignores case and ngspice treats `gnd` as its global ground, so names that differ only in case, a net named gnd, and nets or instances named like the netlister's own inner nets and unit lines are refused as well. Every problem is reported with its cell and line, all at once. `tests/cases/blocks/rejected/` holds one description for each refusal, with the expected error on its first line. The block test (`tests/block.rs`) also runs both accepted cases in `tests/cases/blocks/` through ngspice at tt with the kit's combined library, which fails the test if the simulator refuses a line.
 
+## The multiplier
+
+`blocks/mbts_multiplier.toml` holds the whole block as kit devices and subcells, with its ports in the order VDD VSS XP XN YP YN OUTP OUTN IBIAS. It is the plan's circuit at the followers' design point, with the parts that the plan leaves open filled in.
+
+| part | what is in the netlist |
+|---|---|
+| triode pair | M5 and M6, nfet_01v8_lvt 4/1 as two 2/1 units each, body on VBODY = 0.85 V |
+| followers | `follower_core` (M1 70/0.35 at Ib1 = 50 uA with its return sink, MP 80/0.35 and MN 20/0.35 with cascodes, the shunt driver and the floating class-AB pair); CSF_A is that cell at scale 2 with one loop, CSF_B and CSF_C add a `follower_copy` into OUTN and OUTP, and two unit copies of CSF_A's shunts go into both outputs |
+| N-bias shifters | one for XP and one shared by CSF_B and CSF_C: an lvt pfet follower and a poly resistor whose drop runs either way; a quarter-size replica with an amplifier holds the core at 0.75 V |
+| gate driver | the degenerated lvt pair with cascodes, poly loads (L = 23 um), pfet bleed and a common-mode loop, 27.5 uA tails; gy is fixed at about 0.6 |
+| gate level | a diode-connected M5 replica (four 2/1 units in series) at 6.25 uA on the core replica |
+| outputs | R_L of res_high_po_0p35 (L = 5 um) to VCM; an output common-mode loop pulls VCM down until the outputs sit at 0.9 V |
+| references and bias | a poly divider for 0.75, 0.85 and 0.9 V, and every current from IBIAS through lvt mirrors |
+
+The K tuning loop of the plan is not built, so full scale follows beta over the corners. `signoff run signoff/mbts_multiplier.toml` gives, on the schematic:
+
+| row | limit | tt | worst |
+|---|---|---|---|
+| full_scale | at least 150 mV | 262 mV | 151 mV at ff_hot |
+| nonlinearity | at most 2 % | 0.84 % | 2.68 % at fs_hot (missed) |
+| supply_current | at most 1.2 mA | 1.091 mA | 1.155 mA at ff_hot |
+| gain_model | within 20 % | +16.3 % | +26.0 % at ss_hot (missed) |
+
+`doc/attempts.rst` records how the netlist got there and what the two missed rows need next, and `doc/design_review.rst` holds the review of the plan and of this netlist's departures from it (C-1 to C-5).
+
 ## The multiplier's dc bench
 
 `benches/mbts/dc.sp` sweeps Vx and Vy over the 13 x 13 grid from -0.3 V to 0.3 V in 0.05 V steps. The inputs are driven differentially around VDD/2, IBIAS takes 20 uA from an ideal source tied to ground, and each output carries 100 fF, so the current of the VDD source is the block's own supply current. The deck writes `dc_surface.dat` into its run folder: a header line `vx vy vo isupply`, then one point a line in V, V, V and A, with Vo = v(OUTP) - v(OUTN).
 
-After each run signoff calls `target/release/inset-bridge dc-fit FILE --predicted-k K`, which fits Vo = K*Vx*Vy + Vos by least squares over the whole surface and prints:
+After each run signoff calls `target/release/inset-bridge dc-fit FILE --block blocks/mbts_multiplier.toml --corner CORNER`, which fits Vo = K*Vx*Vy + Vos by least squares over the whole surface, takes the predicted K of that corner from the sizing code, and prints:
 
 | figure | meaning |
 |---|---|
@@ -135,9 +161,9 @@ After each run signoff calls `target/release/inset-bridge dc-fit FILE --predicte
 | gain_k_per_v | fitted K |
 | offset_mv | fitted Vos |
 
-Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. Until the sizing code supplies its prediction, the post command passes the plan's tuned K of 1.778 per V.
+Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. `--predicted-k K` in place of the block and corner takes a given K.
 
-The block's netlist is not written yet, so the bench has run only on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V, which `cargo test` simulates with ngspice.
+`cargo test` also runs the bench with ngspice on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V.
 
 ## Sizing
 
@@ -172,9 +198,11 @@ where c_gate is the Cgg of MP and its copies. The class-AB shunts split a load c
 
 The offset terms are taken at each corner's own idle densities and given at three sigma against the full-scale difference current. The copies are matched to their own shunts. The level term is the M1 of CSF_B against that of CSF_C through G. The Ib1 term is the source and the sink of CSF_B against those of CSF_C, because the shared bias references and the Ib1 error of CSF_A reach both outputs alike.
 
+The committed report of the block is `sizing/report.txt`. It predicts K 8 to 26 % above the dc bench, because it takes the N-bias shifters as exact while the X path gains about 0.84 at tt in simulation (`doc/attempts.rst`).
+
 ### Tests and the synthetic table
 
-Until the characterisation lands, the tests run on `tests/cases/sizing/mos.table`, made by `tests/cases/sizing/synthetic_table.sh` from textbook square-law numbers. Its figures are therefore not kit figures. The follower model is checked against the kit by `tests/cases/sizing/follower_rout.sp`, one unit cell at the candidate's sizes at tt with 0.2 pF from D to ground and 130 fF on the node. The test takes the small-signal values from that run's own operating point and compares the model with the simulated |Z|:
+The block's report runs on the kit's table, `sizing/mos.table`, which `make characterise` writes (see `sizing/README.md`). Most unit tests run on `tests/cases/sizing/mos.table`, made by `tests/cases/sizing/synthetic_table.sh` from textbook square-law numbers, so the test figures are not kit figures. The sense resistors across the loads are tested against the kit's table. The follower model is checked against the kit by `tests/cases/sizing/follower_rout.sp`, one unit cell at the candidate's sizes at tt with 0.2 pF from D to ground and 130 fF on the node. The test takes the small-signal values from that run's own operating point and compares the model with the simulated |Z|:
 
 | frequency | model | ngspice |
 |---|---|---|
