@@ -382,31 +382,24 @@ fn offset(
     let sink = follower::operate(table, corner, &follower.ib1_sink, 1.0, follower.ib1, 0.0)?;
     let (ap, an) = (follower.mp.area(), follower.mn.area());
 
-    // copies of CSF_B and CSF_C, one P and one N into each output
-    let copy_p = mismatch::copy_error(
-        follower.iq,
-        mp.point.gm_per_id,
-        spread(&follower.mp, ap, ap)?,
-    );
-    let copy_n = mismatch::copy_error(
-        follower.iq,
-        mn.point.gm_per_id,
-        spread(&follower.mn, an, an)?,
-    );
-    let copies = 2f64.sqrt() * copy_p.hypot(copy_n);
+    // a P and an N copy into each output, against shunts `ratio` times their size
+    let mut copies_against = |ratio: f64| -> Result<f64, String> {
+        let p = mismatch::copy_error(
+            follower.iq,
+            mp.point.gm_per_id,
+            spread(&follower.mp, ap, ratio * ap)?,
+        );
+        let n = mismatch::copy_error(
+            follower.iq,
+            mn.point.gm_per_id,
+            spread(&follower.mn, an, ratio * an)?,
+        );
+        Ok(2f64.sqrt() * p.hypot(n))
+    };
 
-    // half copies of CSF_A against its doubled shunts, one pair into each output
-    let half_p = mismatch::copy_error(
-        follower.iq,
-        mp.point.gm_per_id,
-        spread(&follower.mp, ap, 2.0 * ap)?,
-    );
-    let half_n = mismatch::copy_error(
-        follower.iq,
-        mn.point.gm_per_id,
-        spread(&follower.mn, an, 2.0 * an)?,
-    );
-    let halves = 2f64.sqrt() * half_p.hypot(half_n);
+    // copies of CSF_B and CSF_C, and the half copies of CSF_A against its doubled shunts
+    let copies = copies_against(1.0)?;
+    let halves = copies_against(2.0)?;
 
     // M1 of CSF_B against M1 of CSF_C, through the triode conductance
     let area1 = follower.m1.area();
