@@ -121,19 +121,22 @@ The committed netlist gives, from ``signoff run signoff/mbts_multiplier.toml``:
      - 4.41
      - 1.82
    * - gain model error, %
-     - 16.3
-     - 15.0
-     - 26.0
-     - 11.1
-     - 21.8
-     - 20.8
-     - 25.1
-     - 8.2
-     - 24.4
+     - +1.3
+     - -1.7
+     - +9.6
+     - -2.7
+     - +7.7
+     - +1.6
+     - +7.6
+     - -4.5
+     - +9.9
 
-Full scale and the supply current now hold at every corner. Two rows are still missed.
+Full scale, the supply current and the gain model now hold at every corner. The nonlinearity is still missed.
 
 - **nonlinearity** at fs_hot, 2.68 % against 2 %. The largest error sits at Vx = +0.3 V and Vy = +0.25 V. It has the same sign at both signs of Vx (at most 2.68 % along Vx = +0.3 V, 2.03 % along -0.3 V, 1.97 % along -0.15 V and 0.27 % along +0.15 V), so it is a term even in Vx times Vy, mostly Vx^2*Vy, and it is larger on the negative side of Vx. That points at the followers' output resistance (DR-11) and at the X path, whose gain from the input to the triode terminals is only about 0.84 at tt. No device of the signal path is out of saturation at that point; the devices nearest their edge there are MRP2, MTG and MDR of the replicas.
-- **gain_model**, the sizing code's K against the bench's, 8 to 26 % high, past 20 % at five corners (26.0 % at ss_hot). The sizing code takes the N-bias shifters as exact. Operating points of the netlist give the X path 0.935 through the pfet follower, 0.94 through the resistor path (the fixed source and the sink load it) and 0.953 through M1, 0.84 in all at tt, where the code has 0.98. The driver's gy comes out within a few per cent once its sense resistors are counted (0.60 to 0.69 simulated, 0.59 to 0.60 predicted). Modelling the shifter's gain, or raising it with longer devices, is the next step. A first try at longer shifter devices raised the X path to 0.88 at tt but left sf_cold with too little shifter current (K fell to 2.95 per V there) and took the nonlinearity past 2 % at ss_cold and sf_cold, so it was not kept.
 
-The next attempt for the nonlinearity is the one the plan gives: the K tuning loop with the triode pair at 3/1, which holds full scale at about 160 mV at every corner, with a better X path gain. The design review's C-1 to C-5 add the output common-mode loop's stability and the Ib1 matching to the same attempt.
+The gain-model row compares the sizing code's K with the bench's. Its first run, with the sense resistors of both loops counted across their loads, predicted K 8 to 26 % high, past 20 % at five corners (26.0 % at ss_hot). The code then took the N-bias shifters as exact, while operating points of the netlist give the X path 0.935 through the pfet follower, 0.94 through the resistor path (the fixed source and the sink load it) and 0.953 through M1 with the followers' loss, 0.84 in all at tt. With the shifter modelled (``[sizing.shifter]``: the follower's gain against its own and its source's gds, and the resistor against the gate node's load, at the drop that puts the core at 0.75 V) the row holds at every corner, from -4.5 to +9.9 %, as in the table above.
+
+The next attempt for the nonlinearity is the one the plan gives: the K tuning loop with the triode pair at 3/1, which holds full scale at about 160 mV at every corner, with a better X path gain. The design review's C-1, C-2 and C-5 add the output common-mode loop's stability, the shifters' range at fs_hot and the Ib1 matching to the same attempt.
+
+One more fault of the bias network turned up while the shifter was modelled. The lvt pfet mirror outputs of 2.5 um and 1.875 um units copy the 20 um PREF diode with 28 to 33 % more current than their width ratio at tt (the shifter's top source gives 12.8 uA for 10 uA, the fixed source 10 uA for 7.5 uA). Drawing every mirror of the PREF and IBIAS families from one 1.25 um unit puts the currents where they were meant, but with the currents as meant full scale falls to 147 mV at ff_hot and the nonlinearity at fs_hot stays at 2.72 % (the same dc surface on that netlist, not kept), so the change waits for the next attempt, where the currents are set again.

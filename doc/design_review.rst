@@ -204,8 +204,8 @@ The covered-by column says what exists today and what does not. Today there is t
    * - C-2
      - The N-bias shifter's range would be too narrow at the skew corners. With a plain M1 of the plan's size the core spans 0.40 V (fs_hot) to 0.95 V (sf_cold) before the resistor's drop, and the drop moves it by about 0.4 V, so fs_hot stops at 0.57 V.
      - high
-     - None needed in the block as built. Its replica loop holds the core between 0.747 and 0.758 V at all nine corners, with the shifter units matched to the replica's (operating points of the committed netlist at Vx = 0 with the dc bench's sources, run once and not kept as a bench); the reviewer's sizes differ from the block's.
-     - The dc bench at all nine corners on the schematic. Not yet: a printed figure of the core level and the loop amplifier's output at every corner.
+     - Not fixed yet. In the block its replica loop holds the core between 0.747 and 0.758 V at all nine corners (operating points of the committed netlist at Vx = 0 with the dc bench's sources, run once and not kept as a bench), but at fs_hot the loop's sink carries only 0.5 uA and at ff_hot 3.2 uA, so the upward range is nearly used up. The sizing code, which now models the shifter, finds it exhausted at both corners (its table takes VGS at one width a length). The lever is a larger fixed source with a larger follower current, as the review proposes.
+     - ``sizing/report.txt`` prints the shifter's drop, follower current and sink current at nine corners. Not yet: the same figures printed by a bench.
    * - C-3
      - The gate replica at constant current gives 0.23 to 0.24 V of overdrive at the four cold corners and 0.38 to 0.39 V at the hot ones, against the plan's 0.32 V. The 4/1 pair alone from ideal terminals at gy = 0.48 then reaches 2.56 to 2.74 % at the cold corners.
      - high

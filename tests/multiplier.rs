@@ -89,6 +89,18 @@ fn compare(path: &Path) {
     same_resistor(driver, "RDEG", &sizing.driver.r_deg);
     let sense = sizing.driver.r_sense.as_ref().expect("the driver senses its common mode");
     same_resistor(driver, "RS5", sense);
+
+    let shifter = sizing.shifter.as_ref().expect("the block has N-bias shifters");
+    for (follower, source, fixed, sink, resistor) in [
+        ("MSX", "MTX", "MUX", "MKX", "RSX"),
+        ("MSN", "MTN", "MUN", "MKN", "RSN"),
+    ] {
+        same_mos(top, follower, &shifter.follower);
+        same_mos(top, source, &shifter.top);
+        same_mos(top, fixed, &shifter.fixed);
+        same_mos(top, sink, &shifter.sink);
+        same_resistor(top, resistor, &shifter.r_shift);
+    }
 }
 
 #[test]

@@ -106,7 +106,24 @@ pub struct Sizing {
     pub driver: Driver,
     pub budget: Budget,
     #[serde(default)]
+    pub shifter: Option<Shifter>,
+    #[serde(default)]
     pub mismatch: BTreeMap<String, MismatchConstants>,
+}
+
+/// N-bias shifter: a pfet follower (body on its source) from the input, then a resistor to the M1
+/// gate node, whose drop a fixed source and the core loop's sink set
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Shifter {
+    pub input_level: f64,
+    pub follower: Device,
+    pub top: Device,
+    pub top_current: f64,
+    pub fixed: Device,
+    pub fixed_current: f64,
+    pub sink: Device,
+    pub r_shift: Resistor,
 }
 
 /// Reads only [sizing]; every other key of the block description belongs to the netlist

@@ -42,6 +42,7 @@ pub struct Figures {
     pub conductance: f64,
     pub product_slope: f64,
     pub gx: f64,
+    pub shift: Option<ShiftPoint>,
     pub gy: f64,
     pub driver_gm: f64,
     pub unit: Option<FollowerLoop>,
@@ -123,6 +124,69 @@ pub fn output_pole(r_load: f64, capacitance: f64) -> f64 {
 pub fn distortion_ratio(theta: f64, overdrive: f64) -> f64 {
     let x = theta * overdrive;
     1.0 / (x * (2.0 + x).powi(2))
+}
+
+/// Operating point and gain of the N-bias shifter at one corner
+#[derive(Clone, Copy, Debug, Default)]
+pub struct ShiftPoint {
+    pub drop: f64,
+    pub follower_current: f64,
+    pub sink_current: f64,
+    pub gain: f64,
+}
+
+/// The follower's source node sees its own gds and that of its current source; the gate node
+/// divides the resistor against the output conductance of the fixed source and the sink
+pub fn shifter_gain(gm: f64, gds: f64, gds_top: f64, resistance: f64, gds_gate_node: f64) -> f64 {
+    gm / (gm + gds + gds_top) / (1.0 + resistance * gds_gate_node)
+}
+
+/// The drop the core loop must set so that the node sits at the core level, and the gain then
+fn shift_point(sizing: &Sizing, shifter: &candidate::Shifter, table: &Table, corner: &str) -> Result<ShiftPoint, String> {
+    let follower = &sizing.follower;
+    let m1 = follower::operate(table, corner, &follower.m1, 1.0, follower.ib1, 0.0)?;
+    let resistance = resistance(table, corner, &shifter.r_shift)?;
+    // the follower's current and the drop settle together: bisect on the current, which the drop
+    // takes from the top source
+    let drop_at = |current: f64| -> Result<f64, String> {
+        let pfet = follower::operate(table, corner, &shifter.follower, 1.0, current, 0.0)?;
+        Ok(shifter.input_level + pfet.point.vgs - sizing.core - m1.point.vgs)
+    };
+    let excess = |current: f64| -> Result<f64, String> {
+        Ok(current - shifter.top_current + drop_at(current)? / resistance)
+    };
+    let mut low = 1.05e-8 * shifter.follower.squares();
+    let mut high = shifter.top_current + shifter.fixed_current;
+    if excess(low)? > 0.0 {
+        return Err("N-bias shifter: its follower would need less current than the table holds".to_string());
+    }
+    for _ in 0..60 {
+        let middle = (low * high).sqrt();
+        if excess(middle)? > 0.0 {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    let current = low;
+    let drop = drop_at(current)?;
+    // a sink current below zero means a rise past the fixed source: the loop is railed with the
+    // sink off, which the report shows as the negative current it would need
+    let sink_current = shifter.fixed_current + drop / resistance;
+    let pfet = follower::operate(table, corner, &shifter.follower, 1.0, current, 0.0)?;
+    let top = follower::operate(table, corner, &shifter.top, 1.0, shifter.top_current, 0.0)?;
+    let fixed = follower::operate(table, corner, &shifter.fixed, 1.0, shifter.fixed_current, 0.0)?;
+    let sink_gds = if sink_current > 0.0 {
+        follower::operate(table, corner, &shifter.sink, 1.0, sink_current, 0.0)?.gds
+    } else {
+        0.0
+    };
+    Ok(ShiftPoint {
+        drop,
+        follower_current: current,
+        sink_current,
+        gain: shifter_gain(pfet.gm, pfet.gds, top.gds, resistance, fixed.gds + sink_gds),
+    })
 }
 
 /// Two resistors in parallel
@@ -451,6 +515,11 @@ fn gain(
     let doubled = follower::cell_loop(table, corner, &sizing.follower, 2.0)
         .map_err(|e| format!("{corner}, CSF_A: {e}"))?;
     figures.gx = unit.gm1 / (unit.gm1 + unit.gds1);
+    if let Some(shifter) = &sizing.shifter {
+        let point = shift_point(sizing, shifter, table, corner).map_err(|e| format!("{corner}: {e}"))?;
+        figures.gx *= point.gain;
+        figures.shift = Some(point);
+    }
     figures.unit = Some(unit);
     figures.resistance_unit = unit.dc_resistance();
     figures.resistance_doubled = doubled.dc_resistance();
@@ -557,6 +626,16 @@ mod tests {
         let sensed = loaded(&table, "tt", &unit(5.0), Some(&unit(100.0))).unwrap();
         assert!((sensed - 5606.7).abs() < 1.0, "{sensed}");
         assert!((parallel(100.0, 300.0) - 75.0).abs() < 1e-9);
+    }
+
+    // 0.27 mS / (0.27 + 0.012 + 0.004 mS) = 0.9441, and 1/(1 + 28 kOhm * 2 uS) = 0.9470,
+    // so 0.8940; without the gate node's load the resistor costs nothing
+    #[test]
+    fn shifter_gain_by_hand() {
+        let gain = shifter_gain(0.27e-3, 0.012e-3, 0.004e-3, 28e3, 2e-6);
+        assert!((gain - 0.8940).abs() < 1e-4, "{gain}");
+        let unloaded = shifter_gain(0.27e-3, 0.012e-3, 0.004e-3, 28e3, 0.0);
+        assert!((unloaded - 0.9441).abs() < 1e-4, "{unloaded}");
     }
 
     #[test]

@@ -113,6 +113,17 @@ fn gain_rows(sheet: &mut Sheet, f: &[Figures]) {
         1,
         |x| x.product_slope * 1e6,
     ));
+    if f.iter().all(|x| x.shift.is_some()) {
+        let shift = |x: &Figures| x.shift.unwrap_or_default();
+        sheet.row(row("N-bias shifter drop (mV)", f, 1, |x| shift(x).drop * 1e3));
+        sheet.row(row("N-bias shifter follower current (uA)", f, 2, |x| {
+            shift(x).follower_current * 1e6
+        }));
+        sheet.row(row("N-bias shifter sink current (uA)", f, 2, |x| {
+            shift(x).sink_current * 1e6
+        }));
+        sheet.row(row("N-bias shifter gain", f, 3, |x| shift(x).gain));
+    }
     sheet.row(row("gx", f, 3, |x| x.gx));
     sheet.row(row("driver input gm (mS)", f, 3, |x| x.driver_gm * 1e3));
     sheet.row(row("gy", f, 3, |x| x.gy));
@@ -338,8 +349,10 @@ const NOTES: &str = "
 notes
 The triode fit uses the tri records at VSB = core - body with 0.1 V of triode margin, and every
 triode current on the surface uses that one fit. G = beta*Vov/(1 + theta*Vov) and K takes the
-product slope beta/(1 + theta*Vov)^2 at Vov = the overdrive. gx = gm1/(gm1 + gds1) with the
-N-bias shifter taken as exact. Follower: 1/(gm1*(1 + T)) with c_node across the node, where
+product slope beta/(1 + theta*Vov)^2 at Vov = the overdrive. gx = gm1/(gm1 + gds1), times the
+N-bias shifter's gain where [sizing.shifter] describes one: gm/(gm + gds + gds_top) of its pfet
+follower over 1 + R*(gds_fixed + gds_sink) of its gate node, at the drop that puts the node at
+the core level. Follower: 1/(gm1*(1 + T)) with c_node across the node, where
 T = rD*a_sf*(gmP + gmN*gm_fp/gm_fn) / ((1 + s*rD*c_comp)*(1 + s*c_gate/gm_sf)), rD from the gds of
 M1 and of the Ib1 source, a_sf = gm/(gm + gds) of SF (body on its source), c_gate the Cgg of MP
 and its copies. Junction capacitance at D and the D-to-node capacitance are not in it.

@@ -141,9 +141,9 @@ The K tuning loop of the plan is not built, so full scale follows beta over the 
 | full_scale | at least 150 mV | 262 mV | 151 mV at ff_hot |
 | nonlinearity | at most 2 % | 0.84 % | 2.68 % at fs_hot (missed) |
 | supply_current | at most 1.2 mA | 1.091 mA | 1.155 mA at ff_hot |
-| gain_model | within 20 % | +16.3 % | +26.0 % at ss_hot (missed) |
+| gain_model | within 20 % | +1.3 % | +9.9 % at fs_hot |
 
-`doc/attempts.rst` records how the netlist got there and what the two missed rows need next, and `doc/design_review.rst` holds the review of the plan and of this netlist's departures from it (C-1 to C-5).
+`doc/attempts.rst` records how the netlist got there and what the missed row needs next, and `doc/design_review.rst` holds the review of the plan and of this netlist's departures from it (C-1 to C-5).
 
 ## The multiplier's dc bench
 
@@ -178,9 +178,11 @@ A relative table path is taken from the folder the command runs in, which is the
 | `core`, `body`, `overdrive` | triode terminals at Vx = 0, VBODY, and the gate level above core + VT (V) |
 | `output_level` | VCM of the output loads (V) |
 | `r_load`, `c_out_ff` | output load (`model`, `l` in um, `series` units) and capacitance per output |
+| `r_sense` | optional: the output common-mode sense resistor on each output, taken across R_L |
 | `triode` | M5 and M6 (`device`, `w`, `l`) |
 | `follower` | unit cell: `ib1`, `iq`, `isf` (A), `c_node_ff`, `c_comp_ff`, and the devices `m1`, `ib1_source`, `ib1_sink`, `mp`, `mn`, `kp`, `kn` (cascodes), `sf`, `floating_p`, `floating_n` |
-| `driver` | gate driver: `input` device, `tail` current, `r_load` and `r_deg` |
+| `driver` | gate driver: `input` device, `tail` current, `r_load`, `r_deg` and optionally its common-mode sense resistor `r_sense` |
+| `shifter` | optional N-bias shifter: `input_level`, the pfet `follower`, its `top` source and `top_current`, the `fixed` source and `fixed_current`, the core loop's `sink` and the resistor `r_shift` |
 | `budget.other` | branches outside the follower cells, `name` and idle `current` each |
 | `mismatch` | per device, `sigma_dvt_mv` and `sigma_dbeta_pct` of a 4/1 pair, used only without `mm` records |
 
@@ -188,7 +190,7 @@ CSF_A is the unit cell with every device doubled. Its half copies have the unit 
 
 ### Models
 
-The triode device is fitted per corner at VSB = core - body to I = beta*[(Vgs - VT)*Vds - Vds^2/2] / (1 + theta*(Vgs - VT)), over the `tri` points that are at least 0.1 V inside triode. With VT fixed the fit is linear in beta and theta, and VT is searched around the extrapolated threshold. The mobility term enters both G = beta*Vov/(1 + theta*Vov) and the product slope beta/(1 + theta*Vov)^2 that K uses, so K = R_L * slope * gx * gy * d. We take gx = gm1/(gm1 + gds1) and the N-bias shifter as exact, and gy = 2 R_load/(R_deg + 2/gm) with the driver's input source at VDD/2 - VGS.
+The triode device is fitted per corner at VSB = core - body to I = beta*[(Vgs - VT)*Vds - Vds^2/2] / (1 + theta*(Vgs - VT)), over the `tri` points that are at least 0.1 V inside triode. With VT fixed the fit is linear in beta and theta, and VT is searched around the extrapolated threshold. The mobility term enters both G = beta*Vov/(1 + theta*Vov) and the product slope beta/(1 + theta*Vov)^2 that K uses, so K = R_L * slope * gx * gy * d. We take gx = gm1/(gm1 + gds1), times the N-bias shifter's gain where `[sizing.shifter]` describes one (its pfet follower against its own gds and its source's, and its resistor against the gate node's load, at the drop that puts the node at the core level), and gy = 2 R_load/(R_deg + 2/gm) with the driver's input source at VDD/2 - VGS.
 
 The follower node is driven by M1's source. The loop senses M1's drain current at D, whose resistance rD comes from the gds of M1 and of the Ib1 source, and drives MP through SF and MN through the floating class-AB pair. Because the pair's sink holds its sum current, E follows GP by gm_fp/gm_fn, which in the kit is well below one. The node then sees
 
@@ -198,7 +200,7 @@ where c_gate is the Cgg of MP and its copies. The class-AB shunts split a load c
 
 The offset terms are taken at each corner's own idle densities and given at three sigma against the full-scale difference current. The copies are matched to their own shunts. The level term is the M1 of CSF_B against that of CSF_C through G. The Ib1 term is the source and the sink of CSF_B against those of CSF_C, because the shared bias references and the Ib1 error of CSF_A reach both outputs alike.
 
-The committed report of the block is `sizing/report.txt`. It predicts K 8 to 26 % above the dc bench, because it takes the N-bias shifters as exact while the X path gains about 0.84 at tt in simulation (`doc/attempts.rst`).
+The committed report of the block is `sizing/report.txt`. Its K lies within -4.5 and +9.9 % of the dc bench's at the nine corners.
 
 ### Tests and the synthetic table
 
