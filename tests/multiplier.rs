@@ -117,3 +117,17 @@ fn a_shunt_drawn_wider_than_sized_is_caught() {
     std::fs::write(&copy, text.replace(drawn, &drawn.replace("w=80", "w=81"))).unwrap();
     assert!(std::panic::catch_unwind(|| compare(&copy)).is_err());
 }
+
+#[test]
+fn committed_report_is_the_current_one() {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
+        .args(["size", BLOCK])
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let committed = std::fs::read_to_string("sizing/report.txt").unwrap();
+    assert!(
+        String::from_utf8_lossy(&output.stdout) == committed,
+        "sizing/report.txt is stale: rerun inset-bridge size {BLOCK} > sizing/report.txt"
+    );
+}
