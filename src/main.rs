@@ -43,21 +43,19 @@ fn netlist(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, Vec<String
     Ok(vec![file])
 }
 
-fn dc_fit(surface: &Path, predicted_k: &str) -> Result<String, Vec<String>> {
-    let predicted_k: f64 = predicted_k
-        .parse()
-        .ok()
-        .filter(|k: &f64| k.is_finite())
-        .ok_or_else(|| vec![format!("--predicted-k '{predicted_k}' is not a number")])?;
+/// The gain-model row compares the fit with a given K, or with the K that the sizing code
+/// predicts at the run's corner
+fn dc_fit(surface: &Path, predicted_k: Result<f64, String>) -> Result<String, Vec<String>> {
+    let predicted_k = predicted_k.map_err(|e| vec![e])?;
     let figures = dcfit::read(surface).map_err(|e| vec![e])?;
     Ok(figures.report(predicted_k))
 }
 
-/// The gain-model row compares the fit with the K that the sizing code predicts at the run's corner
-fn dc_fit_against_sizing(surface: &Path, block: &Path, corner: &str) -> Result<String, Vec<String>> {
-    let predicted_k = sizing::predict_k(block, corner).map_err(|e| vec![e])?;
-    let figures = dcfit::read(surface).map_err(|e| vec![e])?;
-    Ok(figures.report(predicted_k))
+fn given_k(text: &str) -> Result<f64, String> {
+    text.parse()
+        .ok()
+        .filter(|k: &f64| k.is_finite())
+        .ok_or_else(|| format!("--predicted-k '{text}' is not a number"))
 }
 
 fn written(files: Vec<PathBuf>) -> String {
@@ -96,11 +94,12 @@ fn main() -> ExitCode {
         }
         [_, "size", block] => finish(sizing::size(Path::new(block)).map_err(|e| vec![e])),
         [_, "dc-fit", surface, "--predicted-k", k] | [_, "dc-fit", "--predicted-k", k, surface] => {
-            finish(dc_fit(Path::new(surface), k))
+            finish(dc_fit(Path::new(surface), given_k(k)))
         }
-        [_, "dc-fit", surface, "--block", block, "--corner", corner] => finish(
-            dc_fit_against_sizing(Path::new(surface), Path::new(block), corner),
-        ),
+        [_, "dc-fit", surface, "--block", block, "--corner", corner] => finish(dc_fit(
+            Path::new(surface),
+            sizing::predict_k(Path::new(block), corner),
+        )),
         _ => usage(),
     }
 }

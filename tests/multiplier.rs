@@ -36,8 +36,16 @@ fn same_mos(circuit: &Circuit, name: &str, sized: &candidate::Device) {
     let width = unit * drawn.units as f64;
     let length = micrometres(drawn.length.nanometres) * drawn.series as f64;
     assert_eq!(drawn.model.name(), sized.device, "{name}");
-    assert!((width - sized.w).abs() < 1e-6, "{name}: W {width} against {}", sized.w);
-    assert!((length - sized.l).abs() < 1e-6, "{name}: L {length} against {}", sized.l);
+    assert!(
+        (width - sized.w).abs() < 1e-6,
+        "{name}: W {width} against {}",
+        sized.w
+    );
+    assert!(
+        (length - sized.l).abs() < 1e-6,
+        "{name}: L {length} against {}",
+        sized.l
+    );
 }
 
 fn same_resistor(circuit: &Circuit, name: &str, sized: &Resistor) {
@@ -46,7 +54,11 @@ fn same_resistor(circuit: &Circuit, name: &str, sized: &Resistor) {
     assert_eq!(drawn.units, 1, "{name}");
     assert_eq!(drawn.series, sized.series, "{name}");
     let length = micrometres(drawn.length.nanometres);
-    assert!((length - sized.l).abs() < 1e-6, "{name}: L {length} against {}", sized.l);
+    assert!(
+        (length - sized.l).abs() < 1e-6,
+        "{name}: L {length} against {}",
+        sized.l
+    );
 }
 
 fn compare(path: &Path) {
@@ -58,7 +70,10 @@ fn compare(path: &Path) {
     same_mos(top, "M6", &sizing.triode);
     same_resistor(top, "RLP", &sizing.r_load);
     same_resistor(top, "RLN", &sizing.r_load);
-    let sense = sizing.r_sense.as_ref().expect("the outputs carry sense resistors");
+    let sense = sizing
+        .r_sense
+        .as_ref()
+        .expect("the outputs carry sense resistors");
     same_resistor(top, "RCP", sense);
     same_resistor(top, "RCN", sense);
 
@@ -87,10 +102,17 @@ fn compare(path: &Path) {
     same_mos(driver, "MI2", &sizing.driver.input);
     same_resistor(driver, "RL5", &sizing.driver.r_load);
     same_resistor(driver, "RDEG", &sizing.driver.r_deg);
-    let sense = sizing.driver.r_sense.as_ref().expect("the driver senses its common mode");
+    let sense = sizing
+        .driver
+        .r_sense
+        .as_ref()
+        .expect("the driver senses its common mode");
     same_resistor(driver, "RS5", sense);
 
-    let shifter = sizing.shifter.as_ref().expect("the block has N-bias shifters");
+    let shifter = sizing
+        .shifter
+        .as_ref()
+        .expect("the block has N-bias shifters");
     for (follower, source, fixed, sink, resistor) in [
         ("MSX", "MTX", "MUX", "MKX", "RSX"),
         ("MSN", "MTN", "MUN", "MKN", "RSN"),
@@ -124,7 +146,11 @@ fn committed_report_is_the_current_one() {
         .args(["size", BLOCK])
         .output()
         .unwrap();
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
     let committed = std::fs::read_to_string("sizing/report.txt").unwrap();
     assert!(
         String::from_utf8_lossy(&output.stdout) == committed,

@@ -142,23 +142,31 @@ pub fn shifter_gain(gm: f64, gds: f64, gds_top: f64, resistance: f64, gds_gate_n
 }
 
 /// The drop the core loop must set so that the node sits at the core level, and the gain then
-fn shift_point(sizing: &Sizing, shifter: &candidate::Shifter, table: &Table, corner: &str) -> Result<ShiftPoint, String> {
+fn shift_point(
+    sizing: &Sizing,
+    shifter: &candidate::Shifter,
+    table: &Table,
+    corner: &str,
+) -> Result<ShiftPoint, String> {
     let follower = &sizing.follower;
     let m1 = follower::operate(table, corner, &follower.m1, 1.0, follower.ib1, 0.0)?;
     let resistance = resistance(table, corner, &shifter.r_shift)?;
     // the follower's current and the drop settle together: bisect on the current, which the drop
     // takes from the top source
-    let drop_at = |current: f64| -> Result<f64, String> {
+    let follower_at = |current: f64| -> Result<(follower::Operating, f64), String> {
         let pfet = follower::operate(table, corner, &shifter.follower, 1.0, current, 0.0)?;
-        Ok(shifter.input_level + pfet.point.vgs - sizing.core - m1.point.vgs)
+        let drop = shifter.input_level + pfet.point.vgs - sizing.core - m1.point.vgs;
+        Ok((pfet, drop))
     };
     let excess = |current: f64| -> Result<f64, String> {
-        Ok(current - shifter.top_current + drop_at(current)? / resistance)
+        Ok(current - shifter.top_current + follower_at(current)?.1 / resistance)
     };
     let mut low = 1.05e-8 * shifter.follower.squares();
     let mut high = shifter.top_current + shifter.fixed_current;
     if excess(low)? > 0.0 {
-        return Err("N-bias shifter: its follower would need less current than the table holds".to_string());
+        return Err(
+            "N-bias shifter: its follower would need less current than the table holds".to_string(),
+        );
     }
     for _ in 0..60 {
         let middle = (low * high).sqrt();
@@ -169,13 +177,19 @@ fn shift_point(sizing: &Sizing, shifter: &candidate::Shifter, table: &Table, cor
         }
     }
     let current = low;
-    let drop = drop_at(current)?;
+    let (pfet, drop) = follower_at(current)?;
     // a sink current below zero means a rise past the fixed source: the loop is railed with the
     // sink off, which the report shows as the negative current it would need
     let sink_current = shifter.fixed_current + drop / resistance;
-    let pfet = follower::operate(table, corner, &shifter.follower, 1.0, current, 0.0)?;
     let top = follower::operate(table, corner, &shifter.top, 1.0, shifter.top_current, 0.0)?;
-    let fixed = follower::operate(table, corner, &shifter.fixed, 1.0, shifter.fixed_current, 0.0)?;
+    let fixed = follower::operate(
+        table,
+        corner,
+        &shifter.fixed,
+        1.0,
+        shifter.fixed_current,
+        0.0,
+    )?;
     let sink_gds = if sink_current > 0.0 {
         follower::operate(table, corner, &shifter.sink, 1.0, sink_current, 0.0)?.gds
     } else {
@@ -195,7 +209,12 @@ fn parallel(first: f64, second: f64) -> f64 {
 }
 
 /// A load with its sense resistor across it, as the differential signal sees it
-fn loaded(table: &Table, corner: &str, load: &Resistor, sense: Option<&Resistor>) -> Result<f64, String> {
+fn loaded(
+    table: &Table,
+    corner: &str,
+    load: &Resistor,
+    sense: Option<&Resistor>,
+) -> Result<f64, String> {
     let load = resistance(table, corner, load)?;
     match sense {
         Some(sense) => Ok(parallel(load, resistance(table, corner, sense)?)),
@@ -516,7 +535,8 @@ fn gain(
         .map_err(|e| format!("{corner}, CSF_A: {e}"))?;
     figures.gx = unit.gm1 / (unit.gm1 + unit.gds1);
     if let Some(shifter) = &sizing.shifter {
-        let point = shift_point(sizing, shifter, table, corner).map_err(|e| format!("{corner}: {e}"))?;
+        let point =
+            shift_point(sizing, shifter, table, corner).map_err(|e| format!("{corner}: {e}"))?;
         figures.gx *= point.gain;
         figures.shift = Some(point);
     }

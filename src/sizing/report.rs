@@ -115,7 +115,9 @@ fn gain_rows(sheet: &mut Sheet, f: &[Figures]) {
     ));
     if f.iter().all(|x| x.shift.is_some()) {
         let shift = |x: &Figures| x.shift.unwrap_or_default();
-        sheet.row(row("N-bias shifter drop (mV)", f, 1, |x| shift(x).drop * 1e3));
+        sheet.row(row("N-bias shifter drop (mV)", f, 1, |x| {
+            shift(x).drop * 1e3
+        }));
         sheet.row(row("N-bias shifter follower current (uA)", f, 2, |x| {
             shift(x).follower_current * 1e6
         }));
@@ -128,7 +130,9 @@ fn gain_rows(sheet: &mut Sheet, f: &[Figures]) {
     sheet.row(row("driver input gm (mS)", f, 3, |x| x.driver_gm * 1e3));
     sheet.row(row("gy", f, 3, |x| x.gy));
     sheet.row(row("d", f, 3, |x| x.loss));
-    sheet.row(row("R_L across its sense resistor (kOhm)", f, 3, |x| x.r_load * 1e-3));
+    sheet.row(row("R_L across its sense resistor (kOhm)", f, 3, |x| {
+        x.r_load * 1e-3
+    }));
     sheet.row(row("K (1/V)", f, 3, |x| x.gain));
     sheet.row(row("full scale (mV)", f, 1, |x| x.full_scale * 1e3));
 }
