@@ -140,3 +140,186 @@ The gain-model row compares the sizing code's K with the bench's. Its first run,
 The next attempt for the nonlinearity is the one the plan gives: the K tuning loop with the triode pair at 3/1, which holds full scale at about 160 mV at every corner, with a better X path gain. The design review's C-1, C-2 and C-5 add the output common-mode loop's stability, the shifters' range at fs_hot and the Ib1 matching to the same attempt.
 
 One more fault of the bias network turned up while the shifter was modelled. The lvt pfet mirror outputs of 2.5 um and 1.875 um units copy the 20 um PREF diode with 28 to 33 % more current than their width ratio at tt (the shifter's top source gives 12.8 uA for 10 uA, the fixed source 10 uA for 7.5 uA). Drawing every mirror of the PREF and IBIAS families from one 1.25 um unit puts the currents where they were meant, but with the currents as meant full scale falls to 147 mV at ff_hot and the nonlinearity at fs_hot stays at 2.72 % (the same dc surface on that netlist, not kept), so the change waits for the next attempt, where the currents are set again.
+
+Bandwidth from the Vx port
+==========================
+
+The ac bench (``benches/mbts/ac.sp``) drives one port with the other held at 0.3 V DC and 100 fF on each output. On the committed netlist of attempt 1 it gave bandwidth_x of 45 to 73 MHz (least at sf_cold), against the 100 MHz row, while bandwidth_y was 283 to 426 MHz. The X path's pole is the N-bias shifter's: the 12 um poly resistor pair to the M1 gate node, loaded by the gates of every M1.
+
+That netlist also drew no source or drain junctions, because the netlister wrote no ``ad``, ``as``, ``pd`` or ``ps``. The netlister now gives every MOS unit the kit's own convention for them (0.29 um diffusion strips, (nf+1)/2 drain strips and (nf+2)/2 source strips of W/nf each), which adds the junction capacitance that a layout will at least have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - change
+     - bandwidth_x, least
+     - bandwidth_y, least
+     - peaking_y, worst
+     - reason
+   * - attempt 1 netlist, no junctions
+     - 45 MHz (sf_cold)
+     - 283 MHz
+     -
+     - the shifter's resistor pole
+   * - junctions drawn; a 100 um2 pfet capacitor from each X input to its shifted node (CFFX, CFFN)
+     - 114 MHz (sf_cold)
+     - 222 MHz
+     - 5.4 to 7.6 dB
+     - the feed-forward capacitor carries the fast part of Vx past the resistor
+   * - the driver's source capacitors CS1 and CS2 removed, a 6 um2 nfet capacitor on each load node (CL5, CL6)
+     - 114 MHz (sf_cold)
+     - 222 MHz (sf_hot)
+     - 1.8 dB
+     - the capacitors of the degeneration node made a zero near 300 MHz, and the load capacitors put a pole onto it
+   * - the tails drawn as two fingers to halve the source junction
+     - 114 MHz
+     - 223 MHz
+     - 1.9 dB
+     - dropped, because the tails then copy the reference with about 1 % less current and full scale fell to 149 mV at ff_hot (dc bench at ff_hot only)
+   * - one-finger tails, load capacitors 3/2 um (committed)
+     - 114 MHz (sf_cold)
+     - 221 MHz (sf_hot)
+     - 2.1 dB (fs_hot)
+     - full scale back to 151 mV at ff_hot
+
+The committed netlist gives, from ``signoff sim signoff/mbts_multiplier.toml ac dc --schematic``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - bandwidth_x, MHz
+     - 136
+     - 114
+     - 131
+     - 132
+     - 167
+     - 114
+     - 141
+     - 125
+     - 163
+   * - bandwidth_y, MHz
+     - 269
+     - 295
+     - 226
+     - 318
+     - 257
+     - 276
+     - 221
+     - 326
+     - 264
+   * - peaking_y, dB
+     - 1.11
+     - 1.25
+     - 1.42
+     - 0.58
+     - 1.42
+     - 0.00
+     - 0.36
+     - 1.85
+     - 2.10
+   * - output pole, MHz
+     - 164
+     - 153
+     - 137
+     - 198
+     - 175
+     - 174
+     - 155
+     - 169
+     - 150
+   * - sizing's output pole, MHz
+     - 162
+     - 151
+     - 140
+     - 188
+     - 174
+     - 166
+     - 154
+     - 166
+     - 154
+   * - CSF_B at S5, 100 kHz, Ohm
+     - 47
+     - 54
+     - 52
+     - 49
+     - 40
+     - 64
+     - 48
+     - 45
+     - 51
+   * - sizing's unit cell, DC, Ohm
+     - 43
+     - 35
+     - 54
+     - 36
+     - 56
+     - 36
+     - 55
+     - 35
+     - 55
+   * - CSF_B at S5, 100 MHz, Ohm
+     - 485
+     - 489
+     - 682
+     - 406
+     - 559
+     - 487
+     - 667
+     - 414
+     - 547
+   * - sizing's unit cell, 100 MHz, Ohm
+     - 185
+     - 129
+     - 281
+     - 131
+     - 284
+     - 128
+     - 276
+     - 133
+     - 290
+   * - full scale, mV
+     - 262
+     - 406
+     - 173
+     - 355
+     - 151
+     - 367
+     - 165
+     - 396
+     - 159
+   * - nonlinearity, %
+     - 0.84
+     - 1.47
+     - 1.44
+     - 1.19
+     - 0.82
+     - 1.23
+     - 0.74
+     - 1.89
+     - 2.67
+   * - supply, mA
+     - 1.091
+     - 1.031
+     - 1.056
+     - 1.150
+     - 1.155
+     - 1.031
+     - 1.066
+     - 1.133
+     - 1.150
+
+The output pole is the hand calculation of the bandwidth. The sizing code takes the output load across its sense resistor (5.61 kOhm at tt) and 175 fF (the 100 fF load and 75 fF of copies and sense resistors), which gives 1/(2 pi 5.61 kOhm 175 fF) = 162 MHz at tt. The bench drives a differential current into the outputs and finds 5.55 kOhm and 164 MHz, so 174 fF. bandwidth_x at tt, 136 MHz, sits below that pole, and the rest of the X path (the shifter and the followers) acts as one more pole at about 240 MHz. bandwidth_y is above the output pole because the driver's degeneration zero lifts the Y path near 300 MHz, which is also where its peaking comes from.
+
+The followers' output resistance at low frequency agrees with the sizing code within about 10 % at tt and ss_hot, but the code gives 129 to 290 Ohm at 100 MHz where the bench finds 406 to 682 Ohm. The code takes one pole at D and no junctions, and the loop bench shows why it misses. The follower loops have only 23 to 32 degrees of phase margin at the surface corners, so their output impedance peaks below the loop's crossover.

@@ -151,7 +151,7 @@ fn scaled_cells_multiply_their_units() {
             "scaled_nested"
         ]
     );
-    let sink = "D G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1";
+    let sink = "D G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58";
     for (name, count) in [("sink", 2), ("sink_x3", 6), ("sink_x6", 12)] {
         let lines: Vec<String> = units(&found[name], "MN")
             .iter()
@@ -161,7 +161,7 @@ fn scaled_cells_multiply_their_units() {
         assert_eq!(lines, expected, "{name}");
         assert_eq!(found[name].ports, ["D", "G", "VSS"]);
     }
-    let follower = "VDD IN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2";
+    let follower = "VDD IN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16";
     for (name, count, sink) in [("follower", 1, "sink_x3"), ("follower_x2", 2, "sink_x6")] {
         let cell = &found[name];
         assert_eq!(units(cell, "MF").len(), count, "{name}");
@@ -238,7 +238,7 @@ fn series_units_chain_through_inner_nets() {
             assert_eq!(words[1..5], [drain, "G".into(), source, "VSS".into()]);
             assert_eq!(
                 words[5..].join(" "),
-                "sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1"
+                "sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58"
             );
         }
     }
@@ -262,11 +262,11 @@ fn series_units_chain_through_inner_nets() {
     // numbers come back as written
     assert_eq!(
         units(block, "MF")[0].join(" "),
-        "XMF_0 TAP G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 nf=2"
+        "XMF_0 TAP G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84"
     );
     assert_eq!(
         units(block, "MQ")[0].join(" "),
-        "XMQ_0 TAP G VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.350 nf=1"
+        "XMQ_0 TAP G VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.350 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
     );
     assert_eq!(
         units(block, "RW")[2].join(" "),

@@ -95,16 +95,20 @@ fn write_device(device: &Device, factor: u32, text: &mut String) {
                 device.inner_net(branch, position + 1)
             };
             let line = match device.model {
-                Model::Mos(_) => format!(
-                    "X{}_{unit} {from} {} {to} {} {} w={} l={} nf={}\n",
-                    device.name,
-                    device.gate().unwrap(),
-                    device.body(),
-                    device.model.model(),
-                    device.width.as_ref().unwrap().text,
-                    device.length.text,
-                    device.fingers
-                ),
+                Model::Mos(_) => {
+                    let width = device.width.as_ref().unwrap();
+                    format!(
+                        "X{}_{unit} {from} {} {to} {} {} w={} l={} nf={} {}\n",
+                        device.name,
+                        device.gate().unwrap(),
+                        device.body(),
+                        device.model.model(),
+                        width.text,
+                        device.length.text,
+                        device.fingers,
+                        diffusion(width.nanometres, device.fingers)
+                    )
+                }
                 Model::Resistor(_) => format!(
                     "X{}_{unit} {from} {to} {} {} l={}\n",
                     device.name,
@@ -116,5 +120,57 @@ fn write_device(device: &Device, factor: u32, text: &mut String) {
             text.push_str(&line);
             unit += 1;
         }
+    }
+}
+
+/// Drain and source diffusion of a unit, as the kit's schematic symbols give it
+///
+/// Every finger's diffusion is 0.29 um long. The drain takes the inner strips of an even finger
+/// count, so with nf = 2 it has one strip and the source two.
+pub fn diffusion(width_nm: i64, fingers: u32) -> String {
+    const STRIP_NM: i64 = 290;
+    let fingers = i64::from(fingers);
+    let drains = (fingers + 1) / 2;
+    let sources = (fingers + 2) / 2;
+    let finger_nm = width_nm as f64 / fingers as f64;
+    let area = |strips: i64| strips as f64 * finger_nm * STRIP_NM as f64 * 1e-6;
+    let perimeter = |strips: i64| 2.0 * strips as f64 * (finger_nm + STRIP_NM as f64) * 1e-3;
+    format!(
+        "ad={} as={} pd={} ps={}",
+        number(area(drains)),
+        number(area(sources)),
+        number(perimeter(drains)),
+        number(perimeter(sources))
+    )
+}
+
+/// Four decimals, trailing zeros dropped
+fn number(value: f64) -> String {
+    let text = format!("{value:.4}");
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    text.to_string()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::diffusion;
+
+    // by hand: W = 4 um over 2 fingers, 2 um a finger; drain one strip, source two
+    // ad = 2 * 0.29 = 0.58, as = 1.16, pd = 2 * (2 + 0.29) = 4.58, ps = 9.16
+    #[test]
+    fn two_fingers_by_hand() {
+        assert_eq!(diffusion(4000, 2), "ad=0.58 as=1.16 pd=4.58 ps=9.16");
+    }
+
+    // one finger: one strip each side, ad = as = 0.42 * 0.29
+    #[test]
+    fn one_finger_by_hand() {
+        assert_eq!(diffusion(420, 1), "ad=0.1218 as=0.1218 pd=1.42 ps=1.42");
+    }
+
+    // odd count: three fingers have two drain and two source strips
+    #[test]
+    fn three_fingers_by_hand() {
+        assert_eq!(diffusion(3000, 3), "ad=0.58 as=0.58 pd=5.16 ps=5.16");
     }
 }
