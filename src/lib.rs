@@ -6,6 +6,8 @@ pub mod dcfit;
 pub mod describe;
 pub mod device;
 pub mod geometry;
+pub mod loopbreak;
+pub mod loopgain;
 pub mod pattern;
 pub mod primitive;
 pub mod sizing;

@@ -2,7 +2,8 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
-use inset_bridge::{dcfit, describe, primitive, sizing, views};
+use inset_bridge::loopbreak::{self, Probe};
+use inset_bridge::{dcfit, describe, loopgain, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -10,6 +11,10 @@ fn usage() -> ExitCode {
     eprintln!("       inset-bridge size BLOCK.toml");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --block BLOCK.toml --corner CORNER");
+    eprintln!(
+        "       inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB --pin DEVICE:PIN [--pin ...] --probe NAME"
+    );
+    eprintln!("       inset-bridge loop-margin FOLDER LOOP POINT [POINT ...]");
     ExitCode::from(2)
 }
 
@@ -58,6 +63,49 @@ fn given_k(text: &str) -> Result<f64, String> {
         .ok_or_else(|| format!("--predicted-k '{text}' is not a number"))
 }
 
+/// Writes the netlist with one loop broken, and nothing when any name is not found
+fn loop_break(arguments: &[&str]) -> Result<String, Vec<String>> {
+    let (netlist, output, options) = match arguments {
+        [netlist, output, options @ ..] => (netlist, output, options),
+        _ => return Err(vec!["loop-break needs NETLIST and OUTPUT".to_string()]),
+    };
+    let mut top = None;
+    let mut path = None;
+    let mut pins = Vec::new();
+    let mut name = None;
+    let mut rest = options.iter();
+    while let Some(option) = rest.next() {
+        let value = rest
+            .next()
+            .ok_or_else(|| vec![format!("{option} needs a value")])?;
+        match *option {
+            "--top" => top = Some(value.to_string()),
+            "--path" => path = Some(loopbreak::parse_path(value).map_err(|e| vec![e])?),
+            "--pin" => pins.push(loopbreak::parse_pin(value).map_err(|e| vec![e])?),
+            "--probe" => name = Some(value.to_string()),
+            other => return Err(vec![format!("unknown option {other}")]),
+        }
+    }
+    let missing = |what: &str| vec![format!("loop-break needs {what}")];
+    let probe = Probe {
+        top: top.ok_or_else(|| missing("--top"))?,
+        path: path.ok_or_else(|| missing("--path"))?,
+        pins,
+        name: name.ok_or_else(|| missing("--probe"))?,
+    };
+
+    let text = std::fs::read_to_string(netlist).map_err(|e| vec![format!("{netlist}: {e}")])?;
+    let broken =
+        loopbreak::break_loop(&text, &probe).map_err(|e| vec![format!("{netlist}: {e}")])?;
+    std::fs::write(output, &broken.text).map_err(|e| vec![format!("{output}: {e}")])?;
+    Ok(format!(
+        "wrote {output}: {} broken at net {} of {}\n",
+        probe.path.join("/"),
+        broken.net,
+        broken.copies.last().unwrap()
+    ))
+}
+
 fn written(files: Vec<PathBuf>) -> String {
     files
         .iter()
@@ -100,6 +148,11 @@ fn main() -> ExitCode {
             Path::new(surface),
             sizing::predict_k(Path::new(block), corner),
         )),
+        [_, "loop-break", rest @ ..] => finish(loop_break(rest)),
+        [_, "loop-margin", folder, name, points @ ..] => {
+            let points: Vec<String> = points.iter().map(|p| p.to_string()).collect();
+            finish(loopgain::report(Path::new(folder), name, &points))
+        }
         _ => usage(),
     }
 }

@@ -1,0 +1,4 @@
+* refused: continuation with no line before it
++ w=1
+.subckt cell g
+.ends cell

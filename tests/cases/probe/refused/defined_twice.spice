@@ -1,0 +1,10 @@
+* refused: subcircuit cell is defined twice
+.subckt cell g
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends cell
+.subckt cell g
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends cell
+.subckt top g
+XU g cell
+.ends top

@@ -1,0 +1,7 @@
+* refused: the pins are on ground
+.subckt cell g
+XM1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends cell
+.subckt top g
+XU g cell
+.ends top

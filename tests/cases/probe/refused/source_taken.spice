@@ -1,0 +1,8 @@
+* refused: VLOOP_p is already used in cell
+.subckt cell g
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5
+VLOOP_p d 0 0
+.ends cell
+.subckt top g
+XU g cell
+.ends top

@@ -1,0 +1,4 @@
+* refused: XU in top calls missing, which the netlist does not define
+.subckt top g
+XU g missing
+.ends top
