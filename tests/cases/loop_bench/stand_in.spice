@@ -1,0 +1,51 @@
+* Stand-in for the multiplier with the loop bench's instance paths and linear follower loops
+*
+* Each loop runs from D through the shunt to S (unity gain, pole at 159 MHz) and back to D
+* through GR into RD (gain loopgain, pole at 15.9 MHz), so T(0) = loopgain.
+
+.subckt shunt drain gate source body
+GS drain source gate 0 1m
+RB body source 1g
+.ends shunt
+
+.subckt shunt_half drain gate source body
+GS drain source gate 0 0.5m
+RB body source 1g
+.ends shunt_half
+
+.subckt stand_core VSS
+XMSF_0 VSS D S VSS shunt
+RS S VSS 1k
+CS S VSS 1p
+GR D VSS S VSS {loopgain/10k}
+RD D VSS 10k
+CD D VSS 1p
+.ends stand_core
+
+.subckt stand_core_x2 VSS
+XMSF_0 VSS D S VSS shunt_half
+XMSF_1 VSS D S VSS shunt_half
+RS S VSS 1k
+CS S VSS 1p
+GR D VSS S VSS {loopgain/10k}
+RD D VSS 10k
+CD D VSS 1p
+.ends stand_core_x2
+
+.subckt stand_follower VSS
+XCORE VSS stand_core
+.ends stand_follower
+
+.subckt mbts_multiplier VDD VSS XP XN YP YN OUTP OUTN IBIAS
+XCSFA VSS stand_core_x2
+XCSFB VSS stand_follower
+XCSFC VSS stand_follower
+RXP XP VSS 10k
+RXN XN VSS 10k
+RYP YP VSS 10k
+RYN YN VSS 10k
+ROP OUTP VSS 10k
+RON OUTN VSS 10k
+RIB IBIAS VSS 10k
+RDD VDD VSS 10k
+.ends mbts_multiplier

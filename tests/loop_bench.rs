@@ -1,0 +1,279 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use inset_bridge::loopgain::{Complex, Crossing, crossings, least_margin};
+
+const BENCH: &str = "benches/mbts/loop.sh";
+const STAND_IN: &str = "tests/cases/loop_bench/stand_in.spice";
+const LOOPS: [&str; 3] = ["csfa", "csfb", "csfc"];
+const POINTS: [&str; 5] = ["idle", "pp", "np", "nn", "pn"];
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("loop_bench")
+        .join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Runs the bench as signoff does, from the project's root, on `netlist` with `header`
+fn bench(folder: &Path, netlist: &Path, header: &str, points: &[&str]) -> Output {
+    let header_file = folder.join("header.spice");
+    std::fs::write(&header_file, header).unwrap();
+    Command::new(BENCH)
+        .args(points)
+        .env("SIGNOFF_DIR", folder)
+        .env("SIGNOFF_NETLIST", netlist)
+        .env("SIGNOFF_HEADER", &header_file)
+        .env("INSET_BRIDGE", env!("CARGO_BIN_EXE_inset-bridge"))
+        .output()
+        .unwrap()
+}
+
+fn printed(stdout: &str, name: &str) -> f64 {
+    stdout
+        .lines()
+        .find_map(|line| line.strip_prefix(&format!("{name} = ")))
+        .unwrap_or_else(|| panic!("{name} not printed in '{stdout}'"))
+        .parse()
+        .unwrap()
+}
+
+fn stand_in_header(loop_gain: f64) -> String {
+    format!("* stand-in header\n.param vdd = 1.8\n.param loopgain = {loop_gain}\n")
+}
+
+// T = 100 / ((1 + jf/15.915 MHz)(1 + jf/159.15 MHz)): u = (f/15.915 MHz)^2 solves
+// (1 + u)(1 + u/100) = 1e4, so u = 950.7, the crossover is 490.7 MHz and the margin
+// 180 - atan(30.83) - atan(3.083) = 19.83 degrees
+#[test]
+fn stand_in_loops_match_the_hand_calculation_at_every_point() {
+    let folder = scratch("stand_in");
+    let output = bench(&folder, Path::new(STAND_IN), &stand_in_header(100.0), &[]);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert_eq!(stdout.lines().count(), 33, "{stdout}");
+    for name in LOOPS {
+        for point in POINTS {
+            let crossover = printed(&stdout, &format!("{name}_{point}_ugf_mhz"));
+            let margin = printed(&stdout, &format!("{name}_{point}_pm_deg"));
+            assert!((crossover / 490.7 - 1.0).abs() < 0.005, "{stdout}");
+            assert!((margin - 19.83).abs() < 0.1, "{stdout}");
+        }
+        let least = printed(&stdout, &format!("{name}_min_pm_deg"));
+        assert!((least - 19.83).abs() < 0.1, "{stdout}");
+    }
+}
+
+#[test]
+fn stand_in_below_unity_fails_for_every_loop() {
+    let folder = scratch("below_unity");
+    let output = bench(
+        &folder,
+        Path::new(STAND_IN),
+        &stand_in_header(0.5),
+        &["idle"],
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "accepted");
+    for name in LOOPS {
+        assert!(
+            stderr.contains(&format!("{name}_idle_v.dat and"))
+                && stderr.contains("no unity crossing"),
+            "{stderr}"
+        );
+    }
+    assert!(
+        output.stdout.is_empty(),
+        "{}",
+        String::from_utf8_lossy(&output.stdout)
+    );
+}
+
+#[test]
+fn failed_run_fails() {
+    // without vdd the supply of the deck cannot be read
+    let folder = scratch("failed_run");
+    let output = bench(
+        &folder,
+        Path::new(STAND_IN),
+        "* stand-in header\n.param loopgain = 100\n",
+        &["idle"],
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "accepted");
+    assert!(stderr.contains("loop_idle"), "{stderr}");
+    assert!(output.stdout.is_empty());
+}
+
+#[test]
+fn missing_netlist_and_unknown_point_fail() {
+    let folder = scratch("missing_netlist");
+    let output = bench(
+        &folder,
+        &folder.join("no_such.spice"),
+        &stand_in_header(100.0),
+        &[],
+    );
+    assert!(!output.status.success(), "accepted");
+    assert!(output.stdout.is_empty());
+
+    let folder = scratch("unknown_point");
+    let output = bench(
+        &folder,
+        Path::new(STAND_IN),
+        &stand_in_header(100.0),
+        &["idle", "zero"],
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "accepted");
+    assert!(stderr.contains("unknown point 'zero'"), "{stderr}");
+}
+
+/// Columns of a wrdata file after the frequency, as complex pairs
+fn read_columns(path: &Path, count: usize) -> (Vec<f64>, Vec<Vec<Complex>>) {
+    let text = std::fs::read_to_string(path).unwrap();
+    let mut frequency = Vec::new();
+    let mut columns = vec![Vec::new(); count];
+    for line in text.lines().skip(1).filter(|l| !l.trim().is_empty()) {
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|w| w.parse().unwrap())
+            .collect();
+        assert_eq!(values.len(), 1 + 2 * count, "{}: {line}", path.display());
+        frequency.push(values[0]);
+        for (k, column) in columns.iter_mut().enumerate() {
+            column.push(Complex::new(values[1 + 2 * k], values[2 + 2 * k]));
+        }
+    }
+    (frequency, columns)
+}
+
+fn least(frequency: &[f64], gain: &[Complex]) -> Crossing {
+    least_margin(&crossings(frequency, gain).unwrap()).unwrap()
+}
+
+// The same loop broken at the same gate the classic way: 1 GH from D to the gate holds the dc
+// point, and an ac source drives the gate through 1 F. The gate's own load, which the break takes
+// off D, goes back as T = -v(D)/v(gate) / (1 + Z_D * Y_gate), with Y_gate from the current of the
+// drive and Z_D from a current into D with the gate held. This needs no part of Tian's formula.
+#[test]
+fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(library.is_file(), "{} is missing", library.display());
+
+    let folder = scratch("lc_break");
+    let netlist = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
+        .args(["netlist", "blocks/mbts_multiplier.toml"])
+        .arg(&folder)
+        .output()
+        .unwrap();
+    assert!(
+        netlist.status.success(),
+        "{}",
+        String::from_utf8_lossy(&netlist.stderr)
+    );
+    std::fs::write(
+        folder.join(".spiceinit"),
+        "set ngbehavior=hsa\nset ng_nomodcheck\n",
+    )
+    .unwrap();
+    let header = format!(
+        "* tt\n.lib {} tt\n.temp 27\n.param vdd=1.8\n",
+        library.display()
+    );
+
+    // Tian: the bench itself at the least-margin point of CSF_B
+    let output = bench(
+        &folder,
+        &folder.join("mbts_multiplier.spice"),
+        &header,
+        &["nn"],
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let tian_crossover = printed(&stdout, "csfb_nn_ugf_mhz");
+    let tian_margin = printed(&stdout, "csfb_nn_pm_deg");
+
+    // the L/C break in place of CSF_B's probe source, in the bench's own deck
+    let probed = std::fs::read_to_string(folder.join("probed.spice")).unwrap();
+    let probe = "VLOOP_csfb D D_csfb dc 0 ac 0";
+    assert_eq!(probed.matches(probe).count(), 1);
+    let broken = probed.replace(
+        probe,
+        "LBRK_csfb D D_csfb 1g\nCBRK_csfb D_csfb T_csfb 1\nVT_csfb T_csfb 0 dc 0 ac 0",
+    );
+    std::fs::write(folder.join("lc_break.spice"), broken).unwrap();
+    let deck = std::fs::read_to_string(folder.join("loop_nn.sp")).unwrap();
+    let circuit = deck.split(".control").next().unwrap().replace(
+        &format!("{}/probed.spice", folder.display()),
+        &format!("{}/lc_break.spice", folder.display()),
+    );
+    assert!(circuit.contains("lc_break.spice"));
+    let core = "xdut.xcsfb.xcore";
+    let control = format!(
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt = 10\n\
+         alter @v.{core}.vt_csfb[acmag] = 1\nac dec 40 1e3 1e11\n\
+         wrdata lc_gate.dat v({core}.d) v({core}.d_csfb) i(v.{core}.vt_csfb)\ndestroy all\n\
+         alter @v.{core}.vt_csfb[acmag] = 0\nalter @i.{core}.iloop_csfb[acmag] = 1\n\
+         ac dec 40 1e3 1e11\nwrdata lc_drain.dat v({core}.d)\n.endc\n.end\n"
+    );
+    std::fs::write(folder.join("lc_nn.sp"), circuit + &control).unwrap();
+    let run = Command::new("ngspice")
+        .args(["-b", "lc_nn.sp"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice is needed for this test");
+    let log =
+        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
+    assert!(
+        run.status.success() && !log.to_lowercase().contains("error"),
+        "{log}"
+    );
+
+    let (frequency, gate_run) = read_columns(&folder.join("lc_gate.dat"), 3);
+    let (drain_frequency, drain_run) = read_columns(&folder.join("lc_drain.dat"), 1);
+    assert_eq!(frequency, drain_frequency);
+    let one = Complex::new(1.0, 0.0);
+    let minus = Complex::new(-1.0, 0.0);
+    let mut unloaded = Vec::new();
+    let mut loaded = Vec::new();
+    for i in 0..frequency.len() {
+        let (drain, gate, drive) = (gate_run[0][i], gate_run[1][i], gate_run[2][i]);
+        let open = minus * drain / gate;
+        let gate_admittance = minus * drive / gate;
+        unloaded.push(open);
+        loaded.push(open / (one + drain_run[0][i] * gate_admittance));
+    }
+    let lc = least(&frequency, &loaded);
+    let bare = least(&frequency, &unloaded);
+    println!(
+        "csfb nn at tt: Tian {tian_crossover:.2} MHz {tian_margin:.2} degrees, \
+         L/C break {:.2} MHz {:.2} degrees, without the gate's load {:.2} MHz {:.2} degrees",
+        lc.frequency / 1e6,
+        lc.margin_deg,
+        bare.frequency / 1e6,
+        bare.margin_deg
+    );
+    assert!(
+        (lc.frequency / 1e6 / tian_crossover - 1.0).abs() < 0.01,
+        "{} MHz against {tian_crossover} MHz",
+        lc.frequency / 1e6
+    );
+    assert!(
+        (lc.margin_deg - tian_margin).abs() < 0.5,
+        "{} degrees against {tian_margin} degrees",
+        lc.margin_deg
+    );
+}
