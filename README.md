@@ -165,6 +165,42 @@ Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command
 
 `cargo test` also runs the bench with ngspice on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V.
 
+## The multiplier's loop bench
+
+Every folded follower closes a local loop around its node. M1 senses the node at its source, its drain D drives the gate of the shunt driver SF, and SF's source GP drives MP directly and MN through the floating pair, which return current to the node. `benches/mbts/loop.sh` breaks that loop at the gate of SF in each of the three followers (XCSFA, XCSFB/XCORE and XCSFC/XCORE) and measures its gain by Tian's method with the whole block around it. It runs five points: idle (Vx = Vy = 0) and the four corners of the surface at +/-0.3 V, named pp, np, nn and pn after the signs of Vx and Vy. Supply, bias and output load are those of the dc bench. signoff runs the script once a corner as the `loop` bench. The script reads SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER as signoff sets them and calls `target/release/inset-bridge` unless INSET_BRIDGE names another build. With those set by hand, `benches/mbts/loop.sh nn` runs a single point.
+
+Two subcommands do the work. `inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB --pin DEVICE:PIN [--pin ...] --probe NAME` copies the subcircuits along the instance path under new names (CELL_NAME), so every other instance keeps its loop, and in the last copy moves the given pins onto a new net. A 0 V source VLOOP_NAME from the old net to the new one and a current source ILOOP_NAME from ground into the old net join the two again, both at ac 0. It refuses a path, device or pin that is not there, pins on different nets or on ground, and a name that is already taken, and it then writes nothing. The bench makes two ac runs a loop from 1 kHz to 100 GHz, one with VLOOP at ac 1 and one with ILOOP at ac 1, and writes the old net's voltage and VLOOP's current to NAME_POINT_v.dat and NAME_POINT_i.dat. `inset-bridge loop-margin FOLDER NAME POINT [POINT ...]` combines each pair into
+
+    T = -1 / (1 - 1 / (2*(Ip1*Vp2 - Vp1*Ip2) + Vp1 + Ip2))
+
+finds every crossing of |T| = 1, interpolating in log frequency, and prints:
+
+| figure | meaning |
+|---|---|
+| NAME_POINT_pm_deg | least phase margin over the crossings at that point |
+| NAME_POINT_ugf_mhz | crossover of that crossing |
+| NAME_min_pm_deg | least phase margin over the points |
+
+A loop that never reaches unity, is still above it at 100 GHz, or starts with more than 90 degrees of phase at 1 kHz fails with its files named, as does a missing, empty or garbled run, and nothing is printed for that loop. The script also fails when ngspice exits non-zero or its log reports an error.
+
+`signoff sim signoff/mbts_multiplier.toml loop --schematic` gives the least phase margin of each follower in degrees, with its point and crossover:
+
+| corner | CSF_A | CSF_B | CSF_C |
+|---|---|---|---|
+| tt | 42.9 at pp and pn, 280 MHz | 27.5 at nn, 306 MHz | 27.5 at np, 306 MHz |
+| ss_cold | 39.3 at pp and pn, 293 MHz | 25.0 at nn, 325 MHz | 25.0 at np, 325 MHz |
+| ss_hot | 48.3 at pp and pn, 226 MHz | 32.2 at nn, 246 MHz | 32.2 at np, 246 MHz |
+| ff_cold | 36.6 at pp and pn, 333 MHz | 22.8 at nn, 364 MHz | 22.8 at np, 364 MHz |
+| ff_hot | 49.3 at pp and pn, 236 MHz | 30.6 at nn, 259 MHz | 30.6 at np, 259 MHz |
+| sf_cold | 40.9 at pp and pn, 298 MHz | 24.4 at nn, 330 MHz | 24.4 at np, 330 MHz |
+| sf_hot | 48.8 at pp and pn, 222 MHz | 32.0 at nn, 243 MHz | 32.0 at np, 243 MHz |
+| fs_cold | 39.5 at pp and pn, 335 MHz | 23.4 at nn, 362 MHz | 23.4 at np, 362 MHz |
+| fs_hot | 49.0 at pp and pn, 241 MHz | 30.8 at nn, 263 MHz | 30.8 at np, 263 MHz |
+
+At idle CSF_A has 64 to 75 degrees at 161 to 203 MHz, and CSF_B and CSF_C have 47 to 63 degrees at 171 to 213 MHz. CSF_A's loop follows Vx alone, and CSF_C at one point is CSF_B at the point with Vy reversed. Every sweep has exactly one crossing. At its least point CSF_B and CSF_C stay below 45 degrees at every corner, and CSF_A at tt and the four cold corners. The rows are stretch rows without a limit, so they gate nothing yet.
+
+As a second method, `tian_matches_an_lc_break_on_the_multiplier_at_tt` in `tests/loop_bench.rs` breaks CSF_B at the same gate the classic way, with 1 GH from D to the gate for the dc point and an ac source through 1 F. The L/C break takes the gate's own load off D, so it is put back as T = T_LC / (1 + Z_D * Y_gate), with Y_gate from the drive current and Z_D from a current into D with the gate held. At nn and tt Tian gives 305.63 MHz and 27.46 degrees, the L/C break 305.75 MHz and 27.47 degrees, and the bare L/C break, which leaves D without the gate's load, 344.0 MHz and 27.93 degrees (`cargo test --release --test loop_bench tian_matches -- --nocapture`). The other tests of that file run the script on `tests/cases/loop_bench/stand_in.spice`, which has the block's instance paths around linear two-pole loops. At a loop gain of 100 every loop and point must match the hand calculation of 490.7 MHz and 19.83 degrees, and at 0.5 the script must fail. `tests/loopgain.rs` checks loop-margin on a two-pole loop of behavioural transconductors against its own hand calculation.
+
 ## Sizing
 
 `inset-bridge size BLOCK.toml` turns a candidate design into numbers before anything is simulated. It reads only the `[sizing]` table of a block description, and the device table named there, and prints one column per corner (tt, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot) and one row per figure: the triode fit, gate level, G, gx, gy, d, R_L, K and full scale, the followers' loop and output resistance, the triode margin of (7), alpha of (11), the mismatch terms (13) and (16), the triode and follower currents over the DC surface, the level windows at peak current, the poles, the supply current and the four offset terms. The equations are those of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme", section 2 and section 3.1. A negative margin is printed as it is and marked with a star. Under the table, each figure with a specification row (full scale, supply current, offset) gets its worst corner. The report goes to stdout and its first line names the command, so `inset-bridge size blocks/mbts_multiplier.toml > sizing/report.txt` is the committed form. `inset_bridge::sizing::predict_k(block, corner)` returns the same K for the dc bench.
@@ -217,12 +253,14 @@ The block's report runs on the kit's table, `sizing/mos.table`, which `make char
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `block`, `views`, `sizing`, and `dcfit` for the dc bench |
+| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `block`, `views`, `sizing`, `dcfit` for the dc bench, and `loopbreak` and `loopgain` for the loop bench |
 | `blocks/` | block descriptions |
 | `sizing/` | the characterisation deck, its runner and check, and the device table they generate |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
 | `tests/cases/blocks/` | block test descriptions and rejected ones |
 | `tests/cases/dcfit/` | dc surfaces for `dc-fit`, written by `make_cases.sh`, and the ideal multiplier stand-in |
+| `tests/cases/probe/` | small loops for `loop-break` and `loop-margin`, and refused netlists |
+| `tests/cases/loop_bench/` | the stand-in multiplier for the loop bench |
 | `tests/cases/sizing/` | the sizing candidate, the synthetic device table with its script, bad tables and the follower deck |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice benches that signoff runs |
