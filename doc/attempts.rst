@@ -4,7 +4,7 @@ Recorded attempts
 
 A binding row that the design misses gets its attempts written down here, each with what was changed, why, and the figures it reached. A row still missed after three recorded attempts stays in ``signoff/pending`` as unmet with its best figure.
 
-Every figure below is the dc bench (``benches/mbts/dc.sp``, the 13 x 13 surface of Vx and Vy from -0.3 V to 0.3 V) on the schematic netlist, at the nine corners of the specification. The figures of the design as committed come from ``signoff run signoff/mbts_multiplier.toml``. The intermediate steps were run with the same surface and the same corner models on netlists that were not kept, so only their figures are recorded.
+The figures below are on the schematic netlist at the nine corners of the specification. The dc bench (``benches/mbts/dc.sp``) sweeps the 13 x 13 surface of Vx and Vy from -0.3 V to 0.3 V. The last netlist of each section was run with ``signoff run`` or ``signoff sim``, as its table says. The intermediate steps were run with the same surface and the same corner models on netlists that were not kept, so only their figures are recorded.
 
 Attempt 1: the first complete netlist
 =====================================
@@ -58,13 +58,13 @@ The steps that followed, each rerun at all nine corners:
      - 2.76 % (fs_hot)
      - 1.140 mA (ff_hot)
      - the core at 0.75 V at every corner, so less overdrive in the pair and less common current
-   * - the gate-level replica at 6.25 uA (committed)
+   * - the gate-level replica at 6.25 uA (kept)
      - 151 mV (ff_hot)
      - 2.68 % (fs_hot)
      - 1.155 mA (ff_hot)
      - between 5 uA (2.15 % at fs_cold) and 7.5 uA (150 mV at ff_hot)
 
-The committed netlist gives, from ``signoff run signoff/mbts_multiplier.toml``:
+The netlist of attempt 1 as kept gave, from ``signoff run signoff/mbts_multiplier.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ One more fault of the bias network turned up while the shifter was modelled. The
 Bandwidth from the Vx port
 ==========================
 
-The ac bench (``benches/mbts/ac.sp``) drives one port with the other held at 0.3 V DC and 100 fF on each output. On the committed netlist of attempt 1 it gave bandwidth_x of 45 to 73 MHz (least at sf_cold), against the 100 MHz row, while bandwidth_y was 283 to 426 MHz. The X path's pole is the N-bias shifter's: the 12 um poly resistor pair to the M1 gate node, loaded by the gates of every M1.
+The ac bench (``benches/mbts/ac.sp``) drives one port with the other held at 0.3 V DC and 100 fF on each output. On the netlist of attempt 1 it gave bandwidth_x of 45 to 73 MHz (least at sf_cold), against the 100 MHz row, while bandwidth_y was 283 to 426 MHz. The X path's pole is the N-bias shifter's: the 12 um poly resistor pair to the M1 gate node, loaded by the gates of every M1.
 
 That netlist also drew no source or drain junctions, because the netlister wrote no ``ad``, ``as``, ``pd`` or ``ps``. The netlister now gives every MOS unit the kit's own convention for them (0.29 um diffusion strips, (nf+1)/2 drain strips and (nf+2)/2 source strips of W/nf each), which adds the junction capacitance that a layout will at least have.
 
@@ -177,13 +177,13 @@ That netlist also drew no source or drain junctions, because the netlister wrote
      - 223 MHz
      - 1.9 dB
      - dropped, because the tails then copy the reference with about 1 % less current and full scale fell to 149 mV at ff_hot (dc bench at ff_hot only)
-   * - one-finger tails, load capacitors 3/2 um (committed)
+   * - one-finger tails, load capacitors 3/2 um (kept)
      - 114 MHz (sf_cold)
      - 221 MHz (sf_hot)
      - 2.1 dB (fs_hot)
      - full scale back to 151 mV at ff_hot
 
-The committed netlist gives, from ``signoff sim signoff/mbts_multiplier.toml ac dc --schematic``:
+That netlist gave, from ``signoff sim signoff/mbts_multiplier.toml ac dc --schematic``:
 
 .. list-table::
    :header-rows: 1
@@ -323,3 +323,176 @@ The committed netlist gives, from ``signoff sim signoff/mbts_multiplier.toml ac 
 The output pole is the hand calculation of the bandwidth. The sizing code takes the output load across its sense resistor (5.61 kOhm at tt) and 175 fF (the 100 fF load and 75 fF of copies and sense resistors), which gives 1/(2 pi 5.61 kOhm 175 fF) = 162 MHz at tt. The bench drives a differential current into the outputs and finds 5.55 kOhm and 164 MHz, so 174 fF. bandwidth_x at tt, 136 MHz, sits below that pole, and the rest of the X path (the shifter and the followers) acts as one more pole at about 240 MHz. bandwidth_y is above the output pole because the driver's degeneration zero lifts the Y path near 300 MHz, which is also where its peaking comes from.
 
 The followers' output resistance at low frequency agrees with the sizing code within about 10 % at tt and ss_hot, but the code gives 129 to 290 Ohm at 100 MHz where the bench finds 406 to 682 Ohm. The code takes one pole at D and no junctions, and the loop bench shows why it misses. The follower loops have only 23 to 32 degrees of phase margin at the surface corners, so their output impedance peaks below the loop's crossover.
+
+Follower loop margin
+====================
+
+The loop bench (``benches/mbts/loop.sh``) breaks each follower's loop at the gate of its shunt driver MSF and gives the loop gain by Tian's method at idle and at the four corners of the surface. On the netlist with junctions it finds 37 to 54 degrees at idle and 16 to 27 degrees at the surface corners, least at ff_cold and fs_cold (CSF_B at Vx = Vy = -0.3 V, 16.3 degrees at 353 MHz). At that point MP carries 79 uA, MN 5 uA, and MSF runs at 73 uA where the sizing took 30 uA, because the NBB mirror copies a 1.5 um diode into 6 um units. The class-AB shunts raise the loop gain from 26 dB at idle to 38 dB there, while the poles beyond D stay where they are.
+
+A 50 fF capacitor added at one node at a time (CSF_B, ff_cold, Vx = Vy = -0.3 V) shows no single second pole. The margin falls by 4.5 degrees for PD, 4.1 for S5, 2.3 for GP, 2.2 for E and 1.4 for ND, and rises by 3.6 degrees for D.
+
+The attempts below were each run with the loop bench at ff_cold only, and the ones that changed the signal path also with the ac bench at all nine corners. None was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - change
+     - CSF_B idle
+     - CSF_B least
+     - outcome
+   * - netlist with junctions, as kept above
+     - 49.5 deg, 204 MHz
+     - 16.3 deg
+     - CSF_A 45.5 and 19.4 deg
+   * - CD doubled (10/5)
+     - 68.0 deg, 144 MHz
+     - 28.7 deg
+     - bandwidth_x falls to 74 MHz at sf_cold, because above the crossover the node is held by M1 alone
+   * - CN doubled (14/5)
+     - 56.7 deg, 190 MHz
+     - 20.0 deg
+     - more loop gain near the crossover at the peaks
+   * - CN halved (3.5/5)
+     - 45.7 deg, 213 MHz
+     - 14.8 deg
+     - worse at idle and at the peaks
+   * - MSE doubled (the shunt driver's current)
+     - 82.3 deg, 106 MHz
+     - 22.2 deg
+     - costs about 120 uA of supply in the four units, and the peaks gain only 6 degrees
+   * - CGE halved (20/2), then quartered (10/2)
+     - 56.8 and 60.0 deg
+     - 18.3 and 20.5 deg
+     - the point where MN carries the peak falls from 47.6 to 38.8 and 27.1 deg
+   * - MP, MPC, MN and MNC 1.5 times wider at L = 0.5 um
+     - 32.4 deg
+     - 6.5 deg
+     - bandwidth_x 154 MHz by peaking, and the offset at tt only from -27.7 to 21.0 % to -23.6 to 18.1 % (30 seeds)
+   * - source resistors under MP, MN and their copies (res_high_po_0p35, 3.5 kOhm, then 1.46 kOhm)
+     -
+     -
+     - the shunts idle at 15 and 10 uA (then 20 and 14 uA), CSF_B rises to 112 to 183 Ohm and bandwidth_x falls to 26 to 48 MHz
+
+The plan's own remedy is still open. The loop gain follows the load current through the shunts, while the poles beyond D sit on fixed currents, so either those poles get a current that follows the load or the compensation must track it. Every change above that was cheap in supply moved the idle margin and left the peaks within a few degrees.
+
+Nonlinearity at fs_hot
+======================
+
+On the netlist with junctions the nonlinearity was 2.67 % at fs_hot, and a fit of the dc surface's residual to Vy, Vx^2*Vy, Vx^3*Vy and Vx*Vy^3 put 2.3 % of it into the Vx^2*Vy term, against 0.1 to 0.7 % at the other corners. Splitting the output currents by their source (a 0 V source in series with each copy, Vy = 0.3 V) showed that the term comes from the copies of CSF_B and CSF_C (2 % of the differential current) and not from the pair or CSF_A's half copies. Its cause is the Ib1 source MIB. At 125 C with slow pfets, D sits 1.45 to 1.62 V above ground, so MIB has only 0.18 to 0.35 V and its current falls from 58.8 uA to 53.5 uA as Vx goes from -0.3 to +0.3 V. M1 carries that change, and the shunts and their copies make it up. There is no room for a cascode on MIB.
+
+D sits one Vgs of MSF above GP, and GP one Vsg of MP below VDD. MP, its copies MPC and MRP1 (MP's replica in the floating pair's bias) were therefore moved to the kit's high-VT pfet, which lowers GP and D by the threshold step and leaves the class-AB loop and its idle current as they were. The library and the sizing table gained ``pfet_01v8_hvt`` for this (``make characterise`` rerun, the other devices' records unchanged).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 27
+
+   * - change
+     - nonlinearity, worst
+     - full scale, least
+     - loop margin, least
+     - other
+   * - netlist with junctions
+     - 2.67 % (fs_hot)
+     - 151.0 mV (ff_hot)
+     - 16.3 deg
+     - sf_cold 1.23 %
+   * - MP, MPC 120 um and MRP1 18 um, high-VT
+     - 1.87 % (fs_cold)
+     - 152.4 mV (ff_hot)
+     - 9.9 deg
+     - fs_hot 1.41 %; peaking_y up to 4.0 dB
+   * - MP, MPC 80 um and MRP1 12 um, high-VT (committed)
+     - 1.94 % (sf_cold)
+     - 152.4 mV (ff_hot)
+     - 16.1 deg
+     - fs_hot 1.27 %; bandwidth_x 103.7 MHz at sf_cold
+
+The wider high-VT shunts gave a little more linearity at the cold corners but loaded GP with 50 % more gate, so the netlist keeps the 80 um shunts. With it, every binding row of the dc and ac benches holds at all nine corners on the schematic, from ``signoff sim signoff/mbts_multiplier.toml dc ac loop --schematic``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - full scale, mV
+     - 262.8
+     - 405.7
+     - 176.5
+     - 355.4
+     - 152.4
+     - 366.2
+     - 166.0
+     - 397.6
+     - 167.0
+   * - nonlinearity, %
+     - 0.74
+     - 1.36
+     - 1.08
+     - 1.09
+     - 0.76
+     - 1.94
+     - 0.70
+     - 1.81
+     - 1.27
+   * - supply, mA
+     - 1.082
+     - 1.005
+     - 1.043
+     - 1.138
+     - 1.141
+     - 1.006
+     - 1.054
+     - 1.110
+     - 1.138
+   * - gain model error, %
+     - +1.2
+     - -1.3
+     - +8.5
+     - -2.7
+     - +7.0
+     - +2.2
+     - +7.5
+     - -4.7
+     - +6.8
+   * - bandwidth_x, MHz
+     - 130
+     - 109
+     - 131
+     - 125
+     - 168
+     - 104
+     - 143
+     - 118
+     - 165
+   * - bandwidth_y, MHz
+     - 268
+     - 296
+     - 225
+     - 319
+     - 255
+     - 276
+     - 220
+     - 328
+     - 264
+   * - CSF_B at S5, 100 kHz, Ohm
+     - 51
+     - 62
+     - 49
+     - 54
+     - 38
+     - 74
+     - 49
+     - 49
+     - 40
+
+The margins are thin: full scale 1.6 % above its row at ff_hot, the nonlinearity 0.06 % under its row at sf_cold, bandwidth_x 3.7 % above its row at sf_cold. At the cold corners the Vx^2*Vy term has the other sign (+0.7 to +1.2 %), so its cause there is a different one and is not yet found.

@@ -9,7 +9,7 @@ cd "$(dirname "$0")/.."
 
 limits=signoff/mbts_multiplier.limits.toml
 deck=sizing/characterise.sp
-devices="nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt"
+devices="nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_hvt"
 lengths="0.35 0.5 1 2 4"
 densities="1e-8 3e-8 1e-7 3e-7 1e-6 3e-6 1e-5 3e-5 1e-4"
 seeds=100

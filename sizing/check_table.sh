@@ -25,7 +25,7 @@ root=$here/build/check_table
 rm -rf "$root"
 status=0
 
-for device in nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt; do
+for device in nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_hvt; do
     case $device in
         nfet*) polarity=1 ;;
         pfet*) polarity=-1 ;;

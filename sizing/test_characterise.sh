@@ -77,7 +77,7 @@ for log in "$root"/*.log; do
     mv "$log" "$folder/ngspice.log"
     echo 0 >"$folder/status"
 done
-for device in nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt; do
+for device in nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_hvt; do
     for seed in $(seq 1 100); do
         folder=$root/mismatch/${device}_$seed
         mkdir -p "$folder"

@@ -14,14 +14,16 @@ pub enum MosKind {
     Pfet,
     NfetLvt,
     PfetLvt,
+    PfetHvt,
 }
 
 impl MosKind {
-    pub const ALL: [MosKind; 4] = [
+    pub const ALL: [MosKind; 5] = [
         MosKind::Nfet,
         MosKind::Pfet,
         MosKind::NfetLvt,
         MosKind::PfetLvt,
+        MosKind::PfetHvt,
     ];
 
     pub fn name(self) -> &'static str {
@@ -30,6 +32,7 @@ impl MosKind {
             MosKind::Pfet => "pfet_01v8",
             MosKind::NfetLvt => "nfet_01v8_lvt",
             MosKind::PfetLvt => "pfet_01v8_lvt",
+            MosKind::PfetHvt => "pfet_01v8_hvt",
         }
     }
 
@@ -45,11 +48,15 @@ impl MosKind {
     }
 
     pub fn is_p(self) -> bool {
-        matches!(self, MosKind::Pfet | MosKind::PfetLvt)
+        matches!(self, MosKind::Pfet | MosKind::PfetLvt | MosKind::PfetHvt)
     }
 
     pub fn is_lvt(self) -> bool {
         matches!(self, MosKind::NfetLvt | MosKind::PfetLvt)
+    }
+
+    pub fn is_hvt(self) -> bool {
+        self == MosKind::PfetHvt
     }
 
     /// Implant over the source and drain

@@ -239,6 +239,9 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
     if mos.kind.is_lvt() {
         cell.add(Layer::Lvtn, row.grow(tech::LVTN_ENCLOSE_GATE.value));
     }
+    if mos.kind.is_hvt() {
+        cell.add(Layer::Hvtp, row.grow(tech::HVTP_ENCLOSE_GATE.value));
+    }
 
     // tracks: sources and drains below the row, gates above
     let low_nets = distinct(region_nets.iter());

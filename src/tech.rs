@@ -11,6 +11,7 @@ pub enum Layer {
     Nsdm,
     Psdm,
     Lvtn,
+    Hvtp,
     Li,
     Mcon,
     Met1,
@@ -27,7 +28,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 16] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -37,6 +38,7 @@ impl Layer {
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Lvtn,
+        Layer::Hvtp,
         Layer::Li,
         Layer::Mcon,
         Layer::Met1,
@@ -57,6 +59,7 @@ impl Layer {
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Lvtn => (125, 44),
+            Layer::Hvtp => (78, 44),
             Layer::Li => (67, 20),
             Layer::Mcon => (67, 44),
             Layer::Met1 => (68, 20),
@@ -145,6 +148,8 @@ pub const IMPLANT_WIDTH: Rule = rule("nsd.1", 380);
 pub const IMPLANT_ENCLOSE_DIFF: Rule = rule("nsd.5a", 125);
 pub const LVTN_WIDTH: Rule = rule("lvtn.1a", 380);
 pub const LVTN_ENCLOSE_GATE: Rule = rule("lvtn.4b", 180);
+pub const HVTP_WIDTH: Rule = rule("hvtp.1", 380);
+pub const HVTP_ENCLOSE_GATE: Rule = rule("hvtp.3", 180);
 
 // Local interconnect
 pub const LI_WIDTH: Rule = rule("li.1", 170);
@@ -202,6 +207,8 @@ pub const RULES: &[Rule] = &[
     IMPLANT_ENCLOSE_DIFF,
     LVTN_WIDTH,
     LVTN_ENCLOSE_GATE,
+    HVTP_WIDTH,
+    HVTP_ENCLOSE_GATE,
     LI_WIDTH,
     LI_SPACE,
     LI_ENCLOSE_LICON_ONE,

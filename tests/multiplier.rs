@@ -133,7 +133,7 @@ fn sizing_table_matches_the_netlist() {
 #[test]
 fn a_shunt_drawn_wider_than_sized_is_caught() {
     let text = std::fs::read_to_string(BLOCK).unwrap();
-    let drawn = "\"MP PD GP VDD VDD pfet_01v8 w=80 l=0.35 nf=8\"";
+    let drawn = "\"MP PD GP VDD VDD pfet_01v8_hvt w=80 l=0.35 nf=8\"";
     assert!(text.contains(drawn));
     let copy = Path::new(env!("CARGO_TARGET_TMPDIR")).join("mbts_multiplier.toml");
     std::fs::write(&copy, text.replace(drawn, &drawn.replace("w=80", "w=81"))).unwrap();

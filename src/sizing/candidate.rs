@@ -5,7 +5,13 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-pub const DEVICES: [&str; 4] = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"];
+pub const DEVICES: [&str; 5] = [
+    "nfet_01v8",
+    "pfet_01v8",
+    "nfet_01v8_lvt",
+    "pfet_01v8_lvt",
+    "pfet_01v8_hvt",
+];
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
