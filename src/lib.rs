@@ -6,6 +6,7 @@ pub mod dcfit;
 pub mod describe;
 pub mod device;
 pub mod geometry;
+pub mod mc;
 pub mod pattern;
 pub mod primitive;
 pub mod sizing;

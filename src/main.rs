@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
-use inset_bridge::{dcfit, describe, primitive, sizing, views};
+use inset_bridge::{dcfit, describe, mc, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -10,6 +10,7 @@ fn usage() -> ExitCode {
     eprintln!("       inset-bridge size BLOCK.toml");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --block BLOCK.toml --corner CORNER");
+    eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N");
     ExitCode::from(2)
 }
 
@@ -49,6 +50,27 @@ fn dc_fit(surface: &Path, predicted_k: Result<f64, String>) -> Result<String, Ve
     let predicted_k = predicted_k.map_err(|e| vec![e])?;
     let figures = dcfit::read(surface).map_err(|e| vec![e])?;
     Ok(figures.report(predicted_k))
+}
+
+/// RUNS_FOLDER is the folder of one bench that signoff sim leaves, spec/BENCH, so its name is the bench
+fn monte_carlo(folder: &Path, limits: &Path, samples: &str) -> Result<String, Vec<String>> {
+    let count: usize = samples.parse().ok().filter(|&n| n >= 2).ok_or_else(|| {
+        vec![format!(
+            "--samples '{samples}' is not a count of at least 2"
+        )]
+    })?;
+    let bench = folder
+        .file_name()
+        .map(|name| name.to_string_lossy().to_string())
+        .ok_or_else(|| vec![format!("{}: names no bench", folder.display())])?;
+    let limits_read = mc::read_limits(limits, &bench).map_err(|e| vec![e])?;
+    let lines = mc::summarise(folder, &limits_read, count).map_err(|e| vec![e])?;
+    let command = format!(
+        "inset-bridge mc {} --limits {} --samples {count}",
+        folder.display(),
+        limits.display()
+    );
+    Ok(mc::report(&command, &lines))
 }
 
 fn given_k(text: &str) -> Result<f64, String> {
@@ -100,6 +122,9 @@ fn main() -> ExitCode {
             Path::new(surface),
             sizing::predict_k(Path::new(block), corner),
         )),
+        [_, "mc", folder, "--limits", limits, "--samples", samples] => {
+            finish(monte_carlo(Path::new(folder), Path::new(limits), samples))
+        }
         _ => usage(),
     }
 }
