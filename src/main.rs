@@ -10,7 +10,7 @@ fn usage() -> ExitCode {
     eprintln!("       inset-bridge size BLOCK.toml");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --block BLOCK.toml --corner CORNER");
-    eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N");
+    eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N [--run TEXT]");
     ExitCode::from(2)
 }
 
@@ -53,7 +53,12 @@ fn dc_fit(surface: &Path, predicted_k: Result<f64, String>) -> Result<String, Ve
 }
 
 /// RUNS_FOLDER is the folder of one bench that signoff sim leaves, spec/BENCH, so its name is the bench
-fn monte_carlo(folder: &Path, limits: &Path, samples: &str) -> Result<String, Vec<String>> {
+fn monte_carlo(
+    folder: &Path,
+    limits: &Path,
+    samples: &str,
+    run: Option<&str>,
+) -> Result<String, Vec<String>> {
     let count: usize = samples.parse().ok().filter(|&n| n >= 2).ok_or_else(|| {
         vec![format!(
             "--samples '{samples}' is not a count of at least 2"
@@ -64,13 +69,13 @@ fn monte_carlo(folder: &Path, limits: &Path, samples: &str) -> Result<String, Ve
         .map(|name| name.to_string_lossy().to_string())
         .ok_or_else(|| vec![format!("{}: names no bench", folder.display())])?;
     let limits_read = mc::read_limits(limits, &bench).map_err(|e| vec![e])?;
-    let lines = mc::summarise(folder, &limits_read, count).map_err(|e| vec![e])?;
+    let summary = mc::summarise(folder, &limits_read, count).map_err(|e| vec![e])?;
     let command = format!(
         "inset-bridge mc {} --limits {} --samples {count}",
         folder.display(),
         limits.display()
     );
-    Ok(mc::report(&command, &lines))
+    Ok(mc::report(&command, run, &summary))
 }
 
 fn given_k(text: &str) -> Result<f64, String> {
@@ -122,9 +127,28 @@ fn main() -> ExitCode {
             Path::new(surface),
             sizing::predict_k(Path::new(block), corner),
         )),
-        [_, "mc", folder, "--limits", limits, "--samples", samples] => {
-            finish(monte_carlo(Path::new(folder), Path::new(limits), samples))
-        }
+        [_, "mc", folder, "--limits", limits, "--samples", samples] => finish(monte_carlo(
+            Path::new(folder),
+            Path::new(limits),
+            samples,
+            None,
+        )),
+        [
+            _,
+            "mc",
+            folder,
+            "--limits",
+            limits,
+            "--samples",
+            samples,
+            "--run",
+            run,
+        ] => finish(monte_carlo(
+            Path::new(folder),
+            Path::new(limits),
+            samples,
+            Some(run),
+        )),
         _ => usage(),
     }
 }

@@ -71,6 +71,16 @@ impl Row {
             && self.max.is_none_or(|max| stats.high() <= max)
     }
 
+    /// How many single values lie outside the row's limits
+    pub fn outside(&self, values: &[f64]) -> usize {
+        values
+            .iter()
+            .filter(|&&v| {
+                self.min.is_some_and(|min| v < min) || self.max.is_some_and(|max| v > max)
+            })
+            .count()
+    }
+
     pub fn limit(&self) -> String {
         match (self.min, self.max) {
             (Some(min), Some(max)) => format!("{min} to {max}"),
@@ -197,8 +207,42 @@ pub fn figure(text: &str, name: &str) -> Result<f64, String> {
         .ok_or_else(|| format!("no line {name} = number"))
 }
 
-/// The run logs of a signoff sim folder of one bench, CORNER_sample_N/run.log, per corner with
-/// sample 1 first. Every corner must hold samples 1 to SAMPLES and nothing else may lie there.
+/// The seed of the one line `.option seed=N` that signoff writes into a run's deck
+pub fn seed(deck: &str) -> Result<u64, String> {
+    let mut found: Option<(usize, u64)> = None;
+    for (index, line) in deck.lines().enumerate() {
+        let number = index + 1;
+        let words: Vec<String> = line
+            .split_whitespace()
+            .map(str::to_ascii_lowercase)
+            .collect();
+        let Some(first) = words.first() else {
+            continue;
+        };
+        if first != ".option" && first != ".options" {
+            continue;
+        }
+        let Some(setting) = words[1..].iter().find(|w| w.starts_with("seed")) else {
+            continue;
+        };
+        let value = setting
+            .strip_prefix("seed=")
+            .and_then(|v| v.parse::<u64>().ok())
+            .ok_or_else(|| format!("line {number}: cannot read '{}' as a seed", line.trim()))?;
+        if let Some((first, _)) = found {
+            return Err(format!(
+                "line {number}: a second seed (first on line {first})"
+            ));
+        }
+        found = Some((number, value));
+    }
+    found
+        .map(|(_, value)| value)
+        .ok_or_else(|| "no line .option seed=N".to_string())
+}
+
+/// The run folders of a signoff sim folder of one bench, CORNER_sample_N, per corner with sample 1
+/// first. Every corner must hold samples 1 to SAMPLES and nothing else may lie there.
 pub fn runs(folder: &Path, samples: usize) -> Result<BTreeMap<String, Vec<PathBuf>>, String> {
     let name = folder.display();
     let entries = std::fs::read_dir(folder).map_err(|e| format!("{name}: cannot read: {e}"))?;
@@ -214,7 +258,7 @@ pub fn runs(folder: &Path, samples: usize) -> Result<BTreeMap<String, Vec<PathBu
         found
             .entry(corner.to_string())
             .or_default()
-            .insert(sample, entry.path().join("run.log"));
+            .insert(sample, entry.path());
     }
     if found.is_empty() {
         return Err(format!("{name}: no run folders"));
@@ -248,32 +292,136 @@ pub fn runs(folder: &Path, samples: usize) -> Result<BTreeMap<String, Vec<PathBu
     Ok(logs)
 }
 
+/// The fields of one line of a CSV file, where a quoted field may hold commas
+fn csv_fields(line: &str) -> Result<Vec<String>, String> {
+    let mut fields = vec![String::new()];
+    let mut quoted = false;
+    let mut chars = line.chars().peekable();
+    while let Some(c) = chars.next() {
+        match c {
+            '"' if quoted && chars.peek() == Some(&'"') => {
+                chars.next();
+                fields.last_mut().unwrap().push('"');
+            }
+            '"' => quoted = !quoted,
+            ',' if !quoted => fields.push(String::new()),
+            _ => fields.last_mut().unwrap().push(c),
+        }
+    }
+    if quoted {
+        return Err("a quote is not closed".to_string());
+    }
+    Ok(fields)
+}
+
+/// signoff voids a run after an ngspice error even when its log holds every figure, and then
+/// writes no value for the row into its values.csv. Every row must therefore have a value there at
+/// every corner, taken from exactly SAMPLES samples.
+pub fn check_taken(
+    values: &Path,
+    rows: &[Row],
+    corners: &[&String],
+    samples: usize,
+) -> Result<(), String> {
+    let name = values.display();
+    let text = read(values)?;
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim() == "row,where,value,unit,netlist" => {}
+        _ => {
+            return Err(format!(
+                "{name}: line 1 is not the header row,where,value,unit,netlist"
+            ));
+        }
+    }
+    let mut taken: Vec<(String, String)> = Vec::new();
+    for (index, line) in lines {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let fields = csv_fields(line).map_err(|e| format!("{name}: line {}: {e}", index + 1))?;
+        if fields.len() != 5 || fields[2].trim().parse::<f64>().is_err() {
+            return Err(format!(
+                "{name}: line {}: cannot read '{line}' as row,where,value,unit,netlist",
+                index + 1
+            ));
+        }
+        taken.push((fields[0].clone(), fields[1].clone()));
+    }
+    for corner in corners {
+        let place = format!("{corner}, 3sigma of {samples} samples");
+        for row in rows {
+            if !taken.iter().any(|(r, w)| *r == row.name && *w == place) {
+                return Err(format!(
+                    "{name}: signoff gave row {} no value at {place}, so a run failed or the samples differ",
+                    row.name
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// One figure at one corner
 pub struct Line {
     pub corner: String,
     pub row: Row,
     pub stats: Stats,
+    pub outside: usize,
 }
 
-/// Gathers every row's figure from every run log, corners in the order of the limits file
-pub fn summarise(folder: &Path, limits: &Limits, samples: usize) -> Result<Vec<Line>, String> {
-    let logs = runs(folder, samples)?;
-    if let Some(stranger) = logs.keys().find(|c| !limits.corners.contains(c)) {
+/// The seeds of one corner's samples
+pub struct Seeds {
+    pub corner: String,
+    pub least: u64,
+    pub greatest: u64,
+}
+
+pub struct Summary {
+    pub lines: Vec<Line>,
+    pub seeds: Vec<Seeds>,
+}
+
+fn read(path: &Path) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))
+}
+
+/// Gathers every row's figure from every run log and the seed from every deck, corners in the order
+/// of the limits file. Two samples of one corner on the same seed are refused, because they repeat
+/// one draw. The folder is spec/BENCH of a signoff sim run, and spec/values.csv must then show
+/// that signoff took every run.
+pub fn summarise(folder: &Path, limits: &Limits, samples: usize) -> Result<Summary, String> {
+    let runs = runs(folder, samples)?;
+    if let Some(stranger) = runs.keys().find(|c| !limits.corners.contains(c)) {
         return Err(format!(
             "{}: corner {stranger} is not in the limits file",
             folder.display()
         ));
     }
     let mut lines = Vec::new();
-    for corner in limits.corners.iter().filter(|c| logs.contains_key(*c)) {
-        let texts: Vec<(String, String)> = logs[corner]
-            .iter()
-            .map(|log| {
-                std::fs::read_to_string(log)
-                    .map(|text| (log.display().to_string(), text))
-                    .map_err(|e| format!("{}: cannot read: {e}", log.display()))
-            })
-            .collect::<Result<_, _>>()?;
+    let mut seeds = Vec::new();
+    for corner in limits.corners.iter().filter(|c| runs.contains_key(*c)) {
+        let mut drawn: BTreeMap<u64, PathBuf> = BTreeMap::new();
+        let mut texts = Vec::new();
+        for run in &runs[corner] {
+            let deck = run.join("run.sp");
+            let seed = seed(&read(&deck)?).map_err(|e| format!("{}: {e}", deck.display()))?;
+            if let Some(earlier) = drawn.insert(seed, run.clone()) {
+                return Err(format!(
+                    "{}: seed {seed} again, as in {}",
+                    run.display(),
+                    earlier.display()
+                ));
+            }
+            let log = run.join("run.log");
+            texts.push((log.display().to_string(), read(&log)?));
+        }
+        seeds.push(Seeds {
+            corner: corner.clone(),
+            least: *drawn.keys().next().unwrap(),
+            greatest: *drawn.keys().next_back().unwrap(),
+        });
+
         for row in &limits.rows {
             let values: Vec<f64> = texts
                 .iter()
@@ -283,20 +431,31 @@ pub fn summarise(folder: &Path, limits: &Limits, samples: usize) -> Result<Vec<L
             lines.push(Line {
                 corner: corner.clone(),
                 row: row.clone(),
+                outside: row.outside(&values),
                 stats,
             });
         }
     }
-    Ok(lines)
+
+    let values = folder
+        .parent()
+        .map(|spec| spec.join("values.csv"))
+        .ok_or_else(|| format!("{}: has no parent folder", folder.display()))?;
+    let corners: Vec<&String> = runs.keys().collect();
+    check_taken(&values, &limits.rows, &corners, samples)?;
+    Ok(Summary { lines, seeds })
 }
 
-/// The table of every corner and row, with a first line that names the command
-pub fn report(command: &str, lines: &[Line]) -> String {
-    let mut text = format!(
-        "# generated by {command}\n# sigma divides by n - 1; a row meets when mean - 3 sigma and mean + 3 sigma hold its limits\n\n"
-    );
+/// The table of every corner and row, under a first line that names the command and, when given,
+/// a line that names the run
+pub fn report(command: &str, run: Option<&str>, summary: &Summary) -> String {
+    let mut text = format!("# generated by {command}\n");
+    if let Some(run) = run {
+        text += &format!("# from {run}\n");
+    }
+    text += "# sigma divides by n - 1; a row meets when mean - 3 sigma and mean + 3 sigma hold its limits\n\n";
     text += &format!(
-        "{:<10}{:<18}{:>8}{:>10}{:>10}{:>13}{:>13}{:>10}{:>10}  {:<16}{}\n",
+        "{:<10}{:<18}{:>8}{:>10}{:>10}{:>13}{:>13}{:>10}{:>10}{:>9}  {:<16}{}\n",
         "corner",
         "figure",
         "samples",
@@ -306,10 +465,11 @@ pub fn report(command: &str, lines: &[Line]) -> String {
         "mean+3sigma",
         "min",
         "max",
+        "outside",
         "limit",
         "verdict"
     );
-    for line in lines {
+    for line in &summary.lines {
         let s = &line.stats;
         let verdict = match (line.row.meets(s), line.row.stretch) {
             (true, false) => "meets",
@@ -318,7 +478,7 @@ pub fn report(command: &str, lines: &[Line]) -> String {
             (false, true) => "misses (stretch)",
         };
         text += &format!(
-            "{:<10}{:<18}{:>8}{:>10.3}{:>10.3}{:>13.3}{:>13.3}{:>10.3}{:>10.3}  {:<16}{}\n",
+            "{:<10}{:<18}{:>8}{:>10.3}{:>10.3}{:>13.3}{:>13.3}{:>10.3}{:>10.3}{:>9}  {:<16}{}\n",
             line.corner,
             line.row.figure,
             s.samples,
@@ -328,21 +488,27 @@ pub fn report(command: &str, lines: &[Line]) -> String {
             s.high(),
             s.least,
             s.greatest,
+            line.outside,
             line.row.limit(),
             verdict
         );
     }
-    let units: Vec<String> = {
-        let mut seen: Vec<String> = Vec::new();
-        for line in lines {
-            let entry = format!("{} in {}", line.row.figure, line.row.unit);
-            if !seen.contains(&entry) {
-                seen.push(entry);
-            }
+
+    let mut units: Vec<String> = Vec::new();
+    for line in &summary.lines {
+        let entry = format!("{} in {}", line.row.figure, line.row.unit);
+        if !units.contains(&entry) {
+            units.push(entry);
         }
-        seen
-    };
+    }
     text += &format!("\n{}\n", units.join("; "));
+    text += "outside counts the samples beyond the limits one by one\n";
+    for seeds in &summary.seeds {
+        text += &format!(
+            "{} ran on seeds {} to {}\n",
+            seeds.corner, seeds.least, seeds.greatest
+        );
+    }
     text
 }
 
@@ -361,5 +527,26 @@ mod tests {
             figure("offset_pct_x = 3\noffset_pct = 4\n", "offset_pct"),
             Ok(4.0)
         );
+    }
+
+    #[test]
+    fn quoted_csv_fields_keep_their_commas_and_quotes() {
+        assert_eq!(
+            csv_fields(r#"offset,"tt, 3sigma of 30 samples",-19.03,"say ""x""",schematic"#),
+            Ok(vec![
+                "offset".to_string(),
+                "tt, 3sigma of 30 samples".to_string(),
+                "-19.03".to_string(),
+                "say \"x\"".to_string(),
+                "schematic".to_string()
+            ])
+        );
+        assert!(csv_fields(r#"offset,"tt, 3sigma"#).is_err());
+    }
+
+    #[test]
+    fn a_seed_line_is_read_in_either_spelling() {
+        assert_eq!(seed("* run at tt\n.option seed=17 \n.temp 27\n"), Ok(17));
+        assert_eq!(seed(".OPTIONS reltol=1e-4 SEED=3\n"), Ok(3));
     }
 }

@@ -1,0 +1,7 @@
+* run at ss_hot, 1.8 V, 27 C
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed=3 
+.temp 27
+.param vdd=1.8
+.include cells.spice
