@@ -8,7 +8,7 @@ NETLISTS := $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all test clean characterise
+.PHONY: all test clean characterise mc
 
 all: $(CELLS) $(NETLISTS)
 
@@ -37,6 +37,23 @@ test: all
 characterise:
 	sizing/characterise.sh
 	sizing/check_table.sh
+
+# 500 fixed seeds of the mismatch bench at tt and at fs_hot, the offset's worst corner in the 30-sample
+# runs, about an hour on three cores. signoff sim exits 1 when a row misses, which the report shows, so
+# its status is ignored; a run that signoff voided leaves no value in values.csv, and inset-bridge mc
+# refuses the folder then.
+MC_CORNERS := tt,fs_hot
+MC_SAMPLES := 500
+MC_RUN := $(SIGNOFF) sim signoff/mbts_multiplier.toml mismatch --schematic --samples $(MC_SAMPLES) --corner $(MC_CORNERS) -j 3
+
+mc: $(NETLISTS) $(BIN)
+	rm -rf build/mc
+	mkdir -p build/mc mc
+	git describe --always --dirty > build/mc/commit
+	-OMP_NUM_THREADS=1 $(MC_RUN) --out build/mc/signoff > build/mc/sim.txt 2>&1
+	$(BIN) mc build/mc/signoff/spec/mismatch --limits signoff/mbts_multiplier.limits.toml --samples $(MC_SAMPLES) \
+		--run "make mc, $(MC_RUN), on commit $$(cat build/mc/commit)" > build/mc/report.txt
+	mv build/mc/report.txt mc/report.txt
 
 clean:
 	rm -rf build
