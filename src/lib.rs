@@ -8,6 +8,7 @@ pub mod device;
 pub mod geometry;
 pub mod loopbreak;
 pub mod loopgain;
+pub mod mc;
 pub mod pattern;
 pub mod primitive;
 pub mod sizing;

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
 use inset_bridge::loopbreak::{self, Probe};
-use inset_bridge::{dcfit, describe, loopgain, primitive, sizing, views};
+use inset_bridge::{dcfit, describe, loopgain, mc, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -15,6 +15,7 @@ fn usage() -> ExitCode {
         "       inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB --pin DEVICE:PIN [--pin ...] --probe NAME"
     );
     eprintln!("       inset-bridge loop-margin FOLDER LOOP POINT [POINT ...]");
+    eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N [--run TEXT]");
     ExitCode::from(2)
 }
 
@@ -54,6 +55,32 @@ fn dc_fit(surface: &Path, predicted_k: Result<f64, String>) -> Result<String, Ve
     let predicted_k = predicted_k.map_err(|e| vec![e])?;
     let figures = dcfit::read(surface).map_err(|e| vec![e])?;
     Ok(figures.report(predicted_k))
+}
+
+/// RUNS_FOLDER is the folder of one bench that signoff sim leaves, spec/BENCH, so its name is the bench
+fn monte_carlo(
+    folder: &Path,
+    limits: &Path,
+    samples: &str,
+    run: Option<&str>,
+) -> Result<String, Vec<String>> {
+    let count: usize = samples.parse().ok().filter(|&n| n >= 2).ok_or_else(|| {
+        vec![format!(
+            "--samples '{samples}' is not a count of at least 2"
+        )]
+    })?;
+    let bench = folder
+        .file_name()
+        .map(|name| name.to_string_lossy().to_string())
+        .ok_or_else(|| vec![format!("{}: names no bench", folder.display())])?;
+    let limits_read = mc::read_limits(limits, &bench).map_err(|e| vec![e])?;
+    let summary = mc::summarise(folder, &limits_read, count).map_err(|e| vec![e])?;
+    let command = format!(
+        "inset-bridge mc {} --limits {} --samples {count}",
+        folder.display(),
+        limits.display()
+    );
+    Ok(mc::report(&command, run, &summary))
 }
 
 fn given_k(text: &str) -> Result<f64, String> {
@@ -153,6 +180,28 @@ fn main() -> ExitCode {
             let points: Vec<String> = points.iter().map(|p| p.to_string()).collect();
             finish(loopgain::report(Path::new(folder), name, &points))
         }
+        [_, "mc", folder, "--limits", limits, "--samples", samples] => finish(monte_carlo(
+            Path::new(folder),
+            Path::new(limits),
+            samples,
+            None,
+        )),
+        [
+            _,
+            "mc",
+            folder,
+            "--limits",
+            limits,
+            "--samples",
+            samples,
+            "--run",
+            run,
+        ] => finish(monte_carlo(
+            Path::new(folder),
+            Path::new(limits),
+            samples,
+            Some(run),
+        )),
         _ => usage(),
     }
 }
