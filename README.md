@@ -2,7 +2,7 @@
 
 inset-bridge is a Rust library that draws SKY130 analog layout primitives and writes every view of a cell from one cell database: GDS, LEF and a SPICE subcircuit from our own netlister. Its first block is a four-quadrant multiplier in the modified bridged-triode scheme of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme" (Li and Cha), on a single 1.8 V supply, meant to sit beside an oscillator as a modulator or mixer cell.
 
-The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges on the dc rows at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
+The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges on the dc rows and the mismatch rows at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
 
 ## Building and testing
 
@@ -11,6 +11,7 @@ The first cells are matched device pairs in one row with their guard rings. The 
 | `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
 | `make test` | `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
 | `make characterise` | reruns the device characterisation and rewrites `sizing/mos.table` (about a minute, not part of `make test`) |
+| `make mc` | runs the mismatch bench on 500 seeds at tt and fs_hot and rewrites `mc/report.txt` (about an hour on three cores, not part of `make test`) |
 
 `make test` is the test command, and `.ci/run` runs it from a clean clone.
 
@@ -26,7 +27,7 @@ A cell is described in a TOML file. The triode pair reads:
 name = "triode_nlvt"
 kit = "sky130"
 primitive = "pair"
-device = "nfet_01v8_lvt"   # nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt
+device = "nfet_01v8_lvt"   # nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt or pfet_01v8_hvt
 w = 2.0                    # um per finger, at least 0.42
 l = 1.0                    # um, at least 0.35
 pattern = "ABBA"
@@ -97,7 +98,7 @@ ports = ["D", "G", "VSS"]
 devices = ["MN D G VSS VSS nfet_01v8 w=2 l=1 units=2"]
 ```
 
-A device line is the device name, its nets, the model and then its keys. The MOS models nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt take drain, gate, source and body. The resistors res_high_po_0p35, res_high_po_0p69 and res_high_po_1p41 take the two ends and then the body.
+A device line is the device name, its nets, the model and then its keys. The MOS models nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt and pfet_01v8_hvt take drain, gate, source and body, and each unit is written with the kit's source and drain areas and perimeters. The resistors res_high_po_0p35, res_high_po_0p69 and res_high_po_1p41 take the two ends and then the body.
 
 | key | meaning | default |
 |---|---|---|
@@ -127,9 +128,9 @@ A description is refused, and nothing is written, for an unknown model, a kit ot
 | part | what is in the netlist |
 |---|---|
 | triode pair | M5 and M6, nfet_01v8_lvt 4/1 as two 2/1 units each, body on VBODY = 0.85 V |
-| followers | `follower_core` (M1 70/0.35 at Ib1 = 50 uA with its return sink, MP 80/0.35 and MN 20/0.35 with cascodes, the shunt driver and the floating class-AB pair); CSF_A is that cell at scale 2 with one loop, CSF_B and CSF_C add a `follower_copy` into OUTN and OUTP, and two unit copies of CSF_A's shunts go into both outputs |
-| N-bias shifters | one for XP and one shared by CSF_B and CSF_C: an lvt pfet follower and a poly resistor whose drop runs either way; a quarter-size replica with an amplifier holds the core at 0.75 V |
-| gate driver | the degenerated lvt pair with cascodes, poly loads (L = 23 um), pfet bleed and a common-mode loop, 27.5 uA tails; gy is fixed at about 0.6 |
+| followers | `follower_core` (M1 70/0.35 at Ib1 = 50 uA with its return sink, MP 80/0.35 high-VT and MN 20/0.35 with cascodes, the shunt driver and the floating class-AB pair); CSF_A is that cell at scale 2 with one loop, CSF_B and CSF_C add a `follower_copy` into OUTN and OUTP, and two unit copies of CSF_A's shunts go into both outputs |
+| N-bias shifters | one for XP and one shared by CSF_B and CSF_C: an lvt pfet follower and a poly resistor whose drop runs either way, with a pfet capacitor from the input past the resistor; a quarter-size replica with an amplifier holds the core at 0.75 V |
+| gate driver | the degenerated lvt pair with cascodes, poly loads (L = 23 um) with a small nfet capacitor each, pfet bleed and a common-mode loop, 27.5 uA tails; gy is fixed at about 0.6 |
 | gate level | a diode-connected M5 replica (four 2/1 units in series) at 6.25 uA on the core replica |
 | outputs | R_L of res_high_po_0p35 (L = 5 um) to VCM; an output common-mode loop pulls VCM down until the outputs sit at 0.9 V |
 | references and bias | a poly divider for 0.75, 0.85 and 0.9 V, and every current from IBIAS through lvt mirrors |
@@ -164,6 +165,21 @@ After each run signoff calls `target/release/inset-bridge dc-fit FILE --block bl
 Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. `--predicted-k K` in place of the block and corner takes a given K.
 
 `cargo test` also runs the bench with ngspice on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V.
+
+## The multiplier's ac bench
+
+`benches/mbts/ac.sp` drives one port at a time with the other port held at 0.3 V DC, with the supply, bias and 100 fF output loads of the dc bench. It prints the -3 dB frequency from the Vx port (bandwidth_x_mhz) and from the Vy port (bandwidth_y_mhz), the peak of each response above its 100 kHz gain, the impedance of CSF_B at S5 at 100 kHz and at 100 MHz (a 1 A ac current into S5 with both inputs at zero), and the pole of one output node with its load (a differential ac current into the outputs).
+
+| figure | meaning |
+|---|---|
+| bandwidth_x_mhz, bandwidth_y_mhz | first fall of \|v(OUTP) - v(OUTN)\| 3 dB below its 100 kHz value |
+| peaking_x_db, peaking_y_db | largest gain over the sweep above the 100 kHz gain |
+| rout_s5_ohm, zout_s5_100mhz_ohm | \|Z\| at S5 at 100 kHz and 100 MHz (design review DR-11, DR-15) |
+| output_pole_mhz, r_out_ohm | -3 dB point and low-frequency value of one output's load |
+
+The output pole is the bench's hand check. The sizing code takes R_L across its sense resistor and 175 fF (`c_out_ff`, the 100 fF load and the copies' and sense resistors' share), which gives 162 MHz at tt, and the bench finds 164 MHz on the schematic. `doc/attempts.rst` has the figures at every corner next to the sizing code's.
+
+The netlister writes every MOS unit with the kit's own source and drain areas and perimeters (0.29 um diffusion strips, (nf+1)/2 drain strips and (nf+2)/2 source strips of W/nf each), so the schematic carries the junction capacitance that a layout will have at least.
 
 ## The multiplier's loop bench
 
@@ -200,6 +216,41 @@ A loop that never reaches unity, is still above it at 100 GHz, or starts with mo
 At idle CSF_A has 64 to 75 degrees at 161 to 203 MHz, and CSF_B and CSF_C have 47 to 63 degrees at 171 to 213 MHz. CSF_A's loop follows Vx alone, and CSF_C at one point is CSF_B at the point with Vy reversed. Every sweep has exactly one crossing. At its least point CSF_B and CSF_C stay below 45 degrees at every corner, and CSF_A at tt and the four cold corners. The rows are stretch rows without a limit, so they gate nothing yet.
 
 As a second method, `tian_matches_an_lc_break_on_the_multiplier_at_tt` in `tests/loop_bench.rs` breaks CSF_B at the same gate the classic way, with 1 GH from D to the gate for the dc point and an ac source through 1 F. The L/C break takes the gate's own load off D, so it is put back as T = T_LC / (1 + Z_D * Y_gate), with Y_gate from the drive current and Z_D from a current into D with the gate held. At nn and tt Tian gives 305.63 MHz and 27.46 degrees, the L/C break 305.75 MHz and 27.47 degrees, and the bare L/C break, which leaves D without the gate's load, 344.0 MHz and 27.93 degrees (`cargo test --release --test loop_bench tian_matches -- --nocapture`). The other tests of that file run the script on `tests/cases/loop_bench/stand_in.spice`, which has the block's instance paths around linear two-pole loops. At a loop gain of 100 every loop and point must match the hand calculation of 490.7 MHz and 19.83 degrees, and at 0.5 the script must fail. `tests/loopgain.rs` checks loop-margin on a two-pole loop of behavioural transconductors against its own hand calculation.
+
+## The multiplier's mismatch bench
+
+`benches/mbts/mismatch.sp` puts one mismatch sample of the block between the dc bench's sources and loads. It sweeps Vx from -0.3 V to 0.3 V in 0.05 V steps at Vy = 0, then solves Vx = Vy = +0.3 V alone, and every figure is taken against that sample's own full scale FS, the Vo of the last point:
+
+| figure | meaning |
+|---|---|
+| offset_pct | 100 * Vo(0, 0) / FS |
+| feedthrough_pct | 100 * largest \|Vo(Vx, 0) - Vo(0, 0)\| / \|FS\| |
+| full_scale_mv | FS, signed |
+
+signoff runs it on seeds 1 to 30 at each of the nine corners and holds the mean plus and minus three sigma to the offset row (within 10 %) and the feedthrough stretch row (at most 5 %). Without mismatch both figures come out zero. `signoff sim signoff/mbts_multiplier.toml mismatch --schematic --samples 30`, about 20 minutes on three cores, gives on the schematic as of commit c5e943f:
+
+| corner | offset mean | sigma | mean - 3 sigma | mean + 3 sigma | feedthrough mean | sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|---|
+| tt | -0.11 % | 6.31 % | -19.03 % | 18.81 % | 8.69 % | 6.54 % | 28.32 % |
+| ss_cold | -0.25 % | 3.86 % | -11.83 % | 11.33 % | 9.08 % | 6.85 % | 29.62 % |
+| ss_hot | -0.51 % | 10.93 % | -33.31 % | 32.29 % | 8.55 % | 6.84 % | 29.07 % |
+| ff_cold | -0.05 % | 3.97 % | -11.96 % | 11.86 % | 8.83 % | 6.21 % | 27.45 % |
+| ff_hot | -0.43 % | 11.75 % | -35.68 % | 34.83 % | 8.29 % | 6.37 % | 27.39 % |
+| sf_cold | -0.17 % | 3.94 % | -11.99 % | 11.66 % | 9.23 % | 6.73 % | 29.42 % |
+| sf_hot | -0.48 % | 10.65 % | -32.44 % | 31.49 % | 8.81 % | 6.87 % | 29.42 % |
+| fs_cold | -0.04 % | 4.00 % | -12.03 % | 11.94 % | 8.52 % | 6.14 % | 26.93 % |
+| fs_hot | -0.42 % | 12.55 % | -38.08 % | 37.25 % | 8.01 % | 6.32 % | 26.97 % |
+
+Both rows miss at every corner. The output offset has 14 to 20 mV of sigma everywhere, so the hot corners, with the least full scale, come out worst. The feedthrough is linear in Vx and comes mostly from the gate driver's own offset, which leaves G5 and G6 apart at Vy = 0. `signoff/pending` says what the runs show of design review C-5.
+
+`make mc` runs the same bench through `signoff sim` on seeds 1 to 500 at tt and at fs_hot, the offset's worst corner above, and `target/release/inset-bridge mc` turns the run folder into the committed `mc/report.txt`. For each corner and figure the report gives the mean, sigma, mean minus and plus three sigma, the least and greatest sample and how many samples lie beyond the limits, under lines that name the command, the run and its commit, and above the seeds of each corner. The command refuses a folder with a missing or extra sample, a figure line that is missing, repeated or unreadable, a deck without its seed, two samples of one corner on one seed, and a run that signoff voided, which shows as a row without a value in signoff's `values.csv`. Its tests run on the folders in `tests/cases/mc/` and run the bench itself on an ideal stand-in.
+
+The committed report comes from commit d2f28b1, whose block and netlister are those of c5e943f:
+
+| corner | offset mean | sigma | mean - 3 sigma | mean + 3 sigma | beyond 10 % | feedthrough mean + 3 sigma | beyond 5 % |
+|---|---|---|---|---|---|---|---|
+| tt | -0.70 % | 6.98 % | -21.63 % | 20.23 % | 66 of 500 | 27.83 % | 383 of 500 |
+| fs_hot | -2.16 % | 14.30 % | -45.07 % | 40.75 % | 224 of 500 | 27.13 % | 364 of 500 |
 
 ## Sizing
 
@@ -253,7 +304,7 @@ The block's report runs on the kit's table, `sizing/mos.table`, which `make char
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `block`, `views`, `sizing`, `dcfit` for the dc bench, and `loopbreak` and `loopgain` for the loop bench |
+| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `block`, `views`, `sizing`, `dcfit` for the dc bench, `loopbreak` and `loopgain` for the loop bench, and `mc` for the mismatch runs |
 | `blocks/` | block descriptions |
 | `sizing/` | the characterisation deck, its runner and check, and the device table they generate |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
@@ -261,8 +312,10 @@ The block's report runs on the kit's table, `sizing/mos.table`, which `make char
 | `tests/cases/dcfit/` | dc surfaces for `dc-fit`, written by `make_cases.sh`, and the ideal multiplier stand-in |
 | `tests/cases/probe/` | small loops for `loop-break` and `loop-margin`, and refused netlists |
 | `tests/cases/loop_bench/` | the stand-in multiplier for the loop bench |
+| `tests/cases/mc/` | run folders for `mc`, written by `make_cases.sh`, and the ideal stand-in with an offset |
 | `tests/cases/sizing/` | the sizing candidate, the synthetic device table with its script, bad tables and the follower deck |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice benches that signoff runs |
+| `mc/` | the report of `make mc` |
 | `studies/` | small ngspice studies behind the design review |
 | `doc/` | the design review table |
