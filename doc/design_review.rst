@@ -10,7 +10,7 @@ The second review came from an outside reader, who raised three cases (R2-1 to R
 
 The first block netlist filled in what the plan leaves open and departed from it in five points (the output common mode, the N-bias shifters, the gate level, the fixed gy and the bias network). One fresh reviewer saw only the specification, the plan and a description of those points, built the parts from the description with ideal sources around them, and reported C-1 to C-5. Where the block's own dc runs differ from the reviewer's subcircuit runs, the row says so.
 
-The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc bench ``benches/mbts/dc.sp``, which ``signoff`` runs on that schematic at all nine corners. There is no block layout or extraction yet, so every bench figure comes from the schematic. The ac, mismatch, tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair, the loop-break runs and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
+The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The offset budget assumed mirrors of L = 4 um, whose poles are 73 MHz (nfet) and 41 MHz (pfet) in ``device_density.sp``, which puts both bandwidths near 42 MHz. Mirrors fast enough for 400 MHz copy with 2.5 % and 3.4 % sigma (``mirror_mismatch.sp``), and the offset then comes to about 9 % of full scale at three sigma before the common-mode copies are counted. The plan's arithmetic also gave 2.0 mV where 2.9 mV follows.
      - high
      - Long mirrors were taken off the signal path, and offset became the second risk of the design, with the sizing code printing the expected offset with each copy counted. A row still missed after three recorded attempts stays printed as unmet with its best figure (sections Offset budget, Risks).
-     - ``sizing/report.txt`` prints the shunt-gate pole and the expected offset at three sigma at all nine corners. Not yet: the ac bench from both ports and the mismatch bench's offset row (30 seeds at nine corners).
+     - ``sizing/report.txt`` prints the shunt-gate pole and the expected offset at three sigma at all nine corners, the ac bench runs from both ports at nine corners, and the mismatch bench's offset row with 30 seeds at nine corners, which misses at every corner on the schematic (``doc/attempts.rst``).
    * - DR-4
      - A load-resistor fault cannot fail the offset row while R_L carries almost no DC current. Removing one unit moves the output by 0.3 to 1.5 mV against a row of 15 to 30 mV, and LVS does not compare resistor bodies.
      - high
@@ -90,12 +90,12 @@ The covered-by column says what exists today and what does not. Today there is t
      - The offset budget fails on its own terms. At 20 uA the fast mirrors copy with 3.1 % (nfet 20/1) and 4.4 % (pfet 40/0.5) sigma, CSF_A's copies add to that, and the 4.8 mV level difference between CSF_B and CSF_C costs 1.2 % of full scale per mV through G = 0.5 mS. The sum is about 23 % at three sigma at tt against the 10 % row.
      - high
      - The budget counts all four terms at the weakest corner. The levers, in order, are larger level-setting devices, lower idle current, longer mirrors within the pole, a common-mode removal with no idle current at zero input, and last an offset trim with a static code searched per sample (section Offset budget).
-     - The expected offset at three sigma with four terms in ``sizing/report.txt``. Not yet: the mismatch bench's offset row with 30 seeds at nine corners.
+     - The expected offset at three sigma with four terms in ``sizing/report.txt``, and the mismatch bench's offset row with 30 seeds at nine corners, which misses at every corner on the schematic (``doc/attempts.rst``).
    * - DR-15
      - The follower loops lose their 50 Ohm before 100 MHz. With the feedback device's gate also serving as the mirror input, its pole is 282 MHz (nfet) and 366 MHz (pfet) at 20 uA at tt and about 245 MHz at 125 C. Each CSF is then about 110 + j370 Ohm at 100 MHz at tt, d falls from 0.93 to 0.80, and both bandwidth rows sit near -3 dB at 100 MHz at tt and -5.5 dB at 125 C.
      - high
      - The loop node stays above about 1 GHz, or the mirror input is kept off it, and the sizing code reports the output resistance at DC and at 100 MHz (section The followers' output resistance).
-     - The output resistance at 100 MHz and the shunt-gate pole in ``sizing/report.txt``. Not yet: the ac bench's bandwidth rows at all nine corners and its output resistance at 100 MHz.
+     - The output resistance at 100 MHz and the shunt-gate pole in ``sizing/report.txt``, and the ac bench's bandwidth rows and CSF_B's impedance at 100 MHz at all nine corners on the schematic. Not yet: the same after extraction.
    * - DR-16
      - The headroom window was taken with the diodes at 40 uA. At Vx = Vy = +0.3 V the nfet under S5 carries about 68 uA and the pfet over X about 52 uA per unit, which need 0.67 V and 0.75 V at ss -40 C. Vc must then be at least 0.93 V and at most 0.80 V, a window closed by 0.13 V.
      - high
@@ -110,7 +110,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - Inside the followers alone the Vx path misses 100 MHz at the cold corners. With Vy at 0.3 V DC and the output taken as the difference of the copy currents (no output pole), the folded-follower study gives -3 dB at 108 MHz at tt, 51 MHz at ss -40 C and 57 MHz at sf -40 C, which is -8.6 dB at 100 MHz at ss -40 C. The 108 and 51 MHz figures were rerun and agree. G grows with K to about 0.5 mS at ss -40 C, where the node impedance above the loop crossover (about 1/gm of M1, 2.25 kOhm at 100 MHz) is also highest, so G*Z is about 1.1. A lighter node does not help (49 MHz with 30 to 40 fF).
      - high
      - The ac bench at all nine corners is the followers' sizing gate, run on the schematic before any block layout. The levers raise the node's transconductance above the loop crossover or lower G at the cold corners without multiplying the supply current (section Full scale and bandwidth).
-     - Not yet. The ac bench's bandwidth_x and bandwidth_y rows at all nine corners on the schematic. ``sizing/report.txt`` prints the output resistance at 100 MHz and the output pole, but no bandwidth.
+     - The ac bench's bandwidth_x and bandwidth_y rows at all nine corners on the schematic, where both hold. ``sizing/report.txt`` prints the output resistance at 100 MHz and the output pole, but no bandwidth. Not yet: the rows after extraction.
    * - DR-19
      - More current in M1, the bandwidth lever, breaks the supply row. Ib1 is drawn about eight times (four M1 units with CSF_A doubled, and 2*Ib1 of common mode in each output to cancel). In the folded-follower study the three cells peak at 842 uA over the DC surface at sf -40 C with Ib1 = 20 uA, about 1.10 mA with the rest of the block. At Ib1 = 32 uA, the most the row allows, the follower path reaches 87 MHz at ss -40 C. At 80 uA it reaches 237 MHz, but the supply is about 1.58 mA, and raising VCM by 2*Ib1*R_L instead would need 1.86 V.
      - high
@@ -125,17 +125,17 @@ The covered-by column says what exists today and what does not. Today there is t
      - The offset budget set the idle currents of tt against the full scale of fs 125 C. At fs 125 C the shunts idle at 53.1 uA (MN) and 32.1 uA (MP), so the first term alone is 2.27 uA differential at one sigma, 24.6 % of the 27.7 uA full-scale current at three sigma (not 16 %), and about 31 % with the other terms. With the copy error of the plan's 20/1 row scaled to the nearer current density (4.2 % for the nfet), the first term reaches 35 %.
      - medium
      - Each offset term is taken at the idle current and density of the weakest corner. The mismatch bench runs before a lever is chosen, and a trim range, if one is needed, is sized from it (section Offset budget).
-     - The expected offset at three sigma, with its four terms taken at each corner's own currents, in ``sizing/report.txt``. Not yet: the mismatch bench's offset row with 30 seeds at nine corners.
+     - The expected offset at three sigma, with its four terms taken at each corner's own currents, in ``sizing/report.txt``, and the mismatch bench's offset row with 30 seeds at nine corners, which misses at every corner on the schematic (``doc/attempts.rst``).
    * - DR-22
      - The follower loop has about 7 degrees of phase margin at 125 C. In the folded-follower study at ff 125 C a 20 uA step into 130 fF rings at 190 MHz and falls only from 18.6 mV to 1.36 mV between 30 and 70 ns, a Q of about 6.9. The X path already peaks by 1.5 dB at 100 MHz at ff and fs 125 C, and less compensation, the lever the plan then named, moves it toward oscillation before any extracted parasitics.
      - medium
      - A loop-break phase margin at all nine corners is part of the sizing before any lever that touches the loop, and the compensation gets a zero (a series resistor with the D-to-node capacitor) where it needs one (sections The followers' output resistance, Full scale and bandwidth).
-     - Not yet. The loop-break runs of each follower cell at nine corners, and the peaking of the bandwidth rows on the extracted netlist. ``sizing/report.txt`` prints the shunt-gate pole, not a margin.
+     - The loop bench breaks each follower's loop at nine corners on the schematic (16 to 26 degrees at the surface's peaks, a project row in ``signoff/pending``). Not yet: the peaking of the bandwidth rows on the extracted netlist.
    * - DR-23
      - With the output pole added, the Vx bandwidth misses the row at the cold corners. At ss -40 C with high resistors (R_L = 6.64 kOhm), 100 fF of load, 20 fF of wiring and the drains of the copies and CSF_A half copies on each output, the block reaches 88.7 MHz (89.3 MHz at sf -40 C, 96.7 MHz with nominal resistors) at the folded followers' design point. The four 40 um cascode drains on each output add about 55 fF in the models and about 85 fF with four-finger junctions, against the 30 fF allowed, and at -40 C the 175 MHz follower path stacks on a 130 to 160 MHz output pole. The Vy port passes at 255 MHz.
      - high
      - The followers are sized against the block's ac bench at ss and sf -40 C with high resistors and the drawn output capacitance. The follower path needs about 250 MHz from a lever that adds no supply current (feed-forward from the N-bias shifter, smaller output cascodes), because ff -40 C already peaks at 1008 uA in the cells (sections Full scale and bandwidth, The followers' design point).
-     - The output pole in ``sizing/report.txt`` and its unit test against a hand calculation. Not yet: the ac bench's bandwidth_x row at ss_cold and at sf -40 C with high resistors (a crossing), on the schematic and then after extraction.
+     - The output pole in ``sizing/report.txt`` and its unit test against a hand calculation, and the ac bench's bandwidth_x row at all nine corners on the schematic (104 MHz at sf_cold the least). Not yet: sf -40 C with high resistors (a crossing), and the row after extraction.
    * - DR-24
      - Full scale fails at 125 C with low resistors, and a larger R_L makes DR-23 worse. At ff_hot (ff 125 C, low resistors) the design point's 177 mV falls by the low resistor at 125 C (a factor of 0.904) and by the gy of the real gate driver to 149 mV, just under the 150 mV row. At fs 125 C with low resistors, a crossing that only the crossings run holds, 168 mV falls to 140 mV with a gy of 0.462. R_L = 6.5 kOhm takes the DR-23 case to 84.1 MHz, so no R_L meets both rows.
      - high
@@ -155,7 +155,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The Ib1 return sinks add an offset term that nearly fills the row alone. The mismatch between each node's source and sink at 50 uA passes through the shunts to the output one to one. The kit's constants give 0.86 mV of threshold spread for the 320/1 lvt pfet sources and 1.06 mV for the 20/1 nfet_01v8 sinks, and with gm/Id of 12.2 and 11.1 per volt at fs 125 C the output sigma is 0.79 uA. Three sigma is 2.37 uA, 8.5 % of the 28 uA full-scale current against the 10 % row. Scaled copies, lower idle current and longer shunts do not touch it.
      - medium
      - The Ib1 sources and sinks are sized for a sigma of 0.2 uA or less in strong inversion and drawn as large common-centroid arrays, and the term is carried in the offset budget (section Offset budget).
-     - The Ib1 term among the four of the expected offset in ``sizing/report.txt``. Not yet: the mismatch bench's offset row with 30 seeds at nine corners, and the common-centroid arrays for the sources and sinks.
+     - The Ib1 term among the four of the expected offset in ``sizing/report.txt``, and the mismatch bench's offset row with 30 seeds at nine corners, which misses at every corner on the schematic (``doc/attempts.rst``). Not yet: the common-centroid arrays for the sources and sinks.
    * - DR-28
      - The low end of the gy trim falls into weak inversion or out of range. The trimmed driver still had 20 uA tails, where its common-mode loop rails at 125 C (1.441 V against 1.400 V at ff 125 C). With the 28 uA tails of DR-26 and the trim off, gy is 0.284 at ss -40 C, 0.281 at sf -40 C with high resistors and 0.276 at fs -40 C. The target of 0.291 at fs -40 C needs the trim gate at 0.86 V, in weak inversion, where the driver alone has 3.6 % of nonlinearity and the signal path 3.43 % with K on target. At the other two cold corners the loop rails at zero trim and full scale is 168 and 179 mV.
      - high
@@ -190,7 +190,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The mismatch bench searches the trim code in every run, so one ss sample can pass at -40 C and at 125 C with two codes, while a chip has one. Within one process K really moves with temperature. The triode study gives 250.0 uA/V2 at ss -40 C and 106.5 uA/V2 at ss 125 C (Vc = 0.85 V, gates at 1.625 V), a ratio of 2.35, nearly all of the plan's 2.4 from ss -40 C to ff 125 C (2.38 in our run). A trim current fixed in amps that cancels the 17 % level term at -40 C is then worth 0.17 x 2.35 = 40 % of the smaller full scale at 125 C and leaves -23 % if the term keeps its share, as the case assumes (-17 % with the case's factor of two, so its arithmetic is right). A code searched at 125 C and held at -40 C leaves about +10 %.
      - high
      - The trim's description and the mismatch bench must carry the rule that each seed and process gets one static code, searched at one stated temperature and held at -40 C and 125 C, with the offset row taken from those runs.
-     - Nothing covers it yet, because neither the trim nor the mismatch bench exists. The offset row run with the held code at both temperature corners of each process will cover it.
+     - Nothing covers it yet, because the trim does not exist; the mismatch bench runs untrimmed. The offset row run with the held code at both temperature corners of each process will cover it.
    * - R2-3
      - The centroid check takes gate positions from the GDS but each unit's identity from the compiler's placement sidecar (the plan, section Invariants and who checks them). If a router fault wires an ABBA group as ABAB while the sidecar still says ABBA, LVS passes, because each device still has two units on its own nets. The check then reports both centroids at 1.5 unit pitches, whereas the wired A and B centroids lie at 1.0 and 2.0, one pitch apart.
      - medium
@@ -200,7 +200,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The output common-mode loop on VCM is barely stable. Broken at the sink gate at ss_cold with 30 uA of common-mode current per output, it has 59 dB at DC, crosses over at 28 MHz and has 2.6 degrees of phase margin, and 2.6 to 27 degrees over the nine corners at 10 to 30 uA. VCM is a high-resistance node that sees both outputs' capacitance through R_L, and the sense node adds a pole near crossover, so the sink gate's 1.7 pF is not the dominant pole. The sense resistors also cost 5.6 % of K.
      - high
      - Not fixed yet. The levers are to remove the common-mode current where it arises (C-5), or to inject the correction into the outputs instead of through VCM and bypass the sense resistors.
-     - Nothing in the project runs it yet; the reviewer's loop-break runs stand. Not yet: a loop-break ac run of the block at nine corners, with the ac bench.
+     - Nothing in the project runs it yet; the reviewer's loop-break runs stand. The loop bench breaks only the followers' loops. Not yet: a loop-break ac run of the VCM loop at nine corners.
    * - C-2
      - The N-bias shifter's range would be too narrow at the skew corners. With a plain M1 of the plan's size the core spans 0.40 V (fs_hot) to 0.95 V (sf_cold) before the resistor's drop, and the drop moves it by about 0.4 V, so fs_hot stops at 0.57 V.
      - high
@@ -220,4 +220,4 @@ The covered-by column says what exists today and what does not. Today there is t
      - The Ib1 sources and sinks, uncascoded at the bias diodes' density, differ between the CSF_B and CSF_C nodes by 0.98 uA at one sigma (30 seeds at tt), which reaches the outputs one to one: 16.3 mV at three sigma, 10.5 % of the 155 mV full scale at ff_hot on its own. Their systematic part is also the common-mode current of C-1.
      - medium
      - Not fixed yet. Long, strong-inversion, cascoded, common-centroid Ib1 sources and sinks sized for 0.2 uA of sigma or less, each sink referenced to a copy of its own source.
-     - The sizing report's Ib1 offset term (3.8 to 6.8 %). Not yet: the mismatch bench's offset row.
+     - The sizing report's Ib1 offset term (3.8 to 6.8 %), and the mismatch bench's offset row with 30 seeds at nine corners, which misses at every corner on the schematic (``doc/attempts.rst``).

@@ -2,7 +2,7 @@
 
 inset-bridge is a Rust library that draws SKY130 analog layout primitives and writes every view of a cell from one cell database: GDS, LEF and a SPICE subcircuit from our own netlister. Its first block is a four-quadrant multiplier in the modified bridged-triode scheme of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme" (Li and Cha), on a single 1.8 V supply, meant to sit beside an oscillator as a modulator or mixer cell.
 
-The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges on the dc rows and the mismatch rows at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
+The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges with its dc, ac, loop and mismatch benches at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
 
 ## Building and testing
 
@@ -139,12 +139,15 @@ The K tuning loop of the plan is not built, so full scale follows beta over the 
 
 | row | limit | tt | worst |
 |---|---|---|---|
-| full_scale | at least 150 mV | 262 mV | 151 mV at ff_hot |
-| nonlinearity | at most 2 % | 0.84 % | 2.68 % at fs_hot (missed) |
-| supply_current | at most 1.2 mA | 1.091 mA | 1.155 mA at ff_hot |
-| gain_model | within 20 % | +1.3 % | +9.9 % at fs_hot |
+| full_scale | at least 150 mV | 263 mV | 152 mV at ff_hot |
+| nonlinearity | at most 2 % | 0.74 % | 1.94 % at sf_cold |
+| supply_current | at most 1.2 mA | 1.082 mA | 1.141 mA at ff_hot |
+| gain_model | within 20 % | +1.2 % | +8.5 % at ss_hot |
+| bandwidth_x | at least 100 MHz | 130 MHz | 104 MHz at sf_cold |
+| bandwidth_y | at least 100 MHz | 268 MHz | 220 MHz at sf_hot |
+| offset (30 samples, 3 sigma) | within 10 % | -20.1 to 17.2 % | -42.7 % at fs_hot (missed) |
 
-`doc/attempts.rst` records how the netlist got there and what the missed row needs next, and `doc/design_review.rst` holds the review of the plan and of this netlist's departures from it (C-1 to C-5).
+`doc/attempts.rst` records how the netlist got there and what the missed rows need next, and `doc/design_review.rst` holds the review of the plan and of this netlist's departures from it (C-1 to C-5).
 
 ## The multiplier's dc bench
 
@@ -199,23 +202,23 @@ finds every crossing of |T| = 1, interpolating in log frequency, and prints:
 
 A loop that never reaches unity, is still above it at 100 GHz, or starts with more than 90 degrees of phase at 1 kHz fails with its files named, as does a missing, empty or garbled run, and nothing is printed for that loop. The script also fails when ngspice exits non-zero or its log reports an error.
 
-`signoff sim signoff/mbts_multiplier.toml loop --schematic` gives the least phase margin of each follower in degrees, with its point and crossover:
+`signoff sim signoff/mbts_multiplier.toml loop --schematic` gives, on the high-VT netlist with junctions, the least phase margin of each follower in degrees, with its point and crossover:
 
 | corner | CSF_A | CSF_B | CSF_C |
 |---|---|---|---|
-| tt | 42.9 at pp and pn, 280 MHz | 27.5 at nn, 306 MHz | 27.5 at np, 306 MHz |
-| ss_cold | 39.3 at pp and pn, 293 MHz | 25.0 at nn, 325 MHz | 25.0 at np, 325 MHz |
-| ss_hot | 48.3 at pp and pn, 226 MHz | 32.2 at nn, 246 MHz | 32.2 at np, 246 MHz |
-| ff_cold | 36.6 at pp and pn, 333 MHz | 22.8 at nn, 364 MHz | 22.8 at np, 364 MHz |
-| ff_hot | 49.3 at pp and pn, 236 MHz | 30.6 at nn, 259 MHz | 30.6 at np, 259 MHz |
-| sf_cold | 40.9 at pp and pn, 298 MHz | 24.4 at nn, 330 MHz | 24.4 at np, 330 MHz |
-| sf_hot | 48.8 at pp and pn, 222 MHz | 32.0 at nn, 243 MHz | 32.0 at np, 243 MHz |
-| fs_cold | 39.5 at pp and pn, 335 MHz | 23.4 at nn, 362 MHz | 23.4 at np, 362 MHz |
-| fs_hot | 49.0 at pp and pn, 241 MHz | 30.8 at nn, 263 MHz | 30.8 at np, 263 MHz |
+| tt | 21.0 at pp and pn, 297 MHz | 19.6 at nn, 291 MHz | 19.6 at np, 291 MHz |
+| ss_cold | 25.7 at pp and pn, 317 MHz | 22.4 at nn, 283 MHz | 22.4 at np, 283 MHz |
+| ss_hot | 24.0 at pp and pn, 234 MHz | 23.1 at nn, 234 MHz | 23.1 at np, 234 MHz |
+| ff_cold | 19.5 at pp and pn, 359 MHz | 16.1 at nn, 346 MHz | 16.1 at np, 346 MHz |
+| ff_hot | 25.6 at pp and pn, 247 MHz | 22.7 at nn, 249 MHz | 22.7 at np, 249 MHz |
+| sf_cold | 25.2 at pp and pn, 315 MHz | 19.8 at nn, 297 MHz | 19.8 at np, 297 MHz |
+| sf_hot | 25.4 at pp and pn, 235 MHz | 23.5 at nn, 235 MHz | 23.5 at np, 235 MHz |
+| fs_cold | 20.6 at pp and pn, 344 MHz | 16.6 at nn, 330 MHz | 16.6 at np, 330 MHz |
+| fs_hot | 24.0 at pp and pn, 248 MHz | 22.1 at nn, 250 MHz | 22.1 at np, 250 MHz |
 
-At idle CSF_A has 64 to 75 degrees at 161 to 203 MHz, and CSF_B and CSF_C have 47 to 63 degrees at 171 to 213 MHz. CSF_A's loop follows Vx alone, and CSF_C at one point is CSF_B at the point with Vy reversed. Every sweep has exactly one crossing. At its least point CSF_B and CSF_C stay below 45 degrees at every corner, and CSF_A at tt and the four cold corners. The rows are stretch rows without a limit, so they gate nothing yet.
+At idle CSF_A has 35 to 54 degrees at 154 to 208 MHz, and CSF_B and CSF_C have 35 to 59 degrees at 144 to 204 MHz. CSF_A's loop follows Vx alone, and CSF_C at one point is CSF_B at the point with Vy reversed. Every follower stays below 45 degrees at its least point at every corner, so `signoff/pending` carries the margin as a project row. The rows are stretch rows without a limit, so they gate nothing yet, and `doc/attempts.rst` records the compensation attempts.
 
-As a second method, `tian_matches_an_lc_break_on_the_multiplier_at_tt` in `tests/loop_bench.rs` breaks CSF_B at the same gate the classic way, with 1 GH from D to the gate for the dc point and an ac source through 1 F. The L/C break takes the gate's own load off D, so it is put back as T = T_LC / (1 + Z_D * Y_gate), with Y_gate from the drive current and Z_D from a current into D with the gate held. At nn and tt Tian gives 305.63 MHz and 27.46 degrees, the L/C break 305.75 MHz and 27.47 degrees, and the bare L/C break, which leaves D without the gate's load, 344.0 MHz and 27.93 degrees (`cargo test --release --test loop_bench tian_matches -- --nocapture`). The other tests of that file run the script on `tests/cases/loop_bench/stand_in.spice`, which has the block's instance paths around linear two-pole loops. At a loop gain of 100 every loop and point must match the hand calculation of 490.7 MHz and 19.83 degrees, and at 0.5 the script must fail. `tests/loopgain.rs` checks loop-margin on a two-pole loop of behavioural transconductors against its own hand calculation.
+As a second method, `tian_matches_an_lc_break_on_the_multiplier_at_tt` in `tests/loop_bench.rs` breaks CSF_B at the same gate the classic way, with 1 GH from D to the gate for the dc point and an ac source through 1 F. The L/C break takes the gate's own load off D, so it is put back as T = T_LC / (1 + Z_D * Y_gate), with Y_gate from the drive current and Z_D from a current into D with the gate held. At nn and tt Tian gives 290.92 MHz and 19.58 degrees, the L/C break 290.94 MHz and 19.59 degrees, and the bare L/C break, which leaves D without the gate's load, 324.83 MHz and 20.41 degrees (`cargo test --release --test loop_bench tian_matches -- --nocapture`). The other tests of that file run the script on `tests/cases/loop_bench/stand_in.spice`, which has the block's instance paths around linear two-pole loops. At a loop gain of 100 every loop and point must match the hand calculation of 490.7 MHz and 19.83 degrees, and at 0.5 the script must fail. `tests/loopgain.rs` checks loop-margin on a two-pole loop of behavioural transconductors against its own hand calculation.
 
 ## The multiplier's mismatch bench
 
@@ -227,25 +230,25 @@ As a second method, `tian_matches_an_lc_break_on_the_multiplier_at_tt` in `tests
 | feedthrough_pct | 100 * largest \|Vo(Vx, 0) - Vo(0, 0)\| / \|FS\| |
 | full_scale_mv | FS, signed |
 
-signoff runs it on seeds 1 to 30 at each of the nine corners and holds the mean plus and minus three sigma to the offset row (within 10 %) and the feedthrough stretch row (at most 5 %). Without mismatch both figures come out zero. `signoff sim signoff/mbts_multiplier.toml mismatch --schematic --samples 30`, about 20 minutes on three cores, gives on the schematic as of commit c5e943f:
+signoff runs it on seeds 1 to 30 at each of the nine corners and holds the mean plus and minus three sigma to the offset row (within 10 %) and the feedthrough stretch row (at most 5 %). Without mismatch both figures come out zero. `signoff run signoff/mbts_multiplier.toml` gives on the schematic of the high-VT netlist (commit e1dcf10's block):
 
-| corner | offset mean | sigma | mean - 3 sigma | mean + 3 sigma | feedthrough mean | sigma | mean + 3 sigma |
-|---|---|---|---|---|---|---|---|
-| tt | -0.11 % | 6.31 % | -19.03 % | 18.81 % | 8.69 % | 6.54 % | 28.32 % |
-| ss_cold | -0.25 % | 3.86 % | -11.83 % | 11.33 % | 9.08 % | 6.85 % | 29.62 % |
-| ss_hot | -0.51 % | 10.93 % | -33.31 % | 32.29 % | 8.55 % | 6.84 % | 29.07 % |
-| ff_cold | -0.05 % | 3.97 % | -11.96 % | 11.86 % | 8.83 % | 6.21 % | 27.45 % |
-| ff_hot | -0.43 % | 11.75 % | -35.68 % | 34.83 % | 8.29 % | 6.37 % | 27.39 % |
-| sf_cold | -0.17 % | 3.94 % | -11.99 % | 11.66 % | 9.23 % | 6.73 % | 29.42 % |
-| sf_hot | -0.48 % | 10.65 % | -32.44 % | 31.49 % | 8.81 % | 6.87 % | 29.42 % |
-| fs_cold | -0.04 % | 4.00 % | -12.03 % | 11.94 % | 8.52 % | 6.14 % | 26.93 % |
-| fs_hot | -0.42 % | 12.55 % | -38.08 % | 37.25 % | 8.01 % | 6.32 % | 26.97 % |
+| corner | offset, mean - 3 sigma | offset, mean + 3 sigma | feedthrough, mean + 3 sigma |
+|---|---|---|---|
+| tt | -20.1 % | 17.2 % | 30.5 % |
+| ss_cold | -10.1 % | 9.6 % | 30.2 % |
+| ss_hot | -36.5 % | 29.8 % | 33.0 % |
+| ff_cold | -12.0 % | 10.8 % | 28.7 % |
+| ff_hot | -41.4 % | 33.1 % | 32.5 % |
+| sf_cold | -11.2 % | 10.7 % | 30.7 % |
+| sf_hot | -36.4 % | 29.9 % | 33.7 % |
+| fs_cold | -11.6 % | 10.4 % | 27.9 % |
+| fs_hot | -42.7 % | 34.0 % | 31.6 % |
 
-Both rows miss at every corner. The output offset has 14 to 20 mV of sigma everywhere, so the hot corners, with the least full scale, come out worst. The feedthrough is linear in Vx and comes mostly from the gate driver's own offset, which leaves G5 and G6 apart at Vy = 0. `signoff/pending` says what the runs show of design review C-5.
+Both rows miss at every corner. On the earlier netlist of commit c5e943f the output offset had 14 to 20 mV of sigma everywhere, so the hot corners, with the least full scale, come out worst, and the feedthrough was linear in Vx and came mostly from the gate driver's own offset, which leaves G5 and G6 apart at Vy = 0. `doc/attempts.rst` records the offset attempts. `signoff/pending` says what the runs show of design review C-5.
 
-`make mc` runs the same bench through `signoff sim` on seeds 1 to 500 at tt and at fs_hot, the offset's worst corner above, and `target/release/inset-bridge mc` turns the run folder into the committed `mc/report.txt`. For each corner and figure the report gives the mean, sigma, mean minus and plus three sigma, the least and greatest sample and how many samples lie beyond the limits, under lines that name the command, the run and its commit, and above the seeds of each corner. The command refuses a folder with a missing or extra sample, a figure line that is missing, repeated or unreadable, a deck without its seed, two samples of one corner on one seed, and a run that signoff voided, which shows as a row without a value in signoff's `values.csv`. Its tests run on the folders in `tests/cases/mc/` and run the bench itself on an ideal stand-in.
+`make mc` runs the same bench through `signoff sim` on seeds 1 to 500 at tt and at fs_hot, the offset's worst corner, and `target/release/inset-bridge mc` turns the run folder into the committed `mc/report.txt`. For each corner and figure the report gives the mean, sigma, mean minus and plus three sigma, the least and greatest sample and how many samples lie beyond the limits, under lines that name the command, the run and its commit, and above the seeds of each corner. The command refuses a folder with a missing or extra sample, a figure line that is missing, repeated or unreadable, a deck without its seed, two samples of one corner on one seed, and a run that signoff voided, which shows as a row without a value in signoff's `values.csv`. Its tests run on the folders in `tests/cases/mc/` and run the bench itself on an ideal stand-in.
 
-The committed report comes from commit d2f28b1, whose block and netlister are those of c5e943f:
+The committed report comes from commit d2f28b1, whose block and netlister are those of c5e943f, before the junctions and the high-VT shunts. It was not rerun on the current netlist, which takes about 70 minutes on three cores:
 
 | corner | offset mean | sigma | mean - 3 sigma | mean + 3 sigma | beyond 10 % | feedthrough mean + 3 sigma | beyond 5 % |
 |---|---|---|---|---|---|---|---|
