@@ -10,6 +10,8 @@ The second review came from an outside reader, who raised three cases (R2-1 to R
 
 The first block netlist filled in what the plan leaves open and departed from it in five points (the output common mode, the N-bias shifters, the gate level, the fixed gy and the bias network). One fresh reviewer saw only the specification, the plan and a description of those points, built the parts from the description with ideal sources around them, and reported C-1 to C-5. Where the block's own dc runs differ from the reviewer's subcircuit runs, the row says so.
 
+The work on the ac bench and the nonlinearity row departed from the plan in three more points: a MOS capacitor from each X input past its N-bias shifter's resistor to the M1 gate node, small MOS capacitors on the gate driver's load nodes in place of those on its source nodes, and the high-VT pfet for the shunt MP, its copies and its replica (``doc/attempts.rst``). One fresh reviewer was given the specification, the plan and a description of those three points. Its report had not come back when this table was last written, so these points have no rows yet. ``signoff/pending`` keeps them open as ``inset-bridge:review:R3``.
+
 The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
 
 .. list-table::
