@@ -10,7 +10,7 @@ The second review came from an outside reader, who raised three cases (R2-1 to R
 
 The first block netlist filled in what the plan leaves open and departed from it in five points (the output common mode, the N-bias shifters, the gate level, the fixed gy and the bias network). One fresh reviewer saw only the specification, the plan and a description of those points, built the parts from the description with ideal sources around them, and reported C-1 to C-5. Where the block's own dc runs differ from the reviewer's subcircuit runs, the row says so.
 
-The work on the ac bench and the nonlinearity row departed from the plan in three more points: a MOS capacitor from each X input past its N-bias shifter's resistor to the M1 gate node, small MOS capacitors on the gate driver's load nodes in place of those on its source nodes, and the high-VT pfet for the shunt MP, its copies and its replica (``doc/attempts.rst``). One fresh reviewer was given the specification, the plan and a description of those three points. Its report had not come back when this table was last written, so these points have no rows yet. ``signoff/pending`` keeps them open as ``inset-bridge:review:R3``.
+The work on the ac bench and the nonlinearity row departed from the plan in three more points: a MOS capacitor from each X input past its N-bias shifter's resistor to the M1 gate node, small MOS capacitors on the gate driver's load nodes in place of those on its source nodes, and the high-VT pfet for the shunt MP, its copies and its replica (``doc/attempts.rst``). One fresh reviewer was given the specification, the plan and a description of those three points, built the parts from the description with ideal sources around them, and reported R3-1 to R3-5. Its figures come from those subcircuits, not from the block, and none of the five is fixed yet.
 
 The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
 
@@ -223,3 +223,29 @@ The covered-by column says what exists today and what does not. Today there is t
      - medium
      - Not fixed yet. Long, strong-inversion, cascoded, common-centroid Ib1 sources and sinks sized for 0.2 uA of sigma or less, each sink referenced to a copy of its own source.
      - The sizing report's Ib1 offset term (3.8 to 6.8 %), and the mismatch bench's offset row with 30 seeds at nine corners, which misses at every corner on the schematic (``doc/attempts.rst``).
+
+   * - R3-1
+     - The driver's load capacitors slow the gate driver on its own. The 3/2 nfet capacitor is in inversion at the gate level and adds 47 to 48 fF to each of G5 and G6, and without the source capacitors nothing puts a zero back on the load pole. In the reviewer's driver subcircuit its own -3 dB falls from 85 to 118 MHz to 49 to 67 MHz over the corners (49 MHz at ss_hot), so a bandwidth_y that meets its row rests on the followers' peaking. The block's 2.1 dB of Vy peaking is also over the plan's 1.3 dB flatness rule for the driver (DR-30).
+     - high
+     - Not fixed yet. Source capacitors sized against the degeneration and the trim as DR-30 asks (about 60 fF in the subcircuit is flat to 517 MHz), the Vy peaking dealt with in the followers' loop, and the driver shown alone at nine corners.
+     - The ac bench's bandwidth_y and peaking_y at nine corners on the schematic. Not yet: a run of the driver alone.
+   * - R3-2
+     - Both bandwidth rows have almost no margin for extraction. bandwidth_x is 103.7 MHz at sf_cold on the schematic. Scaled by DR-23's loss from nominal to high resistors (8.3 %), sf_cold with high resistors comes to about 95 MHz, before the drawn copy drains lower the output pole. The followers' 16 to 26 degrees at the surface's peaks also feed the peaking that both rows lean on (arithmetic on the reported figures).
+     - high
+     - Not fixed yet. Raise the followers' margin at the peaks first, then size the bandwidth levers for at least 115 MHz on the schematic, and run the resistor crossings and an extracted-capacitance estimate.
+     - The ac and loop benches at nine corners on the schematic. Not yet: the crossings run and extraction.
+   * - R3-3
+     - The feed-forward MOS capacitor sits at its C-V knee. With 0.27 to 0.45 V across it, the two 10/5 pfet units give 708 fF at tt and 746 fF at ss_cold but 484 fF at ff_hot, so the X path's high-frequency gain no longer matches the shifter's DC gain when hot. In the reviewer's X-path subcircuit the gain relative to DC at 100 MHz is 0.92 at tt and 0.72 to 0.74 at ff_hot and fs_hot.
+     - medium
+     - Not fixed yet. A MIM capacitor across the shifter's resistor alone, or a MOS capacitor of at least 15 to 20 times the node capacitance.
+     - The ac bench's bandwidth_x at nine corners on the schematic. Not yet: the X path's gain at 100 MHz as a figure.
+   * - R3-4
+     - The high-VT shunts take headroom from the cold corners. At the peak shunt current the threshold step lowers D by 62 mV at sf_cold and 81 mV at ss_cold, so in the reviewer's subcircuit M1 of CSF_B keeps 112 to 144 mV at sf_cold instead of 185 to 216 mV, where its output conductance is 2.0 to 2.6 times that at 0.4 V. sf_cold is the worst nonlinearity corner at 1.94 %.
+     - medium
+     - Not fixed yet. The reviewer's alternative is the standard-VT shunt with a higher class-AB floor current, counted against the supply row, or a longer Ib1 source.
+     - The dc bench's nonlinearity row at sf_cold and ss_cold on the schematic.
+   * - R3-5
+     - The feed-forward capacitor loads the inputs with about 0.1 pF each and the capacitor's n-well junction, against about 30 fF of shifter gate before. The benches drive the inputs from ideal sources, so no row sees it (arithmetic).
+     - low
+     - Not fixed yet. State the input capacitance in the port table, and check it against the oscillator's load when that block is designed.
+     - Nothing yet.
