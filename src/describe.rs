@@ -23,14 +23,39 @@ struct PairFile {
     fingers: u32,
     pattern: String,
     #[serde(default)]
-    dummies: bool,
+    dummies: Dummies,
     ring: String,
+    deep_nwell: Option<String>,
     ports: Option<Vec<String>>,
     member: Vec<MemberFile>,
 }
 
 fn one() -> u32 {
     1
+}
+
+/// `dummies = 2` or `dummies = true` (one finger); a matched row without them is refused
+#[derive(Debug, Deserialize)]
+#[serde(untagged)]
+enum Dummies {
+    Flag(bool),
+    Count(u32),
+}
+
+impl Default for Dummies {
+    fn default() -> Self {
+        Dummies::Count(1)
+    }
+}
+
+impl Dummies {
+    fn count(&self) -> u32 {
+        match self {
+            Dummies::Flag(true) => 1,
+            Dummies::Flag(false) => 0,
+            Dummies::Count(count) => *count,
+        }
+    }
 }
 
 #[derive(Debug, Deserialize)]
@@ -52,6 +77,8 @@ pub enum DescribeError {
     Device(DeviceError),
     Pattern(PatternError),
     Name(String),
+    EndDummies { cell: String },
+    DeepWell { cell: String, device: String },
 }
 
 impl fmt::Display for DescribeError {
@@ -60,8 +87,16 @@ impl fmt::Display for DescribeError {
             DescribeError::Read(detail) => write!(f, "cannot read description: {detail}"),
             DescribeError::Syntax(detail) => write!(f, "description does not parse: {detail}"),
             DescribeError::Primitive(name) => {
-                write!(f, "primitive \"{name}\" is not known (known: pair)")
+                write!(f, "primitive \"{name}\" is not known (known: pair, array)")
             }
+            DescribeError::EndDummies { cell } => write!(
+                f,
+                "{cell}: end-dummy rule: every matched row has at least one dummy finger at each end, so dummies = 0 or false is refused"
+            ),
+            DescribeError::DeepWell { cell, device } => write!(
+                f,
+                "{cell}: deep_nwell isolates a p-well, so it takes an nfet, not {device}"
+            ),
             DescribeError::Device(error) => write!(f, "{error}"),
             DescribeError::Pattern(error) => write!(f, "{error}"),
             DescribeError::Name(detail) => write!(f, "{detail}"),
@@ -79,9 +114,11 @@ pub(crate) fn plain_name(text: &str) -> bool {
 
 pub fn parse_pair(text: &str) -> Result<PairSpec, DescribeError> {
     let file: PairFile = toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
-    if file.primitive != "pair" {
-        return Err(DescribeError::Primitive(file.primitive));
-    }
+    let array = match file.primitive.as_str() {
+        "pair" => false,
+        "array" => true,
+        _ => return Err(DescribeError::Primitive(file.primitive)),
+    };
     let mos = Mosfet::new(
         &file.kit,
         &file.device,
@@ -91,7 +128,18 @@ pub fn parse_pair(text: &str) -> Result<PairSpec, DescribeError> {
     )
     .map_err(DescribeError::Device)?;
     let pattern = Pattern::parse(&file.pattern).map_err(DescribeError::Pattern)?;
+    let dummies = file.dummies.count();
+    if dummies == 0 {
+        return Err(DescribeError::EndDummies { cell: file.name });
+    }
+    if file.deep_nwell.is_some() && mos.kind.is_p() {
+        return Err(DescribeError::DeepWell {
+            cell: file.name,
+            device: mos.kind.name().to_string(),
+        });
+    }
     let mut names = vec![file.name.clone(), file.ring.clone()];
+    names.extend(file.deep_nwell.iter().cloned());
     for m in &file.member {
         names.extend([
             m.name.clone(),
@@ -122,8 +170,10 @@ pub fn parse_pair(text: &str) -> Result<PairSpec, DescribeError> {
         mos,
         pattern,
         members,
-        dummies: file.dummies,
+        array,
+        dummies,
         ring: file.ring,
+        deep_nwell: file.deep_nwell,
         ports: file.ports,
     })
 }

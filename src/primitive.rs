@@ -26,9 +26,14 @@ pub struct PairSpec {
     pub mos: Mosfet,
     pub pattern: Pattern,
     pub members: Vec<Member>,
-    pub dummies: bool,
+    /// several rows are drawn only when the description asks for an array
+    pub array: bool,
+    /// dummy fingers at each end of every row
+    pub dummies: u32,
     /// net of the guard ring, which is also the body of every device
     pub ring: String,
+    /// net of the n-well ring around an isolated p-well over deep n-well
+    pub deep_nwell: Option<String>,
     pub ports: Option<Vec<String>>,
 }
 
@@ -178,7 +183,7 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
     // device row, with a dummy island at each end
     let mut x = 0;
     let mut dummy_stacks = Vec::new();
-    if spec.dummies {
+    if spec.dummies > 0 {
         dummy_stacks.push(device::draw_stack(&mut cell, &mos, x, 1, false));
         x = dummy_stacks[0].diff.right + tech::DIFFTAP_SPACE.value;
     }
@@ -212,7 +217,7 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
         region_nets.extend(island.regions.iter().cloned());
         stacks.push(stack);
     }
-    if spec.dummies {
+    if spec.dummies > 0 {
         dummy_stacks.push(device::draw_stack(&mut cell, &mos, x, 1, false));
         for k in 0..2 {
             cell.instances.push(Instance {

@@ -7,7 +7,7 @@ w = 1.0
 l = 0.5
 fingers = 2
 pattern = "ABABBABA"
-dummies = false
+dummies = 1
 ring = "VSS"
 
 [[member]]

@@ -6,7 +6,7 @@ device = "pfet_01v8"
 w = 1.0
 l = 0.35
 pattern = "BAAB"
-dummies = false
+dummies = 1
 ring = "VNW"
 
 [[member]]

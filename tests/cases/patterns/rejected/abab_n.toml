@@ -8,7 +8,7 @@ w = 1.0
 l = 0.5
 fingers = 1
 pattern = "ABAB"
-dummies = false
+dummies = true
 ring = "VSS"
 
 [[member]]
