@@ -7,7 +7,8 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::describe::plain_name;
-use crate::device::{KIT, MIN_LENGTH, MIN_WIDTH, MosKind};
+use crate::device::{KIT, MIN_LENGTH, MIN_WIDTH};
+use crate::tech::MosKind;
 use crate::geometry::to_um;
 
 /// Shortest res_high_po body we accept

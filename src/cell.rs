@@ -1,8 +1,7 @@
 // The cell database that every view is written from
 
-use crate::device::MosKind;
 use crate::geometry::Rect;
-use crate::tech::Layer;
+use crate::tech::{Layer, MosKind};
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Shape {

@@ -4,70 +4,9 @@ use std::fmt;
 
 use crate::cell::Cell;
 use crate::geometry::{GRID, Rect};
-use crate::tech::{self, Layer};
+use crate::tech::{self, Layer, MosKind};
 
 pub const KIT: &str = "sky130";
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
-pub enum MosKind {
-    Nfet,
-    Pfet,
-    NfetLvt,
-    PfetLvt,
-    PfetHvt,
-}
-
-impl MosKind {
-    pub const ALL: [MosKind; 5] = [
-        MosKind::Nfet,
-        MosKind::Pfet,
-        MosKind::NfetLvt,
-        MosKind::PfetLvt,
-        MosKind::PfetHvt,
-    ];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            MosKind::Nfet => "nfet_01v8",
-            MosKind::Pfet => "pfet_01v8",
-            MosKind::NfetLvt => "nfet_01v8_lvt",
-            MosKind::PfetLvt => "pfet_01v8_lvt",
-            MosKind::PfetHvt => "pfet_01v8_hvt",
-        }
-    }
-
-    pub fn model(self) -> String {
-        format!("sky130_fd_pr__{}", self.name())
-    }
-
-    pub fn from_name(name: &str) -> Result<MosKind, DeviceError> {
-        MosKind::ALL
-            .into_iter()
-            .find(|k| k.name() == name || k.model() == name)
-            .ok_or_else(|| DeviceError::UnknownDevice(name.to_string()))
-    }
-
-    pub fn is_p(self) -> bool {
-        matches!(self, MosKind::Pfet | MosKind::PfetLvt | MosKind::PfetHvt)
-    }
-
-    pub fn is_lvt(self) -> bool {
-        matches!(self, MosKind::NfetLvt | MosKind::PfetLvt)
-    }
-
-    pub fn is_hvt(self) -> bool {
-        self == MosKind::PfetHvt
-    }
-
-    /// Implant over the source and drain
-    pub fn implant(self) -> Layer {
-        if self.is_p() {
-            Layer::Psdm
-        } else {
-            Layer::Nsdm
-        }
-    }
-}
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum DeviceError {
@@ -156,7 +95,8 @@ impl Mosfet {
         if kit != KIT {
             return Err(DeviceError::UnknownKit(kit.to_string()));
         }
-        let kind = MosKind::from_name(device)?;
+        let kind = MosKind::from_name(device)
+            .ok_or_else(|| DeviceError::UnknownDevice(device.to_string()))?;
         let name = kind.name().to_string();
         if length % GRID != 0 {
             return Err(DeviceError::OffGrid {
@@ -486,7 +426,7 @@ mod tests {
         assert_eq!(MosKind::PfetLvt.model(), "sky130_fd_pr__pfet_01v8_lvt");
         assert_eq!(
             MosKind::from_name("sky130_fd_pr__nfet_01v8"),
-            Ok(MosKind::Nfet)
+            Some(MosKind::Nfet)
         );
     }
 

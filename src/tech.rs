@@ -101,6 +101,67 @@ impl Layer {
     }
 }
 
+/// MOSFET kinds that the library draws
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    Nfet,
+    Pfet,
+    NfetLvt,
+    PfetLvt,
+    PfetHvt,
+}
+
+impl MosKind {
+    pub const ALL: [MosKind; 5] = [
+        MosKind::Nfet,
+        MosKind::Pfet,
+        MosKind::NfetLvt,
+        MosKind::PfetLvt,
+        MosKind::PfetHvt,
+    ];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            MosKind::Nfet => "nfet_01v8",
+            MosKind::Pfet => "pfet_01v8",
+            MosKind::NfetLvt => "nfet_01v8_lvt",
+            MosKind::PfetLvt => "pfet_01v8_lvt",
+            MosKind::PfetHvt => "pfet_01v8_hvt",
+        }
+    }
+
+    pub fn model(self) -> String {
+        format!("sky130_fd_pr__{}", self.name())
+    }
+
+    pub fn from_name(name: &str) -> Option<MosKind> {
+        MosKind::ALL
+            .into_iter()
+            .find(|k| k.name() == name || k.model() == name)
+    }
+
+    pub fn is_p(self) -> bool {
+        matches!(self, MosKind::Pfet | MosKind::PfetLvt | MosKind::PfetHvt)
+    }
+
+    pub fn is_lvt(self) -> bool {
+        matches!(self, MosKind::NfetLvt | MosKind::PfetLvt)
+    }
+
+    pub fn is_hvt(self) -> bool {
+        self == MosKind::PfetHvt
+    }
+
+    /// Implant over the source and drain
+    pub fn implant(self) -> Layer {
+        if self.is_p() {
+            Layer::Psdm
+        } else {
+            Layer::Nsdm
+        }
+    }
+}
+
 /// One design rule: its name in the kit's periphery rules and its value in nm (or nm2 for areas)
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rule {
