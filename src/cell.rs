@@ -32,8 +32,9 @@ pub struct Instance {
 }
 
 impl Instance {
+    /// Held off by its gate on the body, with nothing across it
     pub fn is_dummy(&self) -> bool {
-        self.drain == self.body && self.gate == self.body && self.source == self.body
+        self.gate == self.body && self.drain == self.source
     }
 }
 

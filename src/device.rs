@@ -181,16 +181,33 @@ pub struct Stack {
     pub gates: Vec<i64>,
     /// metal 1 over each region, from the contacts' top down to the diffusion's bottom
     pub region_metal: Vec<Rect>,
-    /// metal 1 over each gate contact
+    /// where metal 1 goes over each gate contact, drawn by the router only where the gate is contacted
     pub gate_metal: Vec<Rect>,
     /// local interconnect over each region and gate contact
     pub region_li: Vec<Rect>,
     pub gate_li: Vec<Rect>,
 }
 
-/// Draws one diffusion strip from `left` with `gates` fingers of `mos`, diffusion from y = 0 to W.
-/// Contacts and metal 1 go on every region and every gate; implants are left to the caller.
-pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, gates: usize, metal: bool) -> Stack {
+impl Stack {
+    pub fn translate(&self, dx: i64, dy: i64) -> Stack {
+        let moved = |rects: &[Rect]| rects.iter().map(|r| r.translate(dx, dy)).collect();
+        Stack {
+            diff: self.diff.translate(dx, dy),
+            regions: self.regions.iter().map(|x| x + dx).collect(),
+            gates: self.gates.iter().map(|x| x + dx).collect(),
+            region_metal: moved(&self.region_metal),
+            gate_metal: moved(&self.gate_metal),
+            region_li: moved(&self.region_li),
+            gate_li: moved(&self.gate_li),
+        }
+    }
+}
+
+/// Draws one diffusion strip from `left` with a finger of `mos` for every entry of `contacted`, diffusion
+/// from y = 0 to W. Every region gets contacts up to metal 1; a gate gets its contact up to local
+/// interconnect, and on to metal 1 where `contacted` says so. Implants are left to the caller.
+pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, contacted: &[bool]) -> Stack {
+    let gates = contacted.len();
     let w = mos.width;
     let pitch = mos.pitch();
     let right = left + REGION + gates as i64 * pitch;
@@ -238,21 +255,19 @@ pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, gates: usize, metal:
         );
         cell.add(Layer::Li, li);
         stack.region_li.push(li);
-        if metal {
-            for &y in &column {
-                cell.add(
-                    Layer::Mcon,
-                    Rect::centred(x, y, tech::MCON_SIZE.value, tech::MCON_SIZE.value),
-                );
-            }
-            let strip = Rect::new(
-                x - STRIP / 2,
-                0,
-                x + STRIP / 2,
-                last + tech::MET1_ENCLOSE_MCON_ONE.value,
+        for &y in &column {
+            cell.add(
+                Layer::Mcon,
+                Rect::centred(x, y, tech::MCON_SIZE.value, tech::MCON_SIZE.value),
             );
-            stack.region_metal.push(strip);
         }
+        let strip = Rect::new(
+            x - STRIP / 2,
+            0,
+            x + STRIP / 2,
+            last + tech::MET1_ENCLOSE_MCON_ONE.value,
+        );
+        stack.region_metal.push(strip);
     }
 
     // gates with a contact above the diffusion
@@ -262,7 +277,7 @@ pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, gates: usize, metal:
         half,
         w + GATE_CONTACT_BOTTOM + tech::LICON_SIZE.value,
     );
-    for &x in &gate_x {
+    for (&x, &metal) in gate_x.iter().zip(contacted) {
         let poly_top = contact.top + tech::POLY_ENCLOSE_LICON_ONE.value;
         cell.add(
             Layer::Poly,
@@ -285,13 +300,13 @@ pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, gates: usize, metal:
         stack.gate_li.push(li);
         if metal {
             cell.add(Layer::Mcon, licon);
-            stack.gate_metal.push(Rect::new(
-                x - STRIP / 2,
-                licon.bottom - tech::MET1_ENCLOSE_MCON_ONE.value,
-                x + STRIP / 2,
-                licon.top + tech::MET1_ENCLOSE_MCON_ONE.value,
-            ));
         }
+        stack.gate_metal.push(Rect::new(
+            x - STRIP / 2,
+            licon.bottom - tech::MET1_ENCLOSE_MCON_ONE.value,
+            x + STRIP / 2,
+            licon.top + tech::MET1_ENCLOSE_MCON_ONE.value,
+        ));
     }
     if !gate_x.is_empty() {
         let npc = Rect::new(
@@ -444,7 +459,7 @@ mod tests {
     fn stack_regions_and_gates() {
         let mos = Mosfet::new("sky130", "nfet_01v8_lvt", 2000, 1000, 1).unwrap();
         let mut cell = Cell::new("t");
-        let stack = draw_stack(&mut cell, &mos, 0, 2, true);
+        let stack = draw_stack(&mut cell, &mos, 0, &[true, true]);
         assert_eq!(stack.regions, vec![145, 1435, 2725]);
         assert_eq!(stack.gates, vec![790, 2080]);
         assert_eq!(stack.diff, Rect::new(0, 0, 2870, 2000));

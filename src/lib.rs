@@ -13,4 +13,5 @@ pub mod pattern;
 pub mod primitive;
 pub mod sizing;
 pub mod tech;
+pub mod tiler;
 pub mod views;

@@ -1,13 +1,14 @@
-// Matched pairs and guard rings built from device stacks
+// Matched pairs and common-centroid arrays composed from tiler rows and rings
 
 use std::collections::HashMap;
 use std::fmt;
 
 use crate::cell::{Cell, Instance};
-use crate::device::{self, Mosfet, TapKind};
+use crate::device::{Mosfet, TapKind};
 use crate::geometry::Rect;
 use crate::pattern::{Pattern, PatternError};
 use crate::tech::{self, Layer};
+use crate::tiler::{self, Island, Row, RowPlan, distinct};
 
 /// One device of a matched group, named by its letter in the placement string
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -67,17 +68,6 @@ impl From<PatternError> for PrimitiveError {
     }
 }
 
-/// Nets in order of first appearance
-fn distinct<'a>(nets: impl Iterator<Item = &'a String>) -> Vec<String> {
-    let mut result: Vec<String> = Vec::new();
-    for net in nets {
-        if !result.contains(net) {
-            result.push(net.clone());
-        }
-    }
-    result
-}
-
 /// Terminal nets of one unit from left to right
 fn unit_regions(member: &Member, fingers: u32, flipped: bool) -> Vec<String> {
     (0..=fingers)
@@ -124,89 +114,61 @@ fn orient(units: &[&Member], fingers: u32) -> Vec<bool> {
     flips
 }
 
-/// A run of units on one diffusion, with the net of each region
-struct Island {
-    units: Vec<usize>,
-    regions: Vec<String>,
-}
-
+/// Units of one row split where the diffusion must break, each island with the net of every gate and region
 fn islands(units: &[&Member], fingers: u32) -> Vec<Island> {
     let flips = orient(units, fingers);
     let mut result: Vec<Island> = Vec::new();
     for (k, member) in units.iter().enumerate() {
         let regions = unit_regions(member, fingers, flips[k]);
+        let gates = vec![member.gate.clone(); fingers as usize];
         match result.last_mut() {
             Some(island) if island.regions.last() == Some(&regions[0]) => {
-                island.units.push(k);
+                island.gates.extend(gates);
                 island.regions.extend(regions.into_iter().skip(1));
             }
-            _ => result.push(Island {
-                units: vec![k],
-                regions,
-            }),
+            _ => result.push(Island { gates, regions }),
         }
     }
     result
 }
 
-// Pair layout dimensions
-const TRACK_WIDTH: i64 = 280;
-const TRACK_PITCH: i64 = 480;
-const FIRST_LOW_TRACK: i64 = -480;
-const FIRST_HIGH_TRACK: i64 = 760;
-const RING_CLEARANCE: i64 = 300;
-const SPINE_PITCH: i64 = 480;
-
+/// An interdigitated row, or with `array = true` a common-centroid array of several rows, each row
+/// with its end dummies and one guard ring around all of them
 pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
     let pattern = &spec.pattern;
     let counts: Vec<(char, usize)> = spec.members.iter().map(|m| (m.letter, m.units)).collect();
     pattern.accept(&counts)?;
-    if pattern.rows() != 1 {
+    if !spec.array && pattern.rows() != 1 {
         return Err(PrimitiveError::NotOneRow {
             pattern: pattern.text(),
         });
     }
     let by_letter: HashMap<char, &Member> = spec.members.iter().map(|m| (m.letter, m)).collect();
-    let mut units = Vec::new();
-    for (_, _, letter) in pattern.units() {
-        units.push(
-            *by_letter
-                .get(&letter)
-                .ok_or(PrimitiveError::UnknownLetter { letter })?,
-        );
-    }
-
     let mos = spec.mos;
-    let fingers = mos.fingers;
     let mut cell = Cell::new(&spec.name);
 
-    // device row, with a dummy island at each end
-    let mut x = 0;
-    let mut dummy_stacks = Vec::new();
-    if spec.dummies > 0 {
-        dummy_stacks.push(device::draw_stack(&mut cell, &mos, x, 1, false));
-        x = dummy_stacks[0].diff.right + tech::DIFFTAP_SPACE.value;
-    }
-    let mut stacks = Vec::new();
-    let mut gate_nets = Vec::new();
-    let mut region_nets = Vec::new();
+    // one row plan for each row of the pattern, the first row on top
+    let mut plans = Vec::new();
     let mut unit_number: HashMap<char, usize> = HashMap::new();
-    for island in islands(&units, fingers) {
-        let gates = island.units.len() * fingers as usize;
-        let stack = device::draw_stack(&mut cell, &mos, x, gates, true);
-        x = stack.diff.right + tech::DIFFTAP_SPACE.value;
-        for &k in &island.units {
-            let member = units[k];
-            for _ in 0..fingers {
-                gate_nets.push(member.gate.clone());
-            }
+    let mut dummy_number = 0;
+    for row in 0..pattern.rows() {
+        let mut units = Vec::new();
+        for column in 0..pattern.columns() {
+            let letter = pattern.letter(row, column);
+            units.push(
+                *by_letter
+                    .get(&letter)
+                    .ok_or(PrimitiveError::UnknownLetter { letter })?,
+            );
+        }
+        for member in &units {
             let number = unit_number.entry(member.letter).or_insert(0);
             cell.instances.push(Instance {
                 name: format!("{}_{}", member.name, number),
                 kind: mos.kind,
-                width: mos.width * fingers as i64,
+                width: mos.width * mos.fingers as i64,
                 length: mos.length,
-                fingers,
+                fingers: mos.fingers,
                 drain: member.drain.clone(),
                 gate: member.gate.clone(),
                 source: member.source.clone(),
@@ -214,171 +176,70 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
             });
             *number += 1;
         }
-        region_nets.extend(island.regions.iter().cloned());
-        stacks.push(stack);
-    }
-    if spec.dummies > 0 {
-        dummy_stacks.push(device::draw_stack(&mut cell, &mos, x, 1, false));
-        for k in 0..2 {
-            cell.instances.push(Instance {
-                name: format!("dummy_{k}"),
-                kind: mos.kind,
-                width: mos.width,
-                length: mos.length,
-                fingers: 1,
-                drain: spec.ring.clone(),
-                gate: spec.ring.clone(),
-                source: spec.ring.clone(),
-                body: spec.ring.clone(),
-            });
+        let plan = RowPlan {
+            islands: islands(&units, mos.fingers),
+            dummies: spec.dummies as usize,
+            rail: spec.ring.clone(),
+        };
+        let ends = [
+            plan.islands[0].regions[0].clone(),
+            plan.islands.last().unwrap().regions.last().unwrap().clone(),
+        ];
+        for shared in ends {
+            for _ in 0..spec.dummies {
+                cell.instances.push(Instance {
+                    name: format!("dummy_{dummy_number}"),
+                    kind: mos.kind,
+                    width: mos.width,
+                    length: mos.length,
+                    fingers: 1,
+                    drain: shared.clone(),
+                    gate: spec.ring.clone(),
+                    source: shared.clone(),
+                    body: spec.ring.clone(),
+                });
+                dummy_number += 1;
+            }
         }
+        plans.push(plan);
     }
+    plans.reverse();
 
-    // implant and threshold layers over the whole row
-    let row = Rect::bound(stacks.iter().chain(dummy_stacks.iter()).map(|s| &s.diff))
-        .expect("a pattern has units");
+    // rows, with implant and threshold layers over all of them
+    let bottoms = tiler::stack_rows(&mos, &plans);
+    let rows: Vec<Row> = plans
+        .iter()
+        .zip(bottoms)
+        .map(|(plan, bottom)| tiler::draw_row(&mut cell, &mos, bottom, plan))
+        .collect();
+    let diffusion = Rect::bound(rows.iter().map(|r| &r.diff)).expect("a pattern has rows");
     cell.add(
         mos.kind.implant(),
-        row.grow(tech::IMPLANT_ENCLOSE_DIFF.value),
+        diffusion.grow(tech::IMPLANT_ENCLOSE_DIFF.value),
     );
     if mos.kind.is_lvt() {
-        cell.add(Layer::Lvtn, row.grow(tech::LVTN_ENCLOSE_GATE.value));
+        cell.add(Layer::Lvtn, diffusion.grow(tech::LVTN_ENCLOSE_GATE.value));
     }
     if mos.kind.is_hvt() {
-        cell.add(Layer::Hvtp, row.grow(tech::HVTP_ENCLOSE_GATE.value));
+        cell.add(Layer::Hvtp, diffusion.grow(tech::HVTP_ENCLOSE_GATE.value));
     }
 
-    // tracks: sources and drains below the row, gates above
-    let low_nets = distinct(region_nets.iter());
-    let high_nets = distinct(gate_nets.iter());
-    let low_y = |net: &String| {
-        FIRST_LOW_TRACK - TRACK_PITCH * low_nets.iter().position(|n| n == net).unwrap() as i64
-    };
-    let high_y = |net: &String| {
-        mos.width
-            + FIRST_HIGH_TRACK
-            + TRACK_PITCH * high_nets.iter().position(|n| n == net).unwrap() as i64
-    };
-    let via = tech::VIA1_SIZE.value;
-    let via_end = via / 2 + tech::MET1_ENCLOSE_VIA1_ONE.value;
-    let mut drops: Vec<(String, i64, i64)> = Vec::new();
-
-    let all_regions = stacks
-        .iter()
-        .flat_map(|s| s.regions.iter().zip(s.region_metal.iter()));
-    for ((&rx, strip), net) in all_regions.zip(region_nets.iter()) {
-        let y = low_y(net);
-        cell.add(
-            Layer::Met1,
-            Rect::new(strip.left, y - via_end, strip.right, strip.top),
-        );
-        drops.push((net.clone(), rx, y));
-    }
-    let all_gates = stacks
-        .iter()
-        .flat_map(|s| s.gates.iter().zip(s.gate_metal.iter()));
-    for ((&gx, stub), net) in all_gates.zip(gate_nets.iter()) {
-        let y = high_y(net);
-        cell.add(
-            Layer::Met1,
-            Rect::new(stub.left, stub.bottom, stub.right, y + via_end),
-        );
-        drops.push((net.clone(), gx, y));
-    }
-    // a net on both sides, such as a diode's, is joined by a metal 1 spine left of the row
-    let row_left = cell.bbox().expect("row drawn").left;
-    let both: Vec<String> = high_nets
-        .iter()
-        .filter(|n| low_nets.contains(n))
-        .cloned()
-        .collect();
-    for (k, net) in both.iter().enumerate() {
-        let x = row_left - tech::MET1_SPACE.value - device::STRIP / 2 - SPINE_PITCH * k as i64;
-        let (low, high) = (low_y(net), high_y(net));
-        cell.add(
-            Layer::Met1,
-            Rect::new(
-                x - device::STRIP / 2,
-                low - via_end,
-                x + device::STRIP / 2,
-                high + via_end,
-            ),
-        );
-        drops.push((net.clone(), x, low));
-        drops.push((net.clone(), x, high));
-    }
-    for (_, x, y) in &drops {
-        cell.add(Layer::Via1, Rect::centred(*x, *y, via, via));
-    }
-
-    // guard ring around all of it
-    let inside = cell.bbox().expect("row drawn").grow(RING_CLEARANCE);
+    // tracks, the ring around everything, and the dummies tied to it
+    let routing = tiler::route(&mut cell, &rows, &spec.ring);
+    let inside = cell.bbox().expect("rows drawn").grow(tiler::RING_CLEARANCE);
     let tap_kind = if mos.kind.is_p() {
         TapKind::Well
     } else {
         TapKind::Substrate
     };
-    let ring = guard_ring(&mut cell, inside, tap_kind, &spec.ring);
-
-    // dummies tied to the ring in local interconnect
-    for (k, stack) in dummy_stacks.iter().enumerate() {
-        let body =
-            Rect::bound(stack.region_li.iter().chain(stack.gate_li.iter())).expect("dummy drawn");
-        let tie = if k == 0 {
-            Rect::new(
-                ring.inner.left - device::TAP_WIDTH / 2,
-                body.bottom,
-                body.right,
-                body.top,
-            )
-        } else {
-            Rect::new(
-                body.left,
-                body.bottom,
-                ring.inner.right + device::TAP_WIDTH / 2,
-                body.top,
-            )
-        };
-        cell.add(Layer::Li, tie);
+    let ring = tiler::guard_ring(&mut cell, inside, tap_kind, &spec.ring);
+    if spec.deep_nwell.is_some() {
+        return Err(PrimitiveError::Ports {
+            detail: "deep_nwell is not drawn yet".into(),
+        });
     }
-
-    // tracks run out to the left edge, where their pins are
-    let edge = cell.bbox().expect("cell drawn").left;
-    let track_end = via / 2 + tech::MET2_ENCLOSE_VIA1_ONE.value;
-    let tracks = low_nets
-        .iter()
-        .map(|n| (n, low_y(n)))
-        .chain(high_nets.iter().map(|n| (n, high_y(n))));
-    for (net, y) in tracks {
-        let right = drops
-            .iter()
-            .filter(|(n, _, at)| n == net && *at == y)
-            .map(|(_, x, _)| *x)
-            .max()
-            .unwrap();
-        let track = Rect::new(
-            edge,
-            y - TRACK_WIDTH / 2,
-            right + track_end,
-            y + TRACK_WIDTH - TRACK_WIDTH / 2,
-        );
-        cell.add(Layer::Met2, track);
-        if *net == spec.ring {
-            // the track meets the ring's left side with a via
-            cell.add(
-                Layer::Via1,
-                Rect::centred(ring.left_side.centre().x, y, via, via),
-            );
-        } else if !cell.pins.iter().any(|p| &p.net == net) {
-            let pin = Rect::new(
-                edge,
-                track.bottom,
-                track.right.min(edge + 4 * TRACK_WIDTH),
-                track.top,
-            );
-            cell.add_pin(net, Layer::Met2, pin);
-        }
-    }
+    tiler::tie_dummies(&mut cell, &rows, &ring);
+    tiler::pin_tracks(&mut cell, &routing, &ring, &spec.ring);
 
     cell.ports = match &spec.ports {
         Some(ports) => {
@@ -399,42 +260,15 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
                 .members
                 .iter()
                 .flat_map(|m| [&m.drain, &m.gate, &m.source]);
-            distinct(member_nets.chain(std::iter::once(&spec.ring)))
+            distinct(
+                member_nets
+                    .chain(std::iter::once(&spec.ring))
+                    .chain(spec.deep_nwell.iter()),
+            )
         }
     };
     cell.to_origin();
     Ok(cell)
-}
-
-/// Where a ring was drawn
-#[derive(Debug, Clone, Copy)]
-pub struct Ring {
-    /// inner edge of the tap
-    pub inner: Rect,
-    pub outer: Rect,
-    pub left_side: Rect,
-}
-
-/// A closed tap ring around `inner`, with an n-well over all of it for a well tap, pinned on its left side
-pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind, net: &str) -> Ring {
-    let w = device::TAP_WIDTH;
-    let outer = inner.grow(w);
-    let bottom = Rect::new(outer.left, outer.bottom, outer.right, inner.bottom);
-    let top = Rect::new(outer.left, inner.top, outer.right, outer.top);
-    let left = Rect::new(outer.left, inner.bottom, inner.left, inner.top);
-    let right = Rect::new(inner.right, inner.bottom, outer.right, inner.top);
-    for side in [bottom, top, left, right] {
-        device::draw_tap(cell, kind, side);
-    }
-    if kind == TapKind::Well {
-        cell.add(Layer::Nwell, outer.grow(tech::NWELL_ENCLOSE_NTAP.value));
-    }
-    cell.add_pin(net, Layer::Met1, left);
-    Ring {
-        inner,
-        outer,
-        left_side: left,
-    }
 }
 
 #[cfg(test)]
@@ -460,6 +294,7 @@ mod tests {
         let found = islands(&row, 1);
         assert_eq!(found.len(), 1);
         assert_eq!(found[0].regions, ["S5", "X", "S6", "X", "S5"]);
+        assert_eq!(found[0].gates, ["G5", "G6", "G6", "G5"]);
     }
 
     #[test]
