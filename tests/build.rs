@@ -110,8 +110,10 @@ fn triode_netlist_has_exactly_the_units() {
         format!("XM5_1 X G5 S5 BODY {model}"),
         format!("XM6_0 X G6 S6 BODY {model}"),
         format!("XM6_1 X G6 S6 BODY {model}"),
-        format!("Xdummy_0 BODY BODY BODY BODY {model}"),
-        format!("Xdummy_1 BODY BODY BODY BODY {model}"),
+        // Each end dummy shares the outer source region of the M5 unit
+        // beside it, so its drain and source sit on S5 and its gate on BODY.
+        format!("Xdummy_0 S5 BODY S5 BODY {model}"),
+        format!("Xdummy_1 S5 BODY S5 BODY {model}"),
     ];
     assert_eq!(instances, expected);
     assert!(text.contains(".subckt triode_nlvt X G5 S5 G6 S6 BODY\n"));

@@ -2,7 +2,7 @@
 
 inset-bridge is a Rust library that draws SKY130 analog layout primitives and writes every view of a cell from one cell database: GDS, LEF and a SPICE subcircuit from our own netlister. Its first block is a four-quadrant multiplier in the modified bridged-triode scheme of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme" (Li and Cha), on a single 1.8 V supply, meant to sit beside an oscillator as a modulator or mixer cell.
 
-The first cells are matched device pairs in one row with their guard rings. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges with its dc, ac, loop and mismatch benches at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
+The first cells are matched device pairs in one row and common-centroid arrays of several rows, each with end dummies and a guard ring. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges with its dc, ac, loop and mismatch benches at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
 
 ## Building and testing
 
@@ -31,7 +31,7 @@ device = "nfet_01v8_lvt"   # nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt 
 w = 2.0                    # um per finger, at least 0.42
 l = 1.0                    # um, at least 0.35
 pattern = "ABBA"
-dummies = true
+dummies = 1                # dummy fingers at each end of every row, at least 1
 ring = "BODY"              # net of the guard ring and body of every device
 ports = ["X", "G5", "S5", "G6", "S6", "BODY"]
 
@@ -44,7 +44,7 @@ gate = "G5"
 source = "S5"
 ```
 
-with a second `[[member]]` for B. `fingers` (default 1) gives the fingers of one unit. Without `ports`, the ports follow the members' drain, gate and source nets and then the ring net.
+with a second `[[member]]` for B. `fingers` (default 1) gives the fingers of one unit. `dummies` defaults to 1, and `dummies = 0` or `false` is refused by the end-dummy rule, because every matched row has a dummy at each end. `primitive = "array"` draws a pattern of several rows. Without `ports`, the ports follow the members' drain, gate and source nets and then the ring net.
 
 Build one cell with `target/release/inset-bridge build DESCRIPTION.toml FOLDER`. Everything is checked and drawn before the first file is written, so a rejected description leaves nothing behind.
 
@@ -55,22 +55,30 @@ A pattern is a row of letters, one per unit, and rows are separated by a slash. 
 | pattern | result |
 |---|---|
 | ABBA, BAAB, ABABBABA | accepted, drawn as one row |
-| ABBA/BAAB, AB/BA | accepted by the rule; arrays of several rows belong to the common-centroid primitive, which is not drawn yet |
+| ABBA/BAAB, AB/BA, ABCCBA/CBAABC | accepted, drawn as an array of several rows (`primitive = "array"`) |
 | ABAB | rejected, the A and B centroids are one unit pitch apart |
 | ABA/BAB | rejected, the A and B centroids lie on different rows |
 
 The accepted cells are `tests/cases/patterns/*.toml`, and `tests/cases/patterns/rejected/` holds one description for each kind of refusal, with the expected error on its first line.
 
-## How a pair is drawn
+## How a pair or an array is drawn
 
-Each unit is a finger stack. Units are turned so that neighbours share a source or drain region wherever their nets allow, and the diffusion is broken only where no orientation shares. With dummies on, one dummy finger on its own diffusion stands at each end of the row, with gate, source and drain tied to the ring in local interconnect. Sources and drains rise in metal 1 to metal 2 tracks below the row, gates to tracks above it, one track a net. A net that is both a gate and a source or drain (a diode) joins its two tracks with a metal 1 spine left of the row. Tracks run out over the ring to the left edge, where their pins sit on metal 2. The ring is tap, local interconnect and metal 1, closed on all four sides, and carries its pin on metal 1. A pfet pair sits in an n-well that encloses its n-tap ring.
+The drawing is composed from three parts of `src/tiler.rs`: a device row, the routing tracks above and below it, and the ring around a group of rows. Each unit is a finger stack. Units are turned so that neighbours share a source or drain region wherever their nets allow, and the diffusion is broken only where no orientation shares. The end dummies stand on the diffusion of the unit beside them, so the end units see the same diffusion length and poly neighbours as the inner ones. Every region of a dummy finger is on the net of the region it shares, so no current flows through it, and its gate is tied to the ring in local interconnect, level with the gate contacts. The netlist writes each dummy finger as a device with its gate and body on the ring net and its source and drain on the shared net.
+
+Sources and drains rise in metal 1 to metal 2 tracks below their row, gates to tracks above it, one track a net and row. A net with more than one track (a diode, or a net that several rows share) joins them with a metal 1 spine left of the rows. Tracks run out over the ring to the left edge, where the first track of each net carries its pin on metal 2. An array stacks its rows with the first pattern row on top, each row's lowest track one pitch above the highest track of the row below. The ring is tap, local interconnect and metal 1, closed on all four sides, and carries its pin on metal 1. A pfet cell sits in an n-well that encloses its n-tap ring.
 
 | cell | device | units | pattern | ring |
 |---|---|---|---|---|
-| triode_nlvt | nfet_01v8_lvt, W/L = 2/1 | 2 + 2 | ABBA with dummies | p-tap, BODY |
+| triode_nlvt | nfet_01v8_lvt, W/L = 2/1 | 2 + 2 | ABBA | p-tap, BODY |
 | diffpair_n | nfet_01v8, W/L = 1/0.5, two fingers a unit | 4 + 4 | ABABBABA | p-tap, VSS |
-| mirror_plvt | pfet_01v8_lvt, W/L = 2/0.5 | 2 + 2 | ABBA with dummies | n-tap in n-well, VDD |
+| mirror_plvt | pfet_01v8_lvt, W/L = 2/0.5 | 2 + 2 | ABBA | n-tap in n-well, VDD |
+| mirror_phvt | pfet_01v8_hvt, W/L = 2/0.35, two fingers a unit | 2 + 2 | ABBA | n-tap in n-well, VDD |
 | pair_p | pfet_01v8, W/L = 1/0.35 | 2 + 2 | BAAB | n-tap in n-well, VNW |
+| triode_cc | nfet_01v8_lvt, W/L = 2/1 | 4 + 4 | ABBA/BAAB | p-tap, BODY |
+| diffpair_cc | pfet_01v8, W/L = 1/0.5, two fingers a unit, two dummy fingers | 2 + 2 | AB/BA | n-tap in n-well, VNW |
+| mirror_3cc | nfet_01v8, W/L = 1/1, two fingers a unit | 4 + 4 + 4 | ABCCBA/CBAABC | p-tap, VSS |
+
+Every cell has one dummy finger at each row end unless the table says otherwise.
 
 Two printed rows characterise the cells after extraction at the three corners of their specification: `triode_k`, the differential current of the triode pair over Vds times the gate split (benches/primitives/triode_pair.sp), and `mirror_copy_error`, the copy error of the pfet mirror at 20 uA (benches/primitives/mirror.sp). At tt the triode row reads 1020.6 uA/V2 on the extracted cell (`signoff run signoff/primitives.toml`). As a second simulation, the planning triode study gives K = 173.3 uA/V2 for one 2/1 device behind gx x gy = 0.35 at tt (`studies/README.md`), which is a beta of 173.3 / 0.35 x 2 = 990 uA/V2 for two units, 3 % below the row at a somewhat different bias. The mirror row reads 5.8 % at tt, 1.3 % at ss_cold and 14.1 % at ff_hot, where the output sits 0.9 V below VDD against a diode drop of about half that.
 
