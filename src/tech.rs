@@ -2,6 +2,7 @@
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
+    Dnwell,
     Nwell,
     Diff,
     Tap,
@@ -28,7 +29,8 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 16] = [
+    pub const ALL: [Layer; 17] = [
+        Layer::Dnwell,
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -50,6 +52,7 @@ impl Layer {
     /// GDS layer and datatype
     pub fn gds(self, purpose: Purpose) -> Option<(i16, i16)> {
         let (layer, drawing) = match self {
+            Layer::Dnwell => (64, 18),
             Layer::Nwell => (64, 20),
             Layer::Diff => (65, 20),
             Layer::Tap => (65, 44),
@@ -122,6 +125,13 @@ pub const NWELL_SPACE_NDIFF: Rule = rule("difftap.9", 340);
 pub const NWELL_ENCLOSE_NTAP: Rule = rule("difftap.10", 180);
 pub const NWELL_SPACE_PTAP: Rule = rule("difftap.11", 130);
 
+// Deep n-well and the n-well ring over its edge
+pub const DNWELL_WIDTH: Rule = rule("dnwell.2", 3000);
+pub const DNWELL_SPACE: Rule = rule("dnwell.3", 6300);
+pub const NWELL_ENCLOSE_DNWELL: Rule = rule("nwell.5", 400);
+pub const DNWELL_ENCLOSE_NWELL_HOLE: Rule = rule("nwell.6", 1030);
+pub const NWELL_SPACE_DNWELL: Rule = rule("nwell.7", 4500);
+
 // Poly
 pub const POLY_WIDTH: Rule = rule("poly.1a", 150);
 pub const POLY_SPACE: Rule = rule("poly.2", 210);
@@ -146,6 +156,7 @@ pub const NPC_WIDTH: Rule = rule("npc.1", 270);
 // Implants and threshold adjust
 pub const IMPLANT_WIDTH: Rule = rule("nsd.1", 380);
 pub const IMPLANT_ENCLOSE_DIFF: Rule = rule("nsd.5a", 125);
+pub const IMPLANT_SPACE_OPPOSITE: Rule = rule("nsd.7", 130);
 pub const LVTN_WIDTH: Rule = rule("lvtn.1a", 380);
 pub const LVTN_ENCLOSE_GATE: Rule = rule("lvtn.4b", 180);
 pub const HVTP_WIDTH: Rule = rule("hvtp.1", 380);
@@ -186,6 +197,11 @@ pub const RULES: &[Rule] = &[
     NWELL_SPACE_NDIFF,
     NWELL_ENCLOSE_NTAP,
     NWELL_SPACE_PTAP,
+    DNWELL_WIDTH,
+    DNWELL_SPACE,
+    NWELL_ENCLOSE_DNWELL,
+    DNWELL_ENCLOSE_NWELL_HOLE,
+    NWELL_SPACE_DNWELL,
     POLY_WIDTH,
     POLY_SPACE,
     POLY_SPACE_DIFF,
@@ -205,6 +221,7 @@ pub const RULES: &[Rule] = &[
     NPC_WIDTH,
     IMPLANT_WIDTH,
     IMPLANT_ENCLOSE_DIFF,
+    IMPLANT_SPACE_OPPOSITE,
     LVTN_WIDTH,
     LVTN_ENCLOSE_GATE,
     HVTP_WIDTH,
