@@ -3,6 +3,7 @@
 pub mod block;
 pub mod cell;
 pub mod dcfit;
+pub mod deepwell;
 pub mod describe;
 pub mod device;
 pub mod geometry;
