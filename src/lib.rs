@@ -2,6 +2,7 @@
 
 pub mod block;
 pub mod cell;
+pub mod checks;
 pub mod dcfit;
 pub mod describe;
 pub mod device;

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
 use inset_bridge::loopbreak::{self, Probe};
-use inset_bridge::{dcfit, describe, loopgain, mc, primitive, sizing, views};
+use inset_bridge::{checks, dcfit, describe, loopgain, mc, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -16,6 +16,7 @@ fn usage() -> ExitCode {
     );
     eprintln!("       inset-bridge loop-margin FOLDER LOOP POINT [POINT ...]");
     eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N [--run TEXT]");
+    eprintln!("       inset-bridge check DESCRIPTION.toml GDS [DESCRIPTION.toml GDS ...]");
     ExitCode::from(2)
 }
 
@@ -202,6 +203,13 @@ fn main() -> ExitCode {
             samples,
             Some(run),
         )),
+        [_, "check", pairs @ ..] => match checks::from_arguments(pairs) {
+            Some(report) => {
+                print!("{}", report.text());
+                report.status()
+            }
+            None => usage(),
+        },
         _ => usage(),
     }
 }

@@ -1,0 +1,70 @@
+// Dummy fingers at both ends of every row that holds member fingers
+
+use std::collections::BTreeMap;
+
+use super::centroid::net_text;
+use super::trace::{Finger, Traced, half_um};
+use crate::geometry::to_um;
+
+fn on_rail(net: &Option<String>, rails: &[&str]) -> bool {
+    net.as_deref().is_some_and(|n| rails.contains(&n))
+}
+
+/// Why an end finger is not a dummy, if it is not
+fn fault(finger: &Finger, rails: &[&str]) -> Option<String> {
+    let x = half_um(finger.doubled_centre().0);
+    if !on_rail(&finger.gate_net, rails) {
+        return Some(format!(
+            "is not a dummy: the finger at x {x} um has its gate on {}",
+            net_text(&finger.gate_net)
+        ));
+    }
+    let shared: Vec<_> = finger.sides.iter().filter(|s| s.shared).collect();
+    for side in &finger.sides {
+        let beside_neighbour = shared
+            .iter()
+            .any(|s| s.conductor == side.conductor || (s.net.is_some() && s.net == side.net));
+        if !on_rail(&side.net, rails) && !beside_neighbour {
+            return Some(format!(
+                "dummy at x {x} um has a region on {}, neither {} nor the net it shares with its neighbour",
+                net_text(&side.net),
+                rails.join(" or ")
+            ));
+        }
+    }
+    None
+}
+
+/// Rows checked and the problems found
+pub fn check(traced: &Traced, rails: &[&str]) -> (usize, Vec<String>) {
+    let mut rows: BTreeMap<(i64, i64), Vec<&Finger>> = BTreeMap::new();
+    for finger in &traced.fingers {
+        rows.entry((finger.gate.bottom, finger.gate.top))
+            .or_default()
+            .push(finger);
+    }
+    let mut checked = 0;
+    let mut problems = Vec::new();
+    for (number, ((bottom, top), fingers)) in rows.iter_mut().enumerate() {
+        if fingers.iter().all(|f| on_rail(&f.gate_net, rails)) {
+            continue;
+        }
+        checked += 1;
+        fingers.sort_by_key(|f| f.gate.left);
+        let ends = [("left", fingers[0]), ("right", fingers[fingers.len() - 1])];
+        for (side, finger) in ends {
+            if let Some(fault) = fault(finger, rails) {
+                problems.push(format!(
+                    "row {} (y {} to {} um) {side} end {fault}",
+                    number + 1,
+                    to_um(*bottom),
+                    to_um(*top)
+                ));
+            }
+        }
+    }
+    if checked == 0 {
+        problems.push("no row holds a member finger".to_string());
+    }
+    (checked, problems)
+}

@@ -1,0 +1,174 @@
+// Centroid, end-dummy and guard-ring checks read from the written GDS
+
+mod centroid;
+mod dummies;
+pub mod gds;
+mod grid;
+mod rings;
+pub mod trace;
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use crate::describe;
+use centroid::Distance;
+
+#[derive(Debug, Clone, Default)]
+pub struct Report {
+    pub lines: Vec<String>,
+    pub problems: usize,
+}
+
+impl Report {
+    fn note(&mut self, line: String) {
+        self.lines.push(line);
+    }
+
+    fn problem(&mut self, line: String) {
+        self.lines.push(line);
+        self.problems += 1;
+    }
+
+    pub fn passed(&self) -> bool {
+        self.problems == 0
+    }
+
+    pub fn text(&self) -> String {
+        let mut text: String = self.lines.iter().map(|l| format!("{l}\n")).collect();
+        if self.passed() {
+            text.push_str("check PASS\n");
+        } else {
+            let plural = if self.problems == 1 { "" } else { "s" };
+            text.push_str(&format!("check FAIL: {} problem{plural}\n", self.problems));
+        }
+        text
+    }
+
+    pub fn status(&self) -> ExitCode {
+        if self.passed() {
+            ExitCode::SUCCESS
+        } else {
+            ExitCode::FAILURE
+        }
+    }
+}
+
+/// Checks one cell and returns its centroid figure when every member was found
+fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, Distance)> {
+    let spec = match describe::read_pair(description) {
+        Ok(spec) => spec,
+        Err(error) => {
+            report.problem(format!("read {}: {error}", description.display()));
+            return None;
+        }
+    };
+    let name = spec.name.clone();
+    let layout = match gds::read(gds) {
+        Ok(layout) => layout,
+        Err(error) => {
+            report.problem(format!("read {name}: {error}"));
+            return None;
+        }
+    };
+    if layout.name != name {
+        report.problem(format!(
+            "read {name}: {} holds cell {}, not {name}",
+            gds.display(),
+            layout.name
+        ));
+        return None;
+    }
+    let traced = match trace::trace(layout) {
+        Ok(traced) => traced,
+        Err(error) => {
+            report.problem(format!("trace {name}: {error}"));
+            return None;
+        }
+    };
+    let mut rails = vec![spec.ring.as_str()];
+    rails.extend(spec.deep_nwell.as_deref());
+
+    let (figure, problems) = centroid::check(&spec, &traced, &rails);
+    let measured = match &figure {
+        Some(figure) => {
+            let line = format!(
+                "centroid {name}: largest distance {} nm",
+                figure.distance.text()
+            );
+            match &figure.between {
+                Some((a, b)) if !figure.distance.is_zero() => {
+                    report.problem(format!("{line}, between {a} and {b}"));
+                }
+                _ => report.note(line),
+            }
+            Some((name.clone(), figure.distance))
+        }
+        None => {
+            report.note(format!("centroid {name}: not measured"));
+            None
+        }
+    };
+    for problem in problems {
+        report.problem(format!("centroid {name}: {problem}"));
+    }
+
+    let (rows, problems) = dummies::check(&traced, &rails);
+    if problems.is_empty() {
+        let plural = if rows == 1 { "" } else { "s" };
+        report.note(format!(
+            "dummies {name}: {rows} row{plural}, every end a dummy"
+        ));
+    }
+    for problem in problems {
+        report.problem(format!("dummies {name}: {problem}"));
+    }
+
+    let (closed, problems) = rings::check(&spec, &traced);
+    if problems.is_empty() {
+        report.note(format!("rings {name}: {}", closed.join(", ")));
+    }
+    for problem in problems {
+        report.problem(format!("rings {name}: {problem}"));
+    }
+    measured
+}
+
+pub fn run(pairs: &[(PathBuf, PathBuf)]) -> Report {
+    let mut report = Report::default();
+    let mut figures = Vec::new();
+    for (description, gds) in pairs {
+        figures.extend(cell(description, gds, &mut report));
+    }
+    if pairs.len() > 1 {
+        let largest = figures.iter().max_by(|a, b| a.1.cmp(&b.1));
+        let line = match largest {
+            Some((name, distance)) => {
+                let mut line = format!(
+                    "centroid: largest distance {} nm over {} cells, in {name}",
+                    distance.text(),
+                    figures.len()
+                );
+                let missing = pairs.len() - figures.len();
+                if missing > 0 {
+                    line.push_str(&format!(", {missing} not measured"));
+                }
+                line
+            }
+            None => "centroid: no cell measured".to_string(),
+        };
+        report.note(line);
+    }
+    report
+}
+
+/// DESCRIPTION.toml GDS pairs from the command line, none for a usage error
+pub fn from_arguments(arguments: &[&str]) -> Option<Report> {
+    if arguments.is_empty() || !arguments.len().is_multiple_of(2) {
+        return None;
+    }
+    let pairs: Vec<(PathBuf, PathBuf)> = arguments
+        .chunks(2)
+        .map(|pair| (PathBuf::from(pair[0]), PathBuf::from(pair[1])))
+        .collect();
+    Some(run(&pairs))
+}

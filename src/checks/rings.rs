@@ -1,0 +1,376 @@
+// Guard rings that the description calls for, looked for in the layout
+
+use super::gds::Mask;
+use super::grid::Grid;
+use super::trace::Traced;
+use crate::geometry::{GRID, Rect, to_um};
+use crate::primitive::PairSpec;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Tap {
+    /// p+ tap outside any n-well
+    P,
+    /// n+ tap inside n-well
+    N,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+struct Wanted {
+    net: String,
+    tap: Tap,
+    /// net of a ring that this one must enclose
+    around: Option<String>,
+}
+
+/// Every cell needs a ring on its body net, and a deep n-well cell an n-tap ring outside that
+fn wanted(spec: &PairSpec) -> Vec<Wanted> {
+    let body = Wanted {
+        net: spec.ring.clone(),
+        tap: if spec.mos.kind.is_p() { Tap::N } else { Tap::P },
+        around: None,
+    };
+    let mut rings = vec![body];
+    if let Some(net) = &spec.deep_nwell {
+        rings.push(Wanted {
+            net: net.clone(),
+            tap: Tap::N,
+            around: Some(spec.ring.clone()),
+        });
+    }
+    rings
+}
+
+fn span_text(low: i64, high: i64) -> String {
+    format!("{} to {}", to_um(low), to_um(high))
+}
+
+fn box_text(rect: &Rect) -> String {
+    format!(
+        "x {} um, y {} um",
+        span_text(rect.left, rect.right),
+        span_text(rect.bottom, rect.top)
+    )
+}
+
+/// "a", "a and b", "a, b and c"
+fn listed(items: &[&str]) -> String {
+    match items {
+        [] => String::new(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+fn covered(rect: &Rect, cover: &[Rect]) -> bool {
+    let grid = Grid::new(std::iter::once(rect).chain(cover.iter()), 0);
+    let marked = grid.mark(cover.iter());
+    grid.span(rect).iter().all(|&k| marked[k])
+}
+
+fn overlaps_any(rect: &Rect, others: &[Rect]) -> bool {
+    others.iter().any(|o| o.overlaps(rect))
+}
+
+/// Flood fill from outside the shapes of one layer
+struct Fill {
+    grid: Grid,
+    wall: Vec<bool>,
+    reached: Vec<bool>,
+}
+
+impl Fill {
+    fn new(shapes: &[Rect], targets: &[Rect]) -> Fill {
+        let grid = Grid::new(shapes.iter().chain(targets.iter()), GRID);
+        let wall = grid.mark(shapes.iter());
+        let reached = grid.reach_from_border(&wall);
+        Fill {
+            grid,
+            wall,
+            reached,
+        }
+    }
+
+    fn reaches(&self, target: &Rect) -> bool {
+        self.grid.span(target).iter().any(|&k| self.reached[k])
+    }
+
+    /// Box of the cells that the fill does not reach and no shape covers
+    fn hole(&self) -> Option<Rect> {
+        let cells: Vec<Rect> = (0..self.grid.len())
+            .filter(|&k| !self.wall[k] && !self.reached[k])
+            .map(|k| self.grid.cell(k))
+            .collect();
+        Rect::bound(cells.iter())
+    }
+
+    /// Where the fill crosses the outer edge of the shapes' box, side by side
+    fn openings(&self, shapes: &[Rect]) -> Vec<String> {
+        let Some(bound) = Rect::bound(shapes.iter()) else {
+            return Vec::new();
+        };
+        let inside: Vec<Rect> = (0..self.grid.len())
+            .filter(|&k| self.reached[k])
+            .map(|k| self.grid.cell(k))
+            .filter(|cell| bound.contains(cell))
+            .collect();
+        let mut places = Vec::new();
+        for side in ["left", "right", "bottom", "top"] {
+            let vertical = side == "left" || side == "right";
+            let mut cells: Vec<(i64, i64)> = inside
+                .iter()
+                .filter(|c| match side {
+                    "left" => c.left == bound.left,
+                    "right" => c.right == bound.right,
+                    "bottom" => c.bottom == bound.bottom,
+                    _ => c.top == bound.top,
+                })
+                .map(|c| {
+                    if vertical {
+                        (c.bottom, c.top)
+                    } else {
+                        (c.left, c.right)
+                    }
+                })
+                .collect();
+            cells.sort_unstable();
+            let mut runs: Vec<(i64, i64)> = Vec::new();
+            for (low, high) in cells {
+                match runs.last_mut() {
+                    Some(run) if run.1 == low => run.1 = high,
+                    _ => runs.push((low, high)),
+                }
+            }
+            for (low, high) in runs {
+                places.push(match side {
+                    "left" => format!(
+                        "on the left side at x {} um, y {} um",
+                        to_um(bound.left),
+                        span_text(low, high)
+                    ),
+                    "right" => format!(
+                        "on the right side at x {} um, y {} um",
+                        to_um(bound.right),
+                        span_text(low, high)
+                    ),
+                    "bottom" => format!(
+                        "on the bottom side at y {} um, x {} um",
+                        to_um(bound.bottom),
+                        span_text(low, high)
+                    ),
+                    _ => format!(
+                        "on the top side at y {} um, x {} um",
+                        to_um(bound.top),
+                        span_text(low, high)
+                    ),
+                });
+            }
+        }
+        places
+    }
+}
+
+/// Sides of a hole that a contact sits on, corners excluded
+fn sides_of(contact: &Rect, hole: &Rect) -> Vec<&'static str> {
+    let beside_x = contact.bottom >= hole.bottom && contact.top <= hole.top;
+    let beside_y = contact.left >= hole.left && contact.right <= hole.right;
+    let mut sides = Vec::new();
+    if beside_x && contact.right <= hole.left {
+        sides.push("left");
+    }
+    if beside_x && contact.left >= hole.right {
+        sides.push("right");
+    }
+    if beside_y && contact.top <= hole.bottom {
+        sides.push("bottom");
+    }
+    if beside_y && contact.bottom >= hole.top {
+        sides.push("top");
+    }
+    sides
+}
+
+fn shapes_on_net(traced: &Traced, mask: Mask, net: &str) -> Vec<Rect> {
+    let shapes = traced.layout.on(mask);
+    (0..shapes.len())
+        .filter(|&k| traced.net(mask, k) == Some(net))
+        .map(|k| shapes[k])
+        .collect()
+}
+
+/// Problems of one ring; none when it is closed
+fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
+    let layout = &traced.layout;
+    let net = ring.net.as_str();
+    let mut problems = Vec::new();
+
+    let taps = shapes_on_net(traced, Mask::Tap, net);
+    if taps.is_empty() {
+        let all = layout.on(Mask::Tap);
+        let mut others: Vec<String> = (0..all.len())
+            .map(|k| {
+                traced
+                    .net(Mask::Tap, k)
+                    .map_or("an unlabelled net".to_string(), |n| n.to_string())
+            })
+            .collect();
+        others.sort();
+        others.dedup();
+        let found = if others.is_empty() {
+            "the cell has no tap".to_string()
+        } else {
+            let names: Vec<&str> = others.iter().map(String::as_str).collect();
+            format!("its tap is on {}", listed(&names))
+        };
+        problems.push(format!("ring {net} missing: no tap is on {net}, {found}"));
+        return problems;
+    }
+
+    // kind of tap
+    let wells = layout.on(Mask::Nwell);
+    for tap in &taps {
+        match ring.tap {
+            Tap::N if !covered(tap, wells) => problems.push(format!(
+                "ring {net} is no n-tap ring: its tap at {} is not inside n-well",
+                box_text(tap)
+            )),
+            Tap::P if overlaps_any(tap, wells) => problems.push(format!(
+                "ring {net} is no p-tap ring: its tap at {} lies in n-well",
+                box_text(tap)
+            )),
+            _ => {}
+        }
+    }
+
+    let mut targets = gates.to_vec();
+    if let Some(inner) = &ring.around {
+        targets.extend(shapes_on_net(traced, Mask::Tap, inner));
+    }
+    if targets.is_empty() {
+        problems.push(format!("ring {net} has no gate to enclose"));
+        return problems;
+    }
+
+    // a closed loop on each layer
+    let over = |mask: Mask| -> Vec<Rect> {
+        shapes_on_net(traced, mask, net)
+            .into_iter()
+            .filter(|r| overlaps_any(r, &taps))
+            .collect()
+    };
+    let layers = [
+        (Mask::Tap, taps.clone()),
+        (Mask::Li, over(Mask::Li)),
+        (Mask::Met1, over(Mask::Met1)),
+    ];
+    let mut opens: Vec<(String, Vec<&str>)> = Vec::new();
+    let mut hole = None;
+    for (mask, shapes) in &layers {
+        if shapes.is_empty() {
+            problems.push(format!("ring {net} has no {} over its tap", mask.name()));
+            continue;
+        }
+        let fill = Fill::new(shapes, &targets);
+        let leak = targets.iter().find(|t| fill.reaches(t));
+        match leak {
+            None => {
+                if *mask == Mask::Tap {
+                    hole = fill.hole();
+                }
+            }
+            Some(target) => {
+                let mut places = fill.openings(shapes);
+                if places.is_empty() {
+                    places.push(format!(
+                        "with no gap on its outer edge, reaching {}",
+                        box_text(target)
+                    ));
+                }
+                for place in places {
+                    match opens.iter_mut().find(|(p, _)| *p == place) {
+                        Some((_, masks)) => masks.push(mask.name()),
+                        None => opens.push((place, vec![mask.name()])),
+                    }
+                }
+            }
+        }
+    }
+    for (place, masks) in opens {
+        problems.push(format!("ring {net} open in {} {place}", listed(&masks)));
+    }
+
+    // contacts on every side of a closed tap loop
+    if let Some(hole) = hole {
+        let [_, (_, li), (_, metal)] = &layers;
+        let licons: Vec<Rect> = layout
+            .on(Mask::Licon)
+            .iter()
+            .filter(|c| overlaps_any(c, &taps) && overlaps_any(c, li))
+            .copied()
+            .collect();
+        let mcons: Vec<Rect> = layout
+            .on(Mask::Mcon)
+            .iter()
+            .filter(|c| overlaps_any(c, li) && overlaps_any(c, metal))
+            .copied()
+            .collect();
+        for (name, contacts) in [("licon", &licons), ("mcon", &mcons)] {
+            for side in ["left", "right", "bottom", "top"] {
+                if !contacts.iter().any(|c| sides_of(c, &hole).contains(&side)) {
+                    problems.push(format!(
+                        "ring {net} has no {name} on its {side} side (hole {})",
+                        box_text(&hole)
+                    ));
+                }
+            }
+        }
+    }
+    problems
+}
+
+/// Rings found closed and the problems
+pub fn check(spec: &PairSpec, traced: &Traced) -> (Vec<String>, Vec<String>) {
+    let gates: Vec<Rect> = traced.fingers.iter().map(|f| f.gate).collect();
+    let mut closed = Vec::new();
+    let mut problems = Vec::new();
+    for wanted in wanted(spec) {
+        let found = ring(traced, &wanted, &gates);
+        if found.is_empty() {
+            closed.push(format!("ring {} closed", wanted.net));
+        }
+        problems.extend(found);
+    }
+    if spec.deep_nwell.is_some() {
+        let deep = traced.layout.on(Mask::DeepNwell);
+        let bare: Vec<&Rect> = gates.iter().filter(|g| !covered(g, deep)).collect();
+        if let Some(first) = bare.first() {
+            problems.push(format!(
+                "deep n-well is missing under {} of {} gates, the first at {}",
+                bare.len(),
+                gates.len(),
+                box_text(first)
+            ));
+        }
+    }
+    (closed, problems)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lists_read_as_english() {
+        assert_eq!(listed(&["tap"]), "tap");
+        assert_eq!(listed(&["tap", "li"]), "tap and li");
+        assert_eq!(listed(&["tap", "li", "met1"]), "tap, li and met1");
+    }
+
+    #[test]
+    fn corner_contacts_belong_to_no_side() {
+        let hole = Rect::new(0, 0, 100, 100);
+        assert_eq!(sides_of(&Rect::new(-20, 40, -10, 50), &hole), ["left"]);
+        assert_eq!(sides_of(&Rect::new(110, 40, 120, 50), &hole), ["right"]);
+        assert!(sides_of(&Rect::new(-20, -20, -10, -10), &hole).is_empty());
+        assert_eq!(sides_of(&Rect::new(40, 110, 50, 120), &hole), ["top"]);
+    }
+}
