@@ -8,7 +8,7 @@ NETLISTS := $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all test clean characterise mc
+.PHONY: all test clean characterise mc check
 
 all: $(CELLS) $(NETLISTS)
 
@@ -25,8 +25,11 @@ build/$(1)/$(1).spice: blocks/$(1).toml $(BIN) | $(CELLS)
 endef
 $(foreach block,$(BLOCKS),$(eval $(call block_netlist,$(block))))
 
+check: $(CELLS)
+	$(BIN) check $(foreach cell,$(CELLS),tests/cases/patterns/$(basename $(notdir $(cell))).toml $(cell))
+
 # every configuration runs even when an earlier one fails
-test: all
+test: all check
 	$(CARGO) test --release --locked
 	sizing/test_characterise.sh
 	@status=0; for config in $(CONFIGS); do \

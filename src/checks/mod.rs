@@ -144,10 +144,13 @@ pub fn run(pairs: &[(PathBuf, PathBuf)]) -> Report {
         let line = match largest {
             Some((name, distance)) => {
                 let mut line = format!(
-                    "centroid: largest distance {} nm over {} cells, in {name}",
+                    "centroid: largest distance {} nm over {} cells",
                     distance.text(),
                     figures.len()
                 );
+                if !distance.is_zero() {
+                    line.push_str(&format!(", in {name}"));
+                }
                 let missing = pairs.len() - figures.len();
                 if missing > 0 {
                     line.push_str(&format!(", {missing} not measured"));
