@@ -181,7 +181,67 @@ pub fn check(spec: &PairSpec, traced: &Traced, rails: &[&str]) -> (Option<Figure
 
 #[cfg(test)]
 mod tests {
+    use super::super::sketch::{self, Sketch};
+    use super::super::trace::trace;
     use super::*;
+
+    const FIRST: [&str; 6] = ["VSS", "GA", "GB", "GB", "GA", "VSS"];
+    const SECOND: [&str; 6] = ["VSS", "GB", "GA", "GA", "GB", "VSS"];
+    const REGIONS: [&str; 7] = ["S", "S", "D", "S", "D", "S", "S"];
+
+    fn measured(rows: &[[&str; 6]], pattern: &str, units: usize) -> (Option<Figure>, Vec<String>) {
+        let mut sketch = Sketch::new("t");
+        for (k, gates) in rows.iter().enumerate() {
+            sketch.row(0, 2000 * k as i64, gates, &REGIONS);
+        }
+        let traced = trace(sketch.layout).unwrap();
+        check(&sketch::spec(pattern, units, None), &traced, &["VSS"])
+    }
+
+    #[test]
+    fn two_row_array_is_centred() {
+        let (figure, problems) = measured(&[FIRST, SECOND], "ABBA/BAAB", 4);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert!(figure.unwrap().distance.is_zero());
+    }
+
+    #[test]
+    fn rows_repeated_in_one_order_are_centred_too() {
+        let (figure, problems) = measured(&[FIRST, FIRST], "ABBA/ABBA", 4);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert!(figure.unwrap().distance.is_zero());
+    }
+
+    #[test]
+    fn missing_finger_is_counted() {
+        let (figure, problems) = measured(&[FIRST], "ABBA/BAAB", 4);
+        assert!(figure.is_some());
+        assert_eq!(
+            problems,
+            [
+                "member MA has 2 fingers, and the description gives 4",
+                "member MB has 2 fingers, and the description gives 4"
+            ]
+        );
+    }
+
+    #[test]
+    fn member_without_fingers_is_not_measured() {
+        let gates = ["VSS", "GA", "GA", "GA", "GA", "VSS"];
+        let (figure, problems) = measured(&[gates], "ABBA", 2);
+        assert!(figure.is_none());
+        assert!(problems.contains(&"member MB has no finger".to_string()));
+    }
+
+    #[test]
+    fn finger_on_unknown_nets_matches_nothing() {
+        let gates = ["VSS", "GA", "GB", "GC", "GA", "VSS"];
+        let (_, problems) = measured(&[gates], "ABBA", 2);
+        assert_eq!(
+            problems[0],
+            "finger at x 1.9, y 0.25 um matches no member (gate on GC, regions on S and D)"
+        );
+    }
 
     fn tally(count: i64, x: i64, y: i64) -> Tally {
         Tally { count, x, y }

@@ -68,3 +68,75 @@ pub fn check(traced: &Traced, rails: &[&str]) -> (usize, Vec<String>) {
     }
     (checked, problems)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::super::sketch::Sketch;
+    use super::super::trace::trace;
+    use super::*;
+
+    fn rows(drawn: &[(&[&str], &[&str])]) -> (usize, Vec<String>) {
+        let mut sketch = Sketch::new("t");
+        for (k, (gates, regions)) in drawn.iter().enumerate() {
+            sketch.row(0, 2000 * k as i64, gates, regions);
+        }
+        check(&trace(sketch.layout).unwrap(), &["VSS"])
+    }
+
+    #[test]
+    fn dummies_on_the_rail_or_the_shared_net_pass() {
+        let found = rows(&[
+            (&["VSS", "GA", "GB", "VSS"], &["VSS", "D", "S", "D", "VSS"]),
+            (&["VSS", "GB", "GA", "VSS"], &["D", "D", "S", "D", "D"]),
+            (&["VSS", "VSS"], &["VSS", "VSS", "VSS"]),
+        ]);
+        assert_eq!(found, (2, Vec::new()));
+    }
+
+    #[test]
+    fn dummy_region_on_another_net_fails() {
+        let (_, problems) = rows(&[
+            (&["VSS", "GA", "GB", "VSS"], &["VSS", "D", "S", "D", "VSS"]),
+            (&["VSS", "GB", "GA", "VSS"], &["D", "D", "S", "D", "S"]),
+        ]);
+        assert_eq!(
+            problems,
+            [
+                "row 2 (y 2 to 2.5 um) right end dummy at x 1.9 um has a region on S, \
+              neither VSS nor the net it shares with its neighbour"
+            ]
+        );
+    }
+
+    #[test]
+    fn member_at_either_end_fails() {
+        let (_, problems) = rows(&[(&["GA", "GB", "VSS"], &["S", "D", "S", "VSS"])]);
+        assert_eq!(problems.len(), 1);
+        assert!(problems[0].starts_with("row 1 (y 0 to 0.5 um) left end is not a dummy"));
+        let (_, problems) = rows(&[(&["VSS", "GB", "GA"], &["VSS", "D", "S", ""])]);
+        assert_eq!(
+            problems,
+            [
+                "row 1 (y 0 to 0.5 um) right end is not a dummy: the finger at x 1.4 um has its gate on GA"
+            ]
+        );
+    }
+
+    #[test]
+    fn unlabelled_end_gate_fails() {
+        let (_, problems) = rows(&[(&["", "GA", "VSS"], &["S", "S", "D", "VSS"])]);
+        assert_eq!(
+            problems,
+            [
+                "row 1 (y 0 to 0.5 um) left end is not a dummy: the finger at x 0.4 um has its gate on an unlabelled net"
+            ]
+        );
+    }
+
+    #[test]
+    fn cell_without_member_fingers_fails() {
+        let (checked, problems) = rows(&[(&["VSS"], &["VSS", "VSS"])]);
+        assert_eq!(checked, 0);
+        assert_eq!(problems, ["no row holds a member finger"]);
+    }
+}

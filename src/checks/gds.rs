@@ -117,6 +117,13 @@ impl Layout {
         self.shapes.entry(mask).or_default().push(rect);
     }
 
+    #[cfg(test)]
+    pub fn remove(&mut self, mask: Mask, rect: &Rect) {
+        if let Some(shapes) = self.shapes.get_mut(&mask) {
+            shapes.retain(|r| r != rect);
+        }
+    }
+
     pub fn label(&mut self, text: &str, mask: Mask, x: i64, y: i64) {
         self.labels.push(Label {
             text: text.to_string(),

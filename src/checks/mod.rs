@@ -5,6 +5,8 @@ mod dummies;
 pub mod gds;
 mod grid;
 mod rings;
+#[cfg(test)]
+mod sketch;
 pub mod trace;
 
 use std::path::{Path, PathBuf};

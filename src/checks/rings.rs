@@ -356,7 +356,109 @@ pub fn check(spec: &PairSpec, traced: &Traced) -> (Vec<String>, Vec<String>) {
 
 #[cfg(test)]
 mod tests {
+    use super::super::sketch::{self, Sketch};
+    use super::super::trace::trace;
     use super::*;
+
+    fn spec(deep: bool) -> PairSpec {
+        sketch::spec("ABBA", 2, deep.then_some("VDNW"))
+    }
+
+    /// One gate in a p-tap ring on VSS, with an n-tap ring on VDNW outside it when asked
+    fn cell(outer_ring: bool, well: bool, deep_layer: bool) -> Sketch {
+        let mut sketch = Sketch::new("t");
+        sketch.row(0, 0, &["GA"], &["S", "D"]);
+        let outer = sketch.ring(Rect::new(-500, -500, 1300, 1300), "VSS", false);
+        if outer_ring {
+            let edge = sketch.ring(outer.grow(600), "VDNW", well);
+            if deep_layer {
+                sketch.layout.add(Mask::DeepNwell, edge.grow(500));
+            }
+        }
+        sketch
+    }
+
+    fn found(deep: bool, sketch: Sketch) -> (Vec<String>, Vec<String>) {
+        check(&spec(deep), &trace(sketch.layout).unwrap())
+    }
+
+    #[test]
+    fn deep_well_pair_passes() {
+        let (closed, problems) = found(true, cell(true, true, true));
+        assert!(problems.is_empty(), "{problems:?}");
+        assert_eq!(closed, ["ring VSS closed", "ring VDNW closed"]);
+    }
+
+    #[test]
+    fn missing_outer_ring_fails() {
+        let (_, problems) = found(true, cell(false, false, true));
+        assert_eq!(
+            problems[0],
+            "ring VDNW missing: no tap is on VDNW, its tap is on VSS"
+        );
+    }
+
+    #[test]
+    fn outer_ring_out_of_well_fails() {
+        let (_, problems) = found(true, cell(true, false, true));
+        assert!(
+            problems[0].starts_with("ring VDNW is no n-tap ring"),
+            "{problems:?}"
+        );
+    }
+
+    #[test]
+    fn missing_deep_well_fails() {
+        let (_, problems) = found(true, cell(true, true, false));
+        assert_eq!(problems.len(), 1);
+        assert!(problems[0].starts_with("deep n-well is missing under 1 of 1 gates"));
+    }
+
+    #[test]
+    fn p_tap_ring_in_well_fails() {
+        let mut sketch = Sketch::new("t");
+        sketch.row(0, 0, &["GA"], &["S", "D"]);
+        sketch.ring(Rect::new(-500, -500, 1300, 1300), "VSS", true);
+        let (_, problems) = found(false, sketch);
+        assert!(
+            problems[0].starts_with("ring VSS is no p-tap ring"),
+            "{problems:?}"
+        );
+    }
+
+    #[test]
+    fn side_without_contacts_fails() {
+        let mut sketch = cell(false, false, false);
+        // the top side's contact is the first one drawn for the ring
+        let cut = Rect::centred(400, 1450, 100, 100);
+        sketch.layout.remove(Mask::Licon, &cut);
+        sketch.layout.remove(Mask::Mcon, &cut);
+        let (closed, problems) = found(false, sketch);
+        assert!(closed.is_empty());
+        assert_eq!(problems.len(), 2, "{problems:?}");
+        assert!(problems[0].starts_with("ring VSS has no licon on its top side"));
+        assert!(problems[1].starts_with("ring VSS has no mcon on its top side"));
+    }
+
+    #[test]
+    fn missing_li_over_the_tap_fails() {
+        let mut sketch = cell(false, false, false);
+        for side in [
+            Rect::new(-500, 1300, 1300, 1600),
+            Rect::new(-800, -800, -500, 1600),
+            Rect::new(1300, -800, 1600, 1600),
+            Rect::new(-500, -800, 1300, -500),
+        ] {
+            sketch.layout.remove(Mask::Li, &side);
+        }
+        let (_, problems) = found(false, sketch);
+        assert!(
+            problems
+                .iter()
+                .any(|p| p.starts_with("ring VSS open in li")),
+            "{problems:?}"
+        );
+    }
 
     #[test]
     fn lists_read_as_english() {
