@@ -8,7 +8,7 @@ NETLISTS := $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all test clean characterise mc check
+.PHONY: all test clean characterise mc check planted
 
 all: $(CELLS) $(NETLISTS)
 
@@ -28,8 +28,13 @@ $(foreach block,$(BLOCKS),$(eval $(call block_netlist,$(block))))
 check: $(CELLS)
 	$(BIN) check $(foreach cell,$(CELLS),tests/cases/patterns/$(basename $(notdir $(cell))).toml $(cell))
 
+# planted layout faults that need a patched copy of the library (the ones that edit a built GDS are
+# tests of tests/checks.rs and the ring fault of signoff/primitives.toml)
+planted: $(BIN)
+	sh tests/faults/abab_wiring.sh
+
 # every configuration runs even when an earlier one fails
-test: all check
+test: all check planted
 	$(CARGO) test --release --locked
 	sizing/test_characterise.sh
 	@status=0; for config in $(CONFIGS); do \

@@ -62,12 +62,12 @@ The covered-by column says what exists today and what does not. Today there is t
      - A rule of point symmetry over the whole array rejects ABBA/BAAB, although both of its centroids lie at (1.5, 0.5). A rule applied row by row accepts ABA/BAB, whose A and B centroids lie on different rows, so an accepted pattern would break the centroid invariant.
      - medium
      - A pattern is accepted when, for each device, the sum of its doubled unit coordinates equals its unit count times the doubled centre of the array (section Placement strings).
-     - The pattern tests in ``src/pattern.rs`` accept ABBA/BAAB and AB/BA and reject ABA/BAB, and ``tests/cases/patterns/rejected/aba_bab.toml`` must be refused. Not yet: our centroid check on each accepted pattern, and a drawn ABBA/BAAB cell, which needs the common-centroid arrays.
+     - The pattern tests in ``src/pattern.rs`` accept ABBA/BAAB and AB/BA and reject ABA/BAB, and ``tests/cases/patterns/rejected/aba_bab.toml`` must be refused. ``make check`` runs our centroid check on every accepted pattern cell, among them ``triode_cc`` (ABBA/BAAB), ``diffpair_cc`` (AB/BA) and ``mirror_3cc`` (ABCCBA/CBAABC), and reports 0 nm for each.
    * - DR-9
      - The ring check learned which rings exist from the compiler's sidecar. A ring that was never drawn is in neither the GDS nor the sidecar, so the check passes with nothing to test, and LVS treats taps as wires.
      - medium
      - The required rings follow from a rule on the block description. Each matched group and the deep n-well pair need a ring tied to a named net, and a missing ring fails the check (section Invariants and who checks them).
-     - Not yet. A ring-check test with a missing ring, which must fail, and the opened-ring ``[[fault]]`` entry come with our ring check.
+     - ``description_naming_a_ring_net_the_gds_lacks_fails`` and the ring tests in ``tests/checks.rs``, and the ``ring_opened`` fault of ``signoff/primitives.toml``, which signoff's faults check shows caught.
    * - DR-10
      - The CI budget counted its single-thread runs as 40 minutes of wall time. On a machine with two cores they take about 160 minutes, far over the 60-minute limit.
      - medium
@@ -197,7 +197,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The centroid check takes gate positions from the GDS but each unit's identity from the compiler's placement sidecar (the plan, section Invariants and who checks them). If a router fault wires an ABBA group as ABAB while the sidecar still says ABBA, LVS passes, because each device still has two units on its own nets. The check then reports both centroids at 1.5 unit pitches, whereas the wired A and B centroids lie at 1.0 and 2.0, one pitch apart.
      - medium
      - The centroid check's description must take each unit's identity from the nets traced in the GDS to its gate, source and drain, and compare it with the block description instead of the sidecar's labels.
-     - Nothing covers it yet. A centroid-check test with ABBA labels and ABAB wiring, which must fail, will cover it.
+     - ``make planted`` (``tests/faults/abab_wiring.sh``): ``mirror_phvt`` built from a library patched to wire ABBA as ABAB fails the centroid check with 1280 nm, one unit pitch.
    * - C-1
      - The output common-mode loop on VCM is barely stable. Broken at the sink gate at ss_cold with 30 uA of common-mode current per output, it has 59 dB at DC, crosses over at 28 MHz and has 2.6 degrees of phase margin, and 2.6 to 27 degrees over the nine corners at 10 to 30 uA. VCM is a high-resistance node that sees both outputs' capacitance through R_L, and the sense node adds a pole near crossover, so the sink gate's 1.7 pF is not the dominant pole. The sense resistors also cost 5.6 % of K.
      - high

@@ -81,7 +81,7 @@ pub fn isolate(cell: &mut Cell, ptap_outer: Rect, well_net: &str) -> Rect {
 mod tests {
     use super::*;
     use crate::device::Mosfet;
-    use crate::primitive;
+    use crate::tiler;
 
     const RING_CLEARANCE: i64 = 300;
     const BAR: i64 = 280;
@@ -90,7 +90,7 @@ mod tests {
     fn sample() -> (Cell, Rect, Rect) {
         let mos = Mosfet::new("sky130", "nfet_01v8_lvt", 1000, 500, 4).unwrap();
         let mut cell = Cell::new("deepwell_sample");
-        let stack = device::draw_stack(&mut cell, &mos, 0, 4, false);
+        let stack = device::draw_stack(&mut cell, &mos, 0, &[true; 4]);
         cell.add(
             mos.kind.implant(),
             stack.diff.grow(tech::IMPLANT_ENCLOSE_DIFF.value),
@@ -148,7 +148,7 @@ mod tests {
         cell.add_pin("D", Layer::Met1, drain_bar);
         cell.add_pin("G", Layer::Li, gate_li);
         let inside = cell.bbox().unwrap().grow(RING_CLEARANCE);
-        let ring = primitive::guard_ring(&mut cell, inside, TapKind::Substrate, "B");
+        let ring = tiler::guard_ring(&mut cell, inside, TapKind::Substrate, "B");
         let outer = isolate(&mut cell, ring.outer, "W");
         cell.ports = ["D", "G", "S", "B", "W"].map(String::from).to_vec();
         (cell, ring.outer, outer)

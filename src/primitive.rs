@@ -4,6 +4,7 @@ use std::collections::HashMap;
 use std::fmt;
 
 use crate::cell::{Cell, Instance};
+use crate::deepwell;
 use crate::device::{Mosfet, TapKind};
 use crate::geometry::Rect;
 use crate::pattern::{Pattern, PatternError};
@@ -233,12 +234,10 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
         TapKind::Substrate
     };
     let ring = tiler::guard_ring(&mut cell, inside, tap_kind, &spec.ring);
-    if spec.deep_nwell.is_some() {
-        return Err(PrimitiveError::Ports {
-            detail: "deep_nwell is not drawn yet".into(),
-        });
-    }
     tiler::tie_dummies(&mut cell, &rows, &ring);
+    if let Some(well_net) = &spec.deep_nwell {
+        deepwell::isolate(&mut cell, ring.outer, well_net);
+    }
     tiler::pin_tracks(&mut cell, &routing, &ring, &spec.ring);
 
     cell.ports = match &spec.ports {

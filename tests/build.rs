@@ -187,3 +187,53 @@ fn signoff_configuration_lists_every_pattern_cell() {
     cells.sort();
     assert_eq!(listed, cells);
 }
+
+fn instances(text: &str) -> Vec<Vec<&str>> {
+    text.lines()
+        .filter(|l| l.starts_with('X'))
+        .map(|l| l.split_whitespace().collect())
+        .collect()
+}
+
+/// Boundaries of one GDS layer and datatype in the only structure of a library
+fn shapes_on(library: &GdsLibrary, layer: i16, datatype: i16) -> usize {
+    library.structs[0]
+        .elems
+        .iter()
+        .filter(|e| matches!(e, GdsElement::GdsBoundary(b) if b.layer == layer && b.datatype == datatype))
+        .count()
+}
+
+#[test]
+fn deep_nwell_pair_has_its_body_as_a_port_and_nothing_on_the_substrate() {
+    let folder = build("tests/cases/patterns/triode_dnw.toml", "triode_dnw_netlist");
+    let text = std::fs::read_to_string(folder.join("triode_dnw.spice")).unwrap();
+    assert!(
+        text.contains(".subckt triode_dnw X G5 S5 G6 S6 BODY VNW\n"),
+        "{text}"
+    );
+    let devices = instances(&text);
+    assert_eq!(devices.len(), 6, "{text}");
+    for device in &devices {
+        // X name, drain, gate, source, body, model
+        assert_eq!(device[4], "BODY", "{text}");
+    }
+    assert!(!text.contains("VSS"), "{text}");
+    let library = GdsLibrary::load(folder.join("triode_dnw.gds")).unwrap();
+    assert_eq!(shapes_on(&library, 64, 18), 1, "one deep n-well");
+}
+
+#[test]
+fn follower_device_has_its_body_on_its_source() {
+    let folder = build("tests/cases/patterns/follower_dnw.toml", "follower_dnw_netlist");
+    let text = std::fs::read_to_string(folder.join("follower_dnw.spice")).unwrap();
+    assert!(text.contains(".subckt follower_dnw D G N VNW\n"), "{text}");
+    let devices = instances(&text);
+    let units: Vec<&Vec<&str>> = devices.iter().filter(|d| d[0].starts_with("XM1_")).collect();
+    assert_eq!(units.len(), 4, "{text}");
+    for unit in units {
+        assert_eq!(unit[1..5], ["D", "G", "N", "N"], "{text}");
+    }
+    let library = GdsLibrary::load(folder.join("follower_dnw.gds")).unwrap();
+    assert_eq!(shapes_on(&library, 64, 18), 1, "one deep n-well");
+}

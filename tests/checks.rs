@@ -203,9 +203,10 @@ fn dummy_gate_on_a_member_net_fails() {
     let dummy = sorted_polys(&planted)[0];
     let x = (dummy.left + dummy.right) / 2;
 
-    // the tie to the ring, the widest li over the dummy, gives way to one over its regions only
-    let li = planted.rects(LI);
-    let tie = *li
+    // the tie to the ring, the widest li over the dummy, goes; the dummy's inner region stays on
+    // S5, the region it shares with the M5 unit beside it, and so does its outer region
+    let tie = *planted
+        .rects(LI)
         .iter()
         .filter(|r| r.overlaps(&dummy))
         .max_by_key(|r| r.width())
@@ -215,14 +216,7 @@ fn dummy_gate_on_a_member_net_fails() {
         .into_iter()
         .find(|d| d.overlaps(&dummy))
         .unwrap();
-    let strips: Vec<Rect> = li.into_iter().filter(|r| diff.contains(r)).collect();
-    assert_eq!(strips.len(), 2);
-    let regions = Rect::bound(strips.iter()).unwrap();
     assert_eq!(planted.remove(LI, |r| *r == tie), 1);
-    planted.add(
-        LI,
-        Rect::new(tie.left, regions.bottom, regions.right, regions.top),
-    );
 
     // the gate contact rises to the G5 track
     let contact = planted
@@ -244,7 +238,7 @@ fn dummy_gate_on_a_member_net_fails() {
     assert!(run.text.contains("has its gate on G5"), "{}", run.text);
     assert!(
         run.text
-            .contains("matches no member (gate on G5, regions on BODY and BODY)"),
+            .contains("matches no member (gate on G5, regions on S5 and S5)"),
         "{}",
         run.text
     );

@@ -9,7 +9,9 @@ The first cells are matched device pairs in one row and common-centroid arrays o
 | command | what it does |
 |---|---|
 | `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
-| `make test` | `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
+| `make check` | runs our layout checks (centroid, end dummies, guard rings) on every pattern cell that `make` built |
+| `make planted` | builds a pattern cell from a copy of the library with a planted wiring bug, and requires the centroid check to fail it |
+| `make test` | `make check`, `make planted`, `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
 | `make characterise` | reruns the device characterisation and rewrites `sizing/mos.table` (about a minute, not part of `make test`) |
 | `make mc` | runs the mismatch bench on 500 seeds at tt and fs_hot and rewrites `mc/report.txt` (about an hour on three cores, not part of `make test`) |
 
@@ -33,6 +35,7 @@ l = 1.0                    # um, at least 0.35
 pattern = "ABBA"
 dummies = 1                # dummy fingers at each end of every row, at least 1
 ring = "BODY"              # net of the guard ring and body of every device
+# deep_nwell = "VNW"       # nfet only: an isolated p-well over deep n-well, its n-well ring on this net
 ports = ["X", "G5", "S5", "G6", "S6", "BODY"]
 
 [[member]]
@@ -77,12 +80,28 @@ Sources and drains rise in metal 1 to metal 2 tracks below their row, gates to t
 | triode_cc | nfet_01v8_lvt, W/L = 2/1 | 4 + 4 | ABBA/BAAB | p-tap, BODY |
 | diffpair_cc | pfet_01v8, W/L = 1/0.5, two fingers a unit, two dummy fingers | 2 + 2 | AB/BA | n-tap in n-well, VNW |
 | mirror_3cc | nfet_01v8, W/L = 1/1, two fingers a unit | 4 + 4 + 4 | ABCCBA/CBAABC | p-tap, VSS |
+| triode_dnw | nfet_01v8_lvt, W/L = 2/1 | 2 + 2 | ABBA | p-tap, BODY, over deep n-well with an n-tap ring on VNW |
+| follower_dnw | nfet_01v8_lvt, W/L = 17.5/0.35 (M1 of a folded follower, 70/0.35 in all) | 4 | AAAA | p-tap on the source N, over deep n-well with an n-tap ring on VNW |
 
 Every cell has one dummy finger at each row end unless the table says otherwise.
+
+With `deep_nwell`, the p-tap ring stands in an isolated p-well: deep n-well (64/18) under the ring and everything inside it, and around it an n-tap ring in an n-well annulus that overlaps the deep n-well's edge, pinned on metal 1 as the named net (`src/deepwell.rs`). The distances come from the kit's rules dnwell.2, dnwell.3, nwell.5, nwell.6, nwell.7 and nsd.7, and the tests of `src/deepwell.rs` check them on a sample cell. The body net is then a port of its own, apart from the substrate. `triode_dnw` is the triode pair so drawn, and `follower_dnw` is one device whose ring is its own source, as M1 of each folded follower needs. In the extracted netlists of `signoff run signoff/primitives.toml` every device body of both cells is the ring net, and the junctions between the p-well, the deep n-well and the substrate appear only as wiring capacitance (12.3 fF from BODY to VNW in `triode_dnw`), not as diodes. The cells tie no substrate contact of their own; a block that places them provides it.
 
 Two printed rows characterise the cells after extraction at the three corners of their specification: `triode_k`, the differential current of the triode pair over Vds times the gate split (benches/primitives/triode_pair.sp), and `mirror_copy_error`, the copy error of the pfet mirror at 20 uA (benches/primitives/mirror.sp). At tt the triode row reads 1020.6 uA/V2 on the extracted cell (`signoff run signoff/primitives.toml`). As a second simulation, the planning triode study gives K = 173.3 uA/V2 for one 2/1 device behind gx x gy = 0.35 at tt (`studies/README.md`), which is a beta of 173.3 / 0.35 x 2 = 990 uA/V2 for two units, 3 % below the row at a somewhat different bias. The mirror row reads 5.8 % at tt, 1.3 % at ss_cold and 14.1 % at ff_hot, where the output sits 0.9 V below VDD against a diode drop of about half that.
 
 The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
+
+## Layout checks
+
+Three invariants of the plan are not judged by `signoff`, so `inset-bridge check DESCRIPTION.toml CELL.gds [DESCRIPTION.toml CELL.gds ...]` (`src/checks/`) judges them on the written GDS. It finds each gate as poly over diffusion and traces its gate, source and drain through contacts, local interconnect and metal 1 and 2 to the labelled pins. The member of each unit comes from the nets it reaches, never from the placement that the compiler meant (design review R2-3). Which rings must exist comes from the description: its `ring`, and for `deep_nwell` the n-tap ring as well.
+
+- **centroid**: the centroid of each member's units (gate centres) must coincide with every other member's on the 5 nm grid. It prints the largest distance of every cell and over all cells, and fails on any distance that is not zero.
+- **dummies**: in every row of matched units, the finger at each end must be a dummy, with its gate on the ring net and its regions on that net or on the net of the region it shares with its neighbour.
+- **rings**: every described ring is one closed loop of tap, contacts, local interconnect and metal 1, with no gap, on the net that the description gives it.
+
+A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built pattern cell, and all ten pass with a centroid distance of 0 nm (the `make check` run of this commit).
+
+`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs `tests/faults/abab_wiring.sh`: it applies `tests/faults/abab_wiring.patch`, a deliberate test bug that wires the units ABAB, to a copy of the library, builds `mirror_phvt` (ABBA) with it, and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught.
 
 ## Block descriptions
 
@@ -315,10 +334,12 @@ The block's report runs on the kit's table, `sizing/mos.table`, which `make char
 
 | path | contents |
 |---|---|
-| `src/` | the library: `tech`, `geometry`, `device`, `pattern`, `primitive`, `cell`, `describe`, `block`, `views`, `sizing`, `dcfit` for the dc bench, `loopbreak` and `loopgain` for the loop bench, and `mc` for the mismatch runs |
+| `src/` | the library: `tech`, `geometry`, `device`, `tiler`, `deepwell`, `pattern`, `primitive`, `checks`, `cell`, `describe`, `block`, `views`, `sizing`, `dcfit` for the dc bench, `loopbreak` and `loopgain` for the loop bench, and `mc` for the mismatch runs |
 | `blocks/` | block descriptions |
 | `sizing/` | the characterisation deck, its runner and check, and the device table they generate |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
+| `tests/cases/checks/` | a description for the checks' tests: triode_nlvt with a ring net that its GDS lacks |
+| `tests/faults/` | planted faults: the ABAB wiring patch and its script, the ring-opening script, and the GDS editor of the checks' tests |
 | `tests/cases/blocks/` | block test descriptions and rejected ones |
 | `tests/cases/dcfit/` | dc surfaces for `dc-fit`, written by `make_cases.sh`, and the ideal multiplier stand-in |
 | `tests/cases/probe/` | small loops for `loop-break` and `loop-margin`, and refused netlists |
