@@ -1,0 +1,94 @@
+// The planted test bugs under tests/faults: each says in its first lines that it is a deliberate test bug,
+// the ABAB patch still applies to the library as it stands, and nothing under src names a planted file.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn files_under(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in fs::read_dir(folder).expect("folder reads") {
+        let path = entry.expect("entry reads").path();
+        if path.is_dir() {
+            found.extend(files_under(&path));
+        } else {
+            found.push(path);
+        }
+    }
+    found.sort();
+    found
+}
+
+// the removed and the added lines of a unified diff, without their leading sign
+fn changed_lines(patch: &str) -> (Vec<String>, Vec<String>) {
+    let mut removed = Vec::new();
+    let mut added = Vec::new();
+    let mut in_hunk = false;
+    for line in patch.lines() {
+        if line.starts_with("@@") {
+            in_hunk = true;
+        } else if !in_hunk {
+            continue;
+        } else if let Some(rest) = line.strip_prefix('-') {
+            removed.push(rest.to_string());
+        } else if let Some(rest) = line.strip_prefix('+') {
+            added.push(rest.to_string());
+        }
+    }
+    (removed, added)
+}
+
+#[test]
+fn every_planted_file_says_it_is_a_deliberate_test_bug_in_its_first_lines() {
+    let files = files_under(&root().join("tests/faults"));
+    assert!(files.len() >= 4, "tests/faults holds {} files", files.len());
+    for file in files {
+        let text = fs::read_to_string(&file).expect("planted file reads");
+        let head: String = text.lines().take(3).collect::<Vec<_>>().join("\n").to_lowercase();
+        assert!(
+            head.contains("deliberate test bug"),
+            "{} does not say in its first three lines that it is a deliberate test bug",
+            file.display()
+        );
+    }
+}
+
+#[test]
+fn abab_patch_removes_lines_the_tiler_has_and_adds_lines_it_lacks() {
+    let patch = fs::read_to_string(root().join("tests/faults/abab_wiring.patch")).expect("patch reads");
+    let source = fs::read_to_string(root().join("src/primitive.rs")).expect("source reads");
+    let source_lines: Vec<&str> = source.lines().collect();
+    let (removed, added) = changed_lines(&patch);
+    assert!(!removed.is_empty() && !added.is_empty(), "the patch has no hunk");
+    for line in &removed {
+        assert!(source_lines.contains(&line.as_str()), "the patch removes a line the tiler lacks: {line}");
+    }
+    for line in &added {
+        assert!(!source_lines.contains(&line.as_str()), "the tiler already holds a planted line: {line}");
+    }
+}
+
+#[test]
+fn changed_lines_reads_signs_only_inside_hunks() {
+    let patch = "header\n--- a/x\n+++ b/x\n@@ -1,2 +1,2 @@\n keep\n-old\n+new\n";
+    let (removed, added) = changed_lines(patch);
+    assert_eq!(removed, vec!["old".to_string()]);
+    assert_eq!(added, vec!["new".to_string()]);
+}
+
+#[test]
+fn no_source_file_names_a_planted_file() {
+    for file in files_under(&root().join("src")) {
+        let text = fs::read_to_string(&file).expect("source reads");
+        for name in ["tests/faults", "abab_wiring", "open_ring.py", "deliberate test bug"] {
+            assert!(
+                !text.to_lowercase().contains(name),
+                "{} names {name}",
+                file.display()
+            );
+        }
+    }
+}
