@@ -377,6 +377,15 @@ fn description_naming_a_ring_net_the_gds_lacks_fails() {
 }
 
 #[test]
+fn cell_with_its_ring_tap_removed_fails() {
+    let gds = built("triode_nlvt", "checks_ring_removed");
+    let mut planted = Planted::load(&gds);
+    assert!(planted.remove(TAP, |_| true) > 0);
+    planted.save(&gds);
+    fails_with(&check_one("triode_nlvt", &gds), "rings triode_nlvt: ring BODY missing");
+}
+
+#[test]
 fn missing_gds_fails() {
     let folder = scratch("checks_missing");
     let run = check_one("triode_nlvt", &folder.join("triode_nlvt.gds"));

@@ -101,7 +101,7 @@ Three invariants of the plan are not judged by `signoff`, so `inset-bridge check
 
 A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built pattern cell, and all ten pass with a centroid distance of 0 nm (the `make check` run of this commit).
 
-`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs `tests/faults/abab_wiring.sh`: it applies `tests/faults/abab_wiring.patch`, a deliberate test bug that wires the units ABAB, to a copy of the library, builds `mirror_phvt` (ABBA) with it, and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, the patch's removed lines to stand in `src/primitive.rs` and its added lines not to, and no file under `src/` to name a planted file.
+`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, the whole tap of the ring removed, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs `tests/faults/abab_wiring.sh`: it applies `tests/faults/abab_wiring.patch`, a deliberate test bug that wires the units ABAB, to a copy of the library, builds `mirror_phvt` (ABBA) with it, and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, the patch's removed lines to stand in `src/primitive.rs` and its added lines not to, and no file under `src/` to name a planted file.
 
 ## Block descriptions
 
