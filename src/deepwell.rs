@@ -4,17 +4,7 @@ use crate::cell::Cell;
 use crate::device::{self, TapKind};
 use crate::geometry::Rect;
 use crate::tech::{self, Layer};
-
-/// The four sides of a ring of `width` around `inner`: bottom and top span the corners
-fn frame(inner: Rect, width: i64) -> [Rect; 4] {
-    let outer = inner.grow(width);
-    [
-        Rect::new(outer.left, outer.bottom, outer.right, inner.bottom),
-        Rect::new(outer.left, inner.top, outer.right, outer.top),
-        Rect::new(outer.left, inner.bottom, inner.left, inner.top),
-        Rect::new(inner.right, inner.bottom, outer.right, inner.top),
-    ]
-}
+use crate::tiler;
 
 /// Distances outward from the p-tap ring's outer edge
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -60,20 +50,16 @@ pub fn isolate(cell: &mut Cell, ptap_outer: Rect, well_net: &str) -> Rect {
         tech::DNWELL_WIDTH.value
     );
 
-    // n-tap ring
-    let tap_sides = frame(ptap_outer.grow(at.tap), device::TAP_WIDTH);
-    for side in tap_sides {
-        device::draw_tap(cell, TapKind::Well, side);
-    }
+    // n-tap ring, pinned on its left side
+    tiler::tap_ring(cell, ptap_outer.grow(at.tap), TapKind::Well, well_net);
 
     // n-well annulus and the deep n-well under it
     let hole = ptap_outer.grow(at.hole);
-    for side in frame(hole, at.outer - at.hole) {
+    for side in hole.frame(at.outer - at.hole) {
         cell.add(Layer::Nwell, side);
     }
     cell.add(Layer::Dnwell, deep);
 
-    cell.add_pin(well_net, Layer::Met1, tap_sides[2]);
     ptap_outer.grow(at.outer)
 }
 
@@ -81,7 +67,6 @@ pub fn isolate(cell: &mut Cell, ptap_outer: Rect, well_net: &str) -> Rect {
 mod tests {
     use super::*;
     use crate::device::Mosfet;
-    use crate::tiler;
 
     const RING_CLEARANCE: i64 = 300;
     const BAR: i64 = 280;
@@ -196,7 +181,7 @@ mod tests {
     #[test]
     fn open_ring_not_covered() {
         let inner = Rect::new(0, 0, 1000, 1000);
-        let closed = frame(inner, 100).to_vec();
+        let closed = inner.frame(100).to_vec();
         assert!(covers(&closed, inner.grow(50)));
 
         let mut without_left = closed.clone();

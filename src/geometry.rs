@@ -104,6 +104,18 @@ impl Rect {
             && self.top >= other.top
     }
 
+    /// The four sides of a ring of `width` around this box, in the order bottom, top, left, right;
+    /// bottom and top span the corners
+    pub fn frame(&self, width: i64) -> [Rect; 4] {
+        let outer = self.grow(width);
+        [
+            Rect::new(outer.left, outer.bottom, outer.right, self.bottom),
+            Rect::new(outer.left, self.top, outer.right, outer.top),
+            Rect::new(outer.left, self.bottom, self.left, self.top),
+            Rect::new(self.right, self.bottom, outer.right, self.top),
+        ]
+    }
+
     pub fn on_grid(&self) -> bool {
         [self.left, self.bottom, self.right, self.top]
             .iter()

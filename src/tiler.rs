@@ -263,25 +263,28 @@ pub struct Ring {
     pub left_side: Rect,
 }
 
-/// A closed tap ring around `inner`, with an n-well over all of it for a well tap, pinned on its left side
-pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind, net: &str) -> Ring {
-    let w = device::TAP_WIDTH;
-    let outer = inner.grow(w);
-    let bottom = Rect::new(outer.left, outer.bottom, outer.right, inner.bottom);
-    let top = Rect::new(outer.left, inner.top, outer.right, outer.top);
-    let left = Rect::new(outer.left, inner.bottom, inner.left, inner.top);
-    let right = Rect::new(inner.right, inner.bottom, outer.right, inner.top);
+/// The four tap sides of a closed ring around `inner`, pinned as `net` on the left side; the
+/// caller draws the well that a well tap needs. Returns the left side.
+pub fn tap_ring(cell: &mut Cell, inner: Rect, kind: TapKind, net: &str) -> Rect {
+    let [bottom, top, left, right] = inner.frame(device::TAP_WIDTH);
     for side in [bottom, top, left, right] {
         device::draw_tap(cell, kind, side);
     }
+    cell.add_pin(net, Layer::Met1, left);
+    left
+}
+
+/// A closed tap ring around `inner`, with an n-well over all of it for a well tap, pinned on its left side
+pub fn guard_ring(cell: &mut Cell, inner: Rect, kind: TapKind, net: &str) -> Ring {
+    let left_side = tap_ring(cell, inner, kind, net);
+    let outer = inner.grow(device::TAP_WIDTH);
     if kind == TapKind::Well {
         cell.add(Layer::Nwell, outer.grow(tech::NWELL_ENCLOSE_NTAP.value));
     }
-    cell.add_pin(net, Layer::Met1, left);
     Ring {
         inner,
         outer,
-        left_side: left,
+        left_side,
     }
 }
 

@@ -1,18 +1,11 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
 
-fn cases(folder: &str) -> Vec<PathBuf> {
-    let mut files: Vec<PathBuf> = std::fs::read_dir(folder)
-        .unwrap()
-        .map(|e| e.unwrap().path())
-        .filter(|p| p.extension().is_some_and(|e| e == "toml"))
-        .collect();
-    files.sort();
-    assert!(!files.is_empty(), "no cases in {folder}");
-    files
-}
+use common::cases;
 
 fn scratch(name: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);

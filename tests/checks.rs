@@ -1,11 +1,13 @@
 // inset-bridge check on the accepted cells and on copies with planted faults
 
+mod common;
 #[path = "faults/plant.rs"]
 mod plant;
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use common::cases;
 use inset_bridge::describe::read_pair;
 use inset_bridge::geometry::{Rect, to_um};
 use plant::{LI, LICON, MCON, MET1, POLY, Planted, TAP, VIA1};
@@ -135,13 +137,7 @@ fn shift_letter(gds: &Path, pattern: &str, fingers: usize, dx: i64) {
 
 #[test]
 fn every_accepted_cell_passes_every_check() {
-    let mut cases: Vec<PathBuf> = std::fs::read_dir(PATTERNS)
-        .unwrap()
-        .map(|e| e.unwrap().path())
-        .filter(|p| p.extension().is_some_and(|e| e == "toml"))
-        .collect();
-    cases.sort();
-    assert!(!cases.is_empty());
+    let cases = cases(PATTERNS);
     let mut pairs = Vec::new();
     let mut expected = Vec::new();
     for case in &cases {

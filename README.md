@@ -340,6 +340,7 @@ The block's report runs on the kit's table, `sizing/mos.table`, which `make char
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
 | `tests/cases/checks/` | a description for the checks' tests: triode_nlvt with a ring net that its GDS lacks |
 | `tests/faults/` | planted faults: the ABAB wiring patch and its script, the ring-opening script, and the GDS editor of the checks' tests |
+| `tests/common/` | the case lister that `tests/build.rs`, `tests/block.rs` and `tests/checks.rs` share |
 | `tests/cases/blocks/` | block test descriptions and rejected ones |
 | `tests/cases/dcfit/` | dc surfaces for `dc-fit`, written by `make_cases.sh`, and the ideal multiplier stand-in |
 | `tests/cases/probe/` | small loops for `loop-break` and `loop-margin`, and refused netlists |
