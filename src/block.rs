@@ -8,8 +8,8 @@ use serde::Deserialize;
 
 use crate::describe::plain_name;
 use crate::device::{KIT, MIN_LENGTH, MIN_WIDTH};
-use crate::tech::MosKind;
 use crate::geometry::to_um;
+use crate::tech::MosKind;
 
 /// Shortest res_high_po body we accept
 pub const MIN_RESISTOR_LENGTH: i64 = 500;

@@ -36,7 +36,8 @@ impl RowPlan {
         }
         if let Some(last) = islands.last_mut() {
             let shared = last.regions.last().expect("an island has regions").clone();
-            last.gates.extend(std::iter::repeat_n(self.rail.clone(), count));
+            last.gates
+                .extend(std::iter::repeat_n(self.rail.clone(), count));
             last.regions.extend(std::iter::repeat_n(shared, count));
         }
         islands
@@ -146,7 +147,12 @@ pub fn draw_row(cell: &mut Cell, mos: &Mosfet, bottom: i64, plan: &RowPlan) -> R
     let low = low_nets
         .iter()
         .enumerate()
-        .map(|(k, net)| (net.clone(), bottom + FIRST_LOW_TRACK - TRACK_PITCH * k as i64))
+        .map(|(k, net)| {
+            (
+                net.clone(),
+                bottom + FIRST_LOW_TRACK - TRACK_PITCH * k as i64,
+            )
+        })
         .collect();
     let high = high_nets
         .iter()
@@ -296,13 +302,23 @@ pub fn tie_dummies(cell: &mut Cell, rows: &[Row], ring: &Ring) {
         if let Some(gates) = row.left_dummies {
             cell.add(
                 Layer::Li,
-                Rect::new(ring.inner.left - middle, gates.bottom, gates.right, gates.top),
+                Rect::new(
+                    ring.inner.left - middle,
+                    gates.bottom,
+                    gates.right,
+                    gates.top,
+                ),
             );
         }
         if let Some(gates) = row.right_dummies {
             cell.add(
                 Layer::Li,
-                Rect::new(gates.left, gates.bottom, ring.inner.right + middle, gates.top),
+                Rect::new(
+                    gates.left,
+                    gates.bottom,
+                    ring.inner.right + middle,
+                    gates.top,
+                ),
             );
         }
     }
@@ -366,7 +382,10 @@ mod tests {
         };
         let islands = plan.with_dummies();
         assert_eq!(islands.len(), 1);
-        assert_eq!(islands[0].gates, ["BODY", "BODY", "G5", "G6", "BODY", "BODY"]);
+        assert_eq!(
+            islands[0].gates,
+            ["BODY", "BODY", "G5", "G6", "BODY", "BODY"]
+        );
         assert_eq!(
             islands[0].regions,
             ["S5", "S5", "S5", "X", "S6", "S6", "S6"]

@@ -154,7 +154,8 @@ fn scaled_cells_multiply_their_units() {
         assert_eq!(lines, expected, "{name}");
         assert_eq!(found[name].ports, ["D", "G", "VSS"]);
     }
-    let follower = "VDD IN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16";
+    let follower =
+        "VDD IN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16";
     for (name, count, sink) in [("follower", 1, "sink_x3"), ("follower_x2", 2, "sink_x6")] {
         let cell = &found[name];
         assert_eq!(units(cell, "MF").len(), count, "{name}");

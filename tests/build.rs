@@ -218,11 +218,17 @@ fn deep_nwell_pair_has_its_body_as_a_port_and_nothing_on_the_substrate() {
 
 #[test]
 fn follower_device_has_its_body_on_its_source() {
-    let folder = build("tests/cases/patterns/follower_dnw.toml", "follower_dnw_netlist");
+    let folder = build(
+        "tests/cases/patterns/follower_dnw.toml",
+        "follower_dnw_netlist",
+    );
     let text = std::fs::read_to_string(folder.join("follower_dnw.spice")).unwrap();
     assert!(text.contains(".subckt follower_dnw D G N VNW\n"), "{text}");
     let devices = instances(&text);
-    let units: Vec<&Vec<&str>> = devices.iter().filter(|d| d[0].starts_with("XM1_")).collect();
+    let units: Vec<&Vec<&str>> = devices
+        .iter()
+        .filter(|d| d[0].starts_with("XM1_"))
+        .collect();
     assert_eq!(units.len(), 4, "{text}");
     for unit in units {
         assert_eq!(unit[1..5], ["D", "G", "N", "N"], "{text}");

@@ -378,7 +378,10 @@ fn cell_with_its_ring_tap_removed_fails() {
     let mut planted = Planted::load(&gds);
     assert!(planted.remove(TAP, |_| true) > 0);
     planted.save(&gds);
-    fails_with(&check_one("triode_nlvt", &gds), "rings triode_nlvt: ring BODY missing");
+    fails_with(
+        &check_one("triode_nlvt", &gds),
+        "rings triode_nlvt: ring BODY missing",
+    );
 }
 
 #[test]

@@ -47,7 +47,12 @@ fn every_planted_file_says_it_is_a_deliberate_test_bug_in_its_first_lines() {
     assert!(files.len() >= 4, "tests/faults holds {} files", files.len());
     for file in files {
         let text = fs::read_to_string(&file).expect("planted file reads");
-        let head: String = text.lines().take(3).collect::<Vec<_>>().join("\n").to_lowercase();
+        let head: String = text
+            .lines()
+            .take(3)
+            .collect::<Vec<_>>()
+            .join("\n")
+            .to_lowercase();
         assert!(
             head.contains("deliberate test bug"),
             "{} does not say in its first three lines that it is a deliberate test bug",
@@ -58,16 +63,26 @@ fn every_planted_file_says_it_is_a_deliberate_test_bug_in_its_first_lines() {
 
 #[test]
 fn abab_patch_removes_lines_the_tiler_has_and_adds_lines_it_lacks() {
-    let patch = fs::read_to_string(root().join("tests/faults/abab_wiring.patch")).expect("patch reads");
+    let patch =
+        fs::read_to_string(root().join("tests/faults/abab_wiring.patch")).expect("patch reads");
     let source = fs::read_to_string(root().join("src/primitive.rs")).expect("source reads");
     let source_lines: Vec<&str> = source.lines().collect();
     let (removed, added) = changed_lines(&patch);
-    assert!(!removed.is_empty() && !added.is_empty(), "the patch has no hunk");
+    assert!(
+        !removed.is_empty() && !added.is_empty(),
+        "the patch has no hunk"
+    );
     for line in &removed {
-        assert!(source_lines.contains(&line.as_str()), "the patch removes a line the tiler lacks: {line}");
+        assert!(
+            source_lines.contains(&line.as_str()),
+            "the patch removes a line the tiler lacks: {line}"
+        );
     }
     for line in &added {
-        assert!(!source_lines.contains(&line.as_str()), "the tiler already holds a planted line: {line}");
+        assert!(
+            !source_lines.contains(&line.as_str()),
+            "the tiler already holds a planted line: {line}"
+        );
     }
 }
 
@@ -83,7 +98,12 @@ fn changed_lines_reads_signs_only_inside_hunks() {
 fn no_source_file_names_a_planted_file() {
     for file in files_under(&root().join("src")) {
         let text = fs::read_to_string(&file).expect("source reads");
-        for name in ["tests/faults", "abab_wiring", "open_ring.py", "deliberate test bug"] {
+        for name in [
+            "tests/faults",
+            "abab_wiring",
+            "open_ring.py",
+            "deliberate test bug",
+        ] {
             assert!(
                 !text.to_lowercase().contains(name),
                 "{} names {name}",
