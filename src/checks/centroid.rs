@@ -1,87 +1,8 @@
 // Centroid of every member from the fingers traced in the layout
 
-use std::cmp::Ordering;
-
 use super::trace::{Finger, Traced};
+use crate::geometry::{Distance, Tally, widest};
 use crate::primitive::{Member, PairSpec};
-
-/// Distance between two centroids, kept as an exact squared fraction of nm2
-#[derive(Debug, Clone, Copy)]
-pub struct Distance {
-    squared: u128,
-    denominator: u128,
-}
-
-impl Distance {
-    pub const ZERO: Distance = Distance {
-        squared: 0,
-        denominator: 1,
-    };
-
-    pub fn is_zero(&self) -> bool {
-        self.squared == 0
-    }
-
-    pub fn nm(&self) -> f64 {
-        (self.squared as f64 / self.denominator as f64).sqrt()
-    }
-
-    pub fn text(&self) -> String {
-        if self.is_zero() {
-            return "0".to_string();
-        }
-        let text = format!("{:.3}", self.nm());
-        let text = text.trim_end_matches('0').trim_end_matches('.');
-        if text == "0" {
-            "less than 0.001".to_string()
-        } else {
-            text.to_string()
-        }
-    }
-}
-
-impl Ord for Distance {
-    fn cmp(&self, other: &Self) -> Ordering {
-        let left = self.squared.checked_mul(other.denominator);
-        let right = other.squared.checked_mul(self.denominator);
-        match (left, right) {
-            (Some(left), Some(right)) => left.cmp(&right),
-            _ => self.nm().total_cmp(&other.nm()),
-        }
-    }
-}
-
-impl PartialOrd for Distance {
-    fn partial_cmp(&self, other: &Self) -> Option<Ordering> {
-        Some(self.cmp(other))
-    }
-}
-
-impl PartialEq for Distance {
-    fn eq(&self, other: &Self) -> bool {
-        self.cmp(other) == Ordering::Equal
-    }
-}
-
-impl Eq for Distance {}
-
-/// Finger count and doubled coordinate sums of one member
-#[derive(Debug, Clone, Copy, Default)]
-struct Tally {
-    count: i64,
-    x: i64,
-    y: i64,
-}
-
-fn between(a: &Tally, b: &Tally) -> Distance {
-    let dx = i128::from(a.x) * i128::from(b.count) - i128::from(b.x) * i128::from(a.count);
-    let dy = i128::from(a.y) * i128::from(b.count) - i128::from(b.y) * i128::from(a.count);
-    let scale = 2 * u128::from(a.count.unsigned_abs()) * u128::from(b.count.unsigned_abs());
-    Distance {
-        squared: dx.unsigned_abs().pow(2) + dy.unsigned_abs().pow(2),
-        denominator: scale * scale,
-    }
-}
 
 fn matches(member: &Member, finger: &Finger) -> bool {
     let nets = [
@@ -118,10 +39,7 @@ pub fn check(spec: &PairSpec, traced: &Traced, rails: &[&str]) -> (Option<Figure
         match found.as_slice() {
             [k] => {
                 let (x, y) = finger.doubled_centre();
-                let tally = &mut tallies[*k];
-                tally.count += 1;
-                tally.x += x;
-                tally.y += y;
+                tallies[*k].add(x, y);
             }
             [] => problems.push(format!(
                 "finger at {} matches no member (gate on {}, regions on {} and {})",
@@ -161,21 +79,16 @@ pub fn check(spec: &PairSpec, traced: &Traced, rails: &[&str]) -> (Option<Figure
         return (None, problems);
     }
 
-    let mut figure = Figure {
-        distance: Distance::ZERO,
-        between: None,
+    let figure = match widest(&tallies) {
+        Some((distance, a, b)) => Figure {
+            distance,
+            between: Some((spec.members[a].name.clone(), spec.members[b].name.clone())),
+        },
+        None => Figure {
+            distance: Distance::ZERO,
+            between: None,
+        },
     };
-    for a in 0..tallies.len() {
-        for b in a + 1..tallies.len() {
-            let distance = between(&tallies[a], &tallies[b]);
-            if figure.between.is_none() || distance > figure.distance {
-                figure = Figure {
-                    distance,
-                    between: Some((spec.members[a].name.clone(), spec.members[b].name.clone())),
-                };
-            }
-        }
-    }
     (Some(figure), problems)
 }
 
@@ -241,53 +154,5 @@ mod tests {
             problems[0],
             "finger at x 1.9, y 0.25 um matches no member (gate on GC, regions on S and D)"
         );
-    }
-
-    fn tally(count: i64, x: i64, y: i64) -> Tally {
-        Tally { count, x, y }
-    }
-
-    #[test]
-    fn equal_centroids_are_exactly_zero() {
-        // A at 0 and 30, B at 10 and 20, doubled
-        let a = tally(2, 60, 0);
-        let b = tally(2, 60, 0);
-        assert!(between(&a, &b).is_zero());
-    }
-
-    #[test]
-    fn one_grid_step_is_five_nanometres() {
-        let a = tally(2, 60, 0);
-        let b = tally(2, 80, 0);
-        let distance = between(&a, &b);
-        assert!(!distance.is_zero());
-        assert_eq!(distance.text(), "5");
-    }
-
-    #[test]
-    fn unequal_counts_stay_exact() {
-        // centres at 0 and 1 nm against one at 0.5 nm
-        let a = tally(2, 2, 0);
-        let b = tally(1, 1, 0);
-        assert!(between(&a, &b).is_zero());
-        let c = tally(3, 2, 0);
-        assert_eq!(between(&c, &b).text(), "0.167");
-    }
-
-    #[test]
-    fn larger_distance_wins_in_both_orders() {
-        let five = between(&tally(1, 0, 0), &tally(1, 10, 0));
-        let ten = between(&tally(1, 0, 0), &tally(1, 0, 20));
-        assert!(ten > five);
-        assert!(five < ten);
-        assert_eq!(five.max(ten).text(), "10");
-        assert_eq!(ten.max(five).text(), "10");
-    }
-
-    #[test]
-    fn tiny_distance_is_not_printed_as_zero() {
-        let distance = between(&tally(2000, 0, 0), &tally(2000, 1, 0));
-        assert!(!distance.is_zero());
-        assert_eq!(distance.text(), "less than 0.001");
     }
 }

@@ -13,7 +13,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use crate::describe;
-use centroid::Distance;
+use crate::geometry::Distance;
 
 #[derive(Debug, Clone, Default)]
 pub struct Report {
