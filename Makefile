@@ -28,10 +28,11 @@ $(foreach block,$(BLOCKS),$(eval $(call block_netlist,$(block))))
 check: $(CELLS)
 	$(BIN) check $(foreach cell,$(CELLS),tests/cases/patterns/$(basename $(notdir $(cell))).toml $(cell))
 
-# planted layout faults that need a patched copy of the library (the ones that edit a built GDS are
-# tests of tests/checks.rs and the ring fault of signoff/primitives.toml)
+# planted faults that need a patched copy of the library (the ones that edit a built GDS are tests of
+# tests/checks.rs and the ring fault of signoff/primitives.toml); the copies share one cargo target
 planted: $(BIN)
 	sh tests/faults/abab_wiring.sh
+	sh tests/faults/fewest_breaks.sh
 
 # every configuration runs even when an earlier one fails
 test: all check planted

@@ -179,6 +179,8 @@ pub struct Stack {
     pub regions: Vec<i64>,
     /// centre x of each gate
     pub gates: Vec<i64>,
+    /// poly over diffusion of each gate
+    pub channels: Vec<Rect>,
     /// metal 1 over each region, from the contacts' top down to the diffusion's bottom
     pub region_metal: Vec<Rect>,
     /// where metal 1 goes over each gate contact, drawn by the router only where the gate is contacted
@@ -195,6 +197,7 @@ impl Stack {
             diff: self.diff.translate(dx, dy),
             regions: self.regions.iter().map(|x| x + dx).collect(),
             gates: self.gates.iter().map(|x| x + dx).collect(),
+            channels: moved(&self.channels),
             region_metal: moved(&self.region_metal),
             gate_metal: moved(&self.gate_metal),
             region_li: moved(&self.region_li),
@@ -224,6 +227,7 @@ pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, contacted: &[bool]) 
         diff,
         regions: regions.clone(),
         gates: gate_x.clone(),
+        channels: Vec::new(),
         region_metal: Vec::new(),
         gate_metal: Vec::new(),
         region_li: Vec::new(),
@@ -279,15 +283,14 @@ pub fn draw_stack(cell: &mut Cell, mos: &Mosfet, left: i64, contacted: &[bool]) 
     );
     for (&x, &metal) in gate_x.iter().zip(contacted) {
         let poly_top = contact.top + tech::POLY_ENCLOSE_LICON_ONE.value;
-        cell.add(
-            Layer::Poly,
-            Rect::new(
-                x - mos.length / 2,
-                -POLY_BELOW_DIFF,
-                x + mos.length - mos.length / 2,
-                poly_top,
-            ),
+        let poly = Rect::new(
+            x - mos.length / 2,
+            -POLY_BELOW_DIFF,
+            x + mos.length - mos.length / 2,
+            poly_top,
         );
+        cell.add(Layer::Poly, poly);
+        stack.channels.push(Rect::new(poly.left, 0, poly.right, w));
         let licon = contact.translate(x, 0);
         cell.add(Layer::Licon, licon);
         let li = Rect::new(

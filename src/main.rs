@@ -21,10 +21,11 @@ fn usage() -> ExitCode {
 }
 
 /// Checks and draws everything before the first file is written, so a rejected description leaves nothing
-fn build(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, String> {
+fn build(description: &Path, folder: &Path) -> Result<String, String> {
     let spec =
         describe::read_pair(description).map_err(|e| format!("{}: {e}", description.display()))?;
-    let cell = primitive::pair(&spec).map_err(|e| format!("{}: {e}", description.display()))?;
+    let (cell, placed) =
+        primitive::pair_placed(&spec).map_err(|e| format!("{}: {e}", description.display()))?;
     let spice = views::spice::subcircuit(&cell);
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let gds = folder.join(format!("{}.gds", cell.name));
@@ -33,7 +34,12 @@ fn build(description: &Path, folder: &Path) -> Result<Vec<PathBuf>, String> {
     views::gds::write(&cell, &gds)?;
     views::lef::write(&cell, &lef)?;
     std::fs::write(&netlist, spice).map_err(|e| format!("{}: {e}", netlist.display()))?;
-    Ok(vec![gds, lef, netlist])
+    Ok(format!(
+        "placed {}: {}\n{}",
+        cell.name,
+        placed.text(),
+        written(vec![gds, lef, netlist])
+    ))
 }
 
 /// Writes FOLDER/NAME.spice, and nothing at all for a refused description
@@ -160,11 +166,9 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().collect();
     let args: Vec<&str> = args.iter().map(String::as_str).collect();
     match args.as_slice() {
-        [_, "build", description, folder] => finish(
-            build(Path::new(description), Path::new(folder))
-                .map(written)
-                .map_err(|e| vec![e]),
-        ),
+        [_, "build", description, folder] => {
+            finish(build(Path::new(description), Path::new(folder)).map_err(|e| vec![e]))
+        }
         [_, "netlist", description, folder] => {
             finish(netlist(Path::new(description), Path::new(folder)).map(written))
         }

@@ -81,6 +81,8 @@ pub struct Row {
     pub regions: Vec<(i64, Rect, String)>,
     /// x, metal 1 stub and net of every gate that is routed
     pub gates: Vec<(i64, Rect, String)>,
+    /// poly over diffusion of every gate that is routed, in the order of `gates`
+    pub channels: Vec<Rect>,
     /// local interconnect over the dummy gates at the left and right end
     pub left_dummies: Option<Rect>,
     pub right_dummies: Option<Rect>,
@@ -97,12 +99,23 @@ fn stack_at(cell: &mut Cell, mos: &Mosfet, left: i64, bottom: i64, contacted: &[
     stack.translate(0, bottom)
 }
 
-/// Draws the row with its diffusion bottom at `bottom`, and places its tracks
-pub fn draw_row(cell: &mut Cell, mos: &Mosfet, bottom: i64, plan: &RowPlan) -> Row {
+/// Width of the row's diffusion from the first dummy to the last
+pub fn row_width(mos: &Mosfet, plan: &RowPlan) -> i64 {
     let islands = plan.with_dummies();
-    let mut x = 0;
+    let fingers: usize = islands.iter().map(|i| i.gates.len()).sum();
+    let spaces = islands.len() as i64 - 1;
+    islands.len() as i64 * device::REGION
+        + fingers as i64 * mos.pitch()
+        + spaces * tech::DIFFTAP_SPACE.value
+}
+
+/// Draws the row with its diffusion from `left` and its bottom at `bottom`, and places its tracks
+pub fn draw_row(cell: &mut Cell, mos: &Mosfet, left: i64, bottom: i64, plan: &RowPlan) -> Row {
+    let islands = plan.with_dummies();
+    let mut x = left;
     let mut regions = Vec::new();
     let mut gates = Vec::new();
+    let mut channels = Vec::new();
     let mut left_dummies = None;
     let mut right_dummies = None;
     let last_island = islands.len() - 1;
@@ -123,6 +136,7 @@ pub fn draw_row(cell: &mut Cell, mos: &Mosfet, bottom: i64, plan: &RowPlan) -> R
             }
             let stub = stack.gate_metal[k];
             gates.push((gx, stub, net.clone()));
+            channels.push(stack.channels[k]);
         }
         for ((&rx, strip), net) in stack
             .regions
@@ -166,6 +180,7 @@ pub fn draw_row(cell: &mut Cell, mos: &Mosfet, bottom: i64, plan: &RowPlan) -> R
         diff: Rect::bound(&diffs).expect("a row has islands"),
         regions,
         gates,
+        channels,
         left_dummies,
         right_dummies,
         low,
@@ -173,22 +188,15 @@ pub fn draw_row(cell: &mut Cell, mos: &Mosfet, bottom: i64, plan: &RowPlan) -> R
     }
 }
 
-/// Bottom of every row so that each row's lowest track sits one pitch above the highest of the row below
+/// Bottom of every row, on one row pitch so that rows with fewer tracks keep the gates' rows evenly
+/// spaced; the pitch puts the lowest track of the row with the most low tracks one track pitch above
+/// the highest track of the row with the most high tracks
 pub fn stack_rows(mos: &Mosfet, plans: &[RowPlan]) -> Vec<i64> {
-    let mut bottoms = Vec::new();
-    let mut ceiling: Option<i64> = None;
-    for plan in plans {
-        let lowest = FIRST_LOW_TRACK - TRACK_PITCH * (plan.low_nets().len() as i64 - 1);
-        let bottom = match ceiling {
-            None => 0,
-            Some(top) => top + TRACK_PITCH - lowest,
-        };
-        let highest =
-            mos.width + FIRST_HIGH_TRACK + TRACK_PITCH * (plan.high_nets().len() as i64 - 1);
-        ceiling = Some(bottom + highest);
-        bottoms.push(bottom);
-    }
-    bottoms
+    let most = |count: fn(&RowPlan) -> usize| plans.iter().map(count).max().unwrap_or(1) as i64;
+    let lowest = FIRST_LOW_TRACK - TRACK_PITCH * (most(|p| p.low_nets().len()) - 1);
+    let highest = mos.width + FIRST_HIGH_TRACK + TRACK_PITCH * (most(|p| p.high_nets().len()) - 1);
+    let pitch = highest + TRACK_PITCH - lowest;
+    (0..plans.len() as i64).map(|k| k * pitch).collect()
 }
 
 /// Where the router drops from a strip to its track
@@ -421,5 +429,52 @@ mod tests {
         let top = 1000 + FIRST_HIGH_TRACK + TRACK_PITCH;
         let lowest = FIRST_LOW_TRACK - 2 * TRACK_PITCH;
         assert_eq!(bottoms, [0, top + TRACK_PITCH - lowest]);
+    }
+
+    #[test]
+    fn row_width_is_the_drawn_diffusion() {
+        let mos = Mosfet::new("sky130", "pfet_01v8", 1000, 500, 2).unwrap();
+        let plan = RowPlan {
+            islands: vec![
+                island(&["GA", "GA"], &["S", "DA", "S"]),
+                island(&["GB", "GB"], &["SB", "DB", "SB"]),
+            ],
+            dummies: 2,
+            rail: "VNW".into(),
+        };
+        let mut cell = Cell::new("row");
+        let row = draw_row(&mut cell, &mos, 1000, 0, &plan);
+        assert_eq!(row.diff.left, 1000);
+        assert_eq!(row_width(&mos, &plan), row.diff.width());
+        // two islands of four fingers each and one space between them
+        let island_width = device::REGION + 4 * mos.pitch();
+        assert_eq!(
+            row.diff.width(),
+            2 * island_width + tech::DIFFTAP_SPACE.value
+        );
+        assert_eq!(row.channels.len(), 4);
+    }
+
+    #[test]
+    fn rows_with_fewer_tracks_keep_one_pitch() {
+        let mos = Mosfet::new("sky130", "nfet_01v8", 1000, 500, 1).unwrap();
+        let full = RowPlan {
+            islands: vec![island(&["GA", "GB"], &["DA", "T", "DB"])],
+            dummies: 1,
+            rail: "VSS".into(),
+        };
+        let sparse = RowPlan {
+            islands: vec![island(&["GC", "GC"], &["DC", "T", "DC"])],
+            dummies: 1,
+            rail: "VSS".into(),
+        };
+        let pitch =
+            1000 + FIRST_HIGH_TRACK + TRACK_PITCH + TRACK_PITCH - FIRST_LOW_TRACK + 2 * TRACK_PITCH;
+        for plans in [
+            [full.clone(), sparse.clone(), full.clone()],
+            [sparse.clone(), full.clone(), sparse.clone()],
+        ] {
+            assert_eq!(stack_rows(&mos, &plans), [0, pitch, 2 * pitch]);
+        }
     }
 }

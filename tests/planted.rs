@@ -1,5 +1,5 @@
 // The planted test bugs under tests/faults: each says in its first lines that it is a deliberate test bug,
-// the ABAB patch still applies to the library as it stands, and nothing under src names a planted file.
+// every patch still applies to the library as it stands, and nothing under src names a planted file.
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -62,27 +62,41 @@ fn every_planted_file_says_it_is_a_deliberate_test_bug_in_its_first_lines() {
 }
 
 #[test]
-fn abab_patch_removes_lines_the_tiler_has_and_adds_lines_it_lacks() {
-    let patch =
-        fs::read_to_string(root().join("tests/faults/abab_wiring.patch")).expect("patch reads");
+fn every_patch_removes_lines_the_library_has_and_adds_lines_it_lacks() {
     let source = fs::read_to_string(root().join("src/primitive.rs")).expect("source reads");
     let source_lines: Vec<&str> = source.lines().collect();
-    let (removed, added) = changed_lines(&patch);
-    assert!(
-        !removed.is_empty() && !added.is_empty(),
-        "the patch has no hunk"
-    );
-    for line in &removed {
+    let patches: Vec<PathBuf> = files_under(&root().join("tests/faults"))
+        .into_iter()
+        .filter(|f| f.extension().is_some_and(|e| e == "patch"))
+        .collect();
+    assert_eq!(patches.len(), 2, "{patches:?}");
+    for file in patches {
+        let patch = fs::read_to_string(&file).expect("patch reads");
         assert!(
-            source_lines.contains(&line.as_str()),
-            "the patch removes a line the tiler lacks: {line}"
+            patch.contains("+++ b/src/primitive.rs"),
+            "{} patches another file",
+            file.display()
         );
-    }
-    for line in &added {
+        let (removed, added) = changed_lines(&patch);
         assert!(
-            !source_lines.contains(&line.as_str()),
-            "the tiler already holds a planted line: {line}"
+            !removed.is_empty() && !added.is_empty(),
+            "{} has no hunk",
+            file.display()
         );
+        for line in &removed {
+            assert!(
+                source_lines.contains(&line.as_str()),
+                "{} removes a line the library lacks: {line}",
+                file.display()
+            );
+        }
+        for line in &added {
+            assert!(
+                !source_lines.contains(&line.as_str()),
+                "{}: the library already holds a planted line: {line}",
+                file.display()
+            );
+        }
     }
 }
 
@@ -101,6 +115,7 @@ fn no_source_file_names_a_planted_file() {
         for name in [
             "tests/faults",
             "abab_wiring",
+            "fewest_breaks",
             "open_ring.py",
             "deliberate test bug",
         ] {

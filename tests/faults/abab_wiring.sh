@@ -1,15 +1,11 @@
 #!/bin/sh
 # Deliberate test bug, planted in a copy: builds mirror_phvt (ABBA, two fingers a unit) with a library
-# patched to wire it ABAB, and expects the centroid check to fail it by exactly one unit pitch.
-# Run from the project's root after make; the copy and its build stay under build/planted/abab.
+# patched to draw it ABAB, and expects the centroid check to fail it by exactly one unit pitch.
+# Run from the project's root after make; the copy stays under build/planted/abab.
 set -eu
-root=$(pwd)
 copy=build/planted/abab
-rm -rf "$copy"
-mkdir -p "$copy"
-cp -r src Cargo.toml Cargo.lock "$copy/"
-(cd "$copy" && patch -s -p1 < "$root/tests/faults/abab_wiring.patch" && cargo build --release --locked -q)
-"$copy/target/release/inset-bridge" build tests/cases/patterns/mirror_phvt.toml "$copy/cells" > /dev/null
+sh tests/faults/patched_copy.sh tests/faults/abab_wiring.patch "$copy"
+"$copy/inset-bridge" build tests/cases/patterns/mirror_phvt.toml "$copy/cells" > /dev/null
 
 # one unit is two fingers, each a 350 nm gate and a 290 nm region (a 170 nm contact with 60 nm either side)
 pitch=$((2 * (350 + 170 + 2 * 60)))
