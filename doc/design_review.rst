@@ -12,7 +12,9 @@ The first block netlist filled in what the plan leaves open and departed from it
 
 The work on the ac bench and the nonlinearity row departed from the plan in three more points: a MOS capacitor from each X input past its N-bias shifter's resistor to the M1 gate node, small MOS capacitors on the gate driver's load nodes in place of those on its source nodes, and the high-VT pfet for the shunt MP, its copies and its replica (``doc/attempts.rst``). One fresh reviewer was given the specification, the plan and a description of those three points, built the parts from the description with ideal sources around them, and reported R3-1 to R3-5. Its figures come from those subcircuits, not from the block, and none of the five is fixed yet.
 
-The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The tran and noise benches, the four faults, our centroid, dummy and ring checks, the common-centroid arrays, the deep n-well pair and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
+A held-out run of 140 random pair and array descriptions, built and judged as a new user would, raised one more case against the layout library (H-1). Its fix follows the plan's section Placement strings.
+
+The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The pattern cells, with the common-centroid arrays and the deep n-well pair, are drawn and pass signoff's drc, lvs, lef and pex and our centroid, dummy and ring checks. The tran and noise benches, the four faults of the block and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +64,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - A rule of point symmetry over the whole array rejects ABBA/BAAB, although both of its centroids lie at (1.5, 0.5). A rule applied row by row accepts ABA/BAB, whose A and B centroids lie on different rows, so an accepted pattern would break the centroid invariant.
      - medium
      - A pattern is accepted when, for each device, the sum of its doubled unit coordinates equals its unit count times the doubled centre of the array (section Placement strings).
-     - The pattern tests in ``src/pattern.rs`` accept ABBA/BAAB and AB/BA and reject ABA/BAB, and ``tests/cases/patterns/rejected/aba_bab.toml`` must be refused. ``make check`` runs our centroid check on every accepted pattern cell, among them ``triode_cc`` (ABBA/BAAB), ``diffpair_cc`` (AB/BA) and ``mirror_3cc`` (ABCCBA/CBAABC), and reports 0 nm for each.
+     - The pattern tests in ``src/pattern.rs`` accept ABBA/BAAB and AB/BA and reject ABA/BAB, and ``tests/cases/patterns/rejected/aba_bab.toml`` must be refused. ``make check`` runs our centroid check on every accepted pattern cell, among them ``triode_cc`` (ABBA/BAAB), ``diffpair_cc`` (AB/BA) and ``mirror_3cc`` (ABCCBA/CBAABC), and reports 0 nm for each. The drawn centroids of a rule-accepted pattern can still part at a diffusion break, which H-1 covers.
    * - DR-9
      - The ring check learned which rings exist from the compiler's sidecar. A ring that was never drawn is in neither the GDS nor the sidecar, so the check passes with nothing to test, and LVS treats taps as wires.
      - medium
@@ -197,7 +199,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The centroid check takes gate positions from the GDS but each unit's identity from the compiler's placement sidecar (the plan, section Invariants and who checks them). If a router fault wires an ABBA group as ABAB while the sidecar still says ABBA, LVS passes, because each device still has two units on its own nets. The check then reports both centroids at 1.5 unit pitches, whereas the wired A and B centroids lie at 1.0 and 2.0, one pitch apart.
      - medium
      - The centroid check's description must take each unit's identity from the nets traced in the GDS to its gate, source and drain, and compare it with the block description instead of the sidecar's labels.
-     - ``make planted`` (``tests/faults/abab_wiring.sh``): ``mirror_phvt`` built from a library patched to wire ABBA as ABAB fails the centroid check with 1280 nm, one unit pitch.
+     - ``make planted`` (``tests/faults/abab_wiring.sh``): ``mirror_phvt`` built from a library patched to draw ABBA as ABAB, while the netlist and the compiler's own record keep ABBA, fails the centroid check with 1280 nm, one unit pitch.
    * - C-1
      - The output common-mode loop on VCM is barely stable. Broken at the sink gate at ss_cold with 30 uA of common-mode current per output, it has 59 dB at DC, crosses over at 28 MHz and has 2.6 degrees of phase margin, and 2.6 to 27 degrees over the nine corners at 10 to 30 uA. VCM is a high-resistance node that sees both outputs' capacitance through R_L, and the sense node adds a pole near crossover, so the sink gate's 1.7 pF is not the dominant pole. The sense resistors also cost 5.6 % of K.
      - high
@@ -249,3 +251,8 @@ The covered-by column says what exists today and what does not. Today there is t
      - low
      - Not fixed yet. State the input capacitance in the port table, and check it against the oscillator's load when that block is designed.
      - Nothing yet.
+   * - H-1
+     - The pattern rule counts units, but a diffusion break adds 560 nm (a second 290 nm region and the 270 nm space of difftap.3) to the pitch of every unit after it. Five of the held-out descriptions had the members' drains apart, their sources shared and rows in which some neighbours share diffusion and others break, and were drawn with their centroids 280 nm apart though the pattern passed and DRC, LVS and LEF were clean (ABAABA, ABA/ABA with three fingers a unit, AABA/ABAA among them).
+     - medium
+     - The compiler draws every pattern with the fewest breaks, with mirrored breaks and on one pitch, computes the members' centroids from each drawing and keeps the narrowest that coincides, or refuses the pattern with the distance and writes nothing. Rows are stacked on one row pitch, so uneven track counts cannot move the centroids vertically (section Placement strings).
+     - ``split_abaaba``, ``split_aba_aba``, ``split_aaba_abaa``, ``mirror_aba`` and ``onepitch_n`` in ``tests/cases/patterns/``, built by ``make``, judged by ``make check`` (0 nm each) and by ``signoff run signoff/primitives.toml`` (drc, lvs, lef, pex), and built and checked by name in ``tests/placement.rs``, which also builds and checks 552 descriptions of every accepted pattern up to eight units in a row. ``make planted`` (``tests/faults/fewest_breaks.sh``) requires a library limited to the fewest breaks to refuse ``split_abaaba`` at 280 nm, and the unit tests of ``src/primitive.rs`` compute 280 nm on a made-up row with one break and 0 nm without it.

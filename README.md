@@ -10,7 +10,7 @@ The first cells are matched device pairs in one row and common-centroid arrays o
 |---|---|
 | `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
 | `make check` | runs our layout checks (centroid, end dummies, guard rings) on every pattern cell that `make` built |
-| `make planted` | builds a pattern cell from a copy of the library with a planted wiring bug, and requires the centroid check to fail it |
+| `make planted` | builds pattern cells from copies of the library with planted bugs: a wiring bug that the centroid check must fail, and a placement bug that the build must refuse |
 | `make test` | `make check`, `make planted`, `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
 | `make characterise` | reruns the device characterisation and rewrites `sizing/mos.table` (about a minute, not part of `make test`) |
 | `make mc` | runs the mismatch bench on 500 seeds at tt and fs_hot and rewrites `mc/report.txt` (about an hour on three cores, not part of `make test`) |
@@ -49,7 +49,7 @@ source = "S5"
 
 with a second `[[member]]` for B. `fingers` (default 1) gives the fingers of one unit. `dummies` defaults to 1, and `dummies = 0` or `false` is refused by the end-dummy rule, because every matched row has a dummy at each end. `primitive = "array"` draws a pattern of several rows. Without `ports`, the ports follow the members' drain, gate and source nets and then the ring net.
 
-Build one cell with `target/release/inset-bridge build DESCRIPTION.toml FOLDER`. Everything is checked and drawn before the first file is written, so a rejected description leaves nothing behind.
+Build one cell with `target/release/inset-bridge build DESCRIPTION.toml FOLDER`. Everything is checked and drawn before the first file is written, so a rejected description leaves nothing behind. The first line of its output names the placement of the rows' diffusion breaks (see below).
 
 ## Placement strings
 
@@ -57,8 +57,8 @@ A pattern is a row of letters, one per unit, and rows are separated by a slash. 
 
 | pattern | result |
 |---|---|
-| ABBA, BAAB, ABABBABA | accepted, drawn as one row |
-| ABBA/BAAB, AB/BA, ABCCBA/CBAABC | accepted, drawn as an array of several rows (`primitive = "array"`) |
+| ABBA, BAAB, ABABBABA, ABAABA, ABBAAAB | accepted, drawn as one row |
+| ABBA/BAAB, AB/BA, ABCCBA/CBAABC, ABA/ABA, AABA/ABAA | accepted, drawn as an array of several rows (`primitive = "array"`) |
 | ABAB | rejected, the A and B centroids are one unit pitch apart |
 | ABA/BAB | rejected, the A and B centroids lie on different rows |
 
@@ -68,7 +68,7 @@ The accepted cells are `tests/cases/patterns/*.toml`, and `tests/cases/patterns/
 
 The drawing is composed from three parts of `src/tiler.rs`: a device row, the routing tracks above and below it, and the ring around a group of rows. Each unit is a finger stack. Units are turned so that neighbours share a source or drain region wherever their nets allow, and the diffusion is broken only where no orientation shares. The end dummies stand on the diffusion of the unit beside them, so the end units see the same diffusion length and poly neighbours as the inner ones. Every region of a dummy finger is on the net of the region it shares, so no current flows through it, and its gate is tied to the ring in local interconnect, level with the gate contacts. The netlist writes each dummy finger as a device with its gate and body on the ring net and its source and drain on the shared net.
 
-Sources and drains rise in metal 1 to metal 2 tracks below their row, gates to tracks above it, one track a net and row. A net with more than one track (a diode, or a net that several rows share) joins them with a metal 1 spine left of the rows. Tracks run out over the ring to the left edge, where the first track of each net carries its pin on metal 2. An array stacks its rows with the first pattern row on top, each row's lowest track one pitch above the highest track of the row below. The ring is tap, local interconnect and metal 1, closed on all four sides, and carries its pin on metal 1. A pfet cell sits in an n-well that encloses its n-tap ring.
+Sources and drains rise in metal 1 to metal 2 tracks below their row, gates to tracks above it, one track a net and row. A net with more than one track (a diode, or a net that several rows share) joins them with a metal 1 spine left of the rows. Tracks run out over the ring to the left edge, where the first track of each net carries its pin on metal 2. An array stacks its rows with the first pattern row on top, on one row pitch: the lowest track of the row with the most tracks below sits one track pitch above the highest track of the row with the most tracks above. A row with fewer tracks keeps the same pitch, because uneven rows would move the centroids vertically (AAA/ABA/AAA, whose middle row has more tracks, came out 180 nm apart when each row was packed against the one below). Every row is centred on the widest. The ring is tap, local interconnect and metal 1, closed on all four sides, and carries its pin on metal 1. A pfet cell sits in an n-well that encloses its n-tap ring.
 
 | cell | device | units | pattern | ring |
 |---|---|---|---|---|
@@ -82,8 +82,39 @@ Sources and drains rise in metal 1 to metal 2 tracks below their row, gates to t
 | mirror_3cc | nfet_01v8, W/L = 1/1, two fingers a unit | 4 + 4 + 4 | ABCCBA/CBAABC | p-tap, VSS |
 | triode_dnw | nfet_01v8_lvt, W/L = 2/1 | 2 + 2 | ABBA | p-tap, BODY, over deep n-well with an n-tap ring on VNW |
 | follower_dnw | nfet_01v8_lvt, W/L = 17.5/0.35 (M1 of a folded follower, 70/0.35 in all) | 4 | AAAA | p-tap on the source N, over deep n-well with an n-tap ring on VNW |
+| split_abaaba | nfet_01v8_lvt, W/L = 1/0.5, drains DA and DB, source S | 4 + 2 | ABAABA | p-tap, VSS |
+| split_aba_aba | pfet_01v8_lvt, W/L = 1/0.5, three fingers a unit, drains DA and DB, source S | 4 + 2 | ABA/ABA | n-tap in n-well, VNW |
+| split_aaba_abaa | nfet_01v8_lvt, W/L = 1/0.5, drains DA and DB, source S | 6 + 2 | AABA/ABAA | p-tap, VSS |
+| mirror_aba | pfet_01v8, W/L = 2/0.5, a 1:2 mirror with its diode in the middle | 2 + 1 | ABA | n-tap in n-well, VDD |
+| onepitch_n | nfet_01v8, W/L = 1/0.5, drains DA and DB, source S | 4 + 3 | ABBAAAB | p-tap, VSS |
 
 Every cell has one dummy finger at each row end unless the table says otherwise.
+
+### Rows whose diffusion breaks
+
+The pattern rule counts units, so it holds on the drawing only while every unit stands on the same pitch. A break adds a second region and the 270 nm diffusion space of difftap.3 to the gate pitch, 560 nm in all, and moves every unit after it. In ABAABA with the drains apart and the source shared, the fewest breaks cut the row as AB, AAB and A. The A units then lie behind 1 break on average and the B units behind 0.5, so the drawn centroids part by 280 nm although the pattern passes.
+
+The compiler therefore draws the rows in each of three placements and keeps the narrowest whose drawn centroids coincide, the earlier one in this table among equal widths:
+
+| placement | breaks | available |
+|---|---|---|
+| fewest breaks | the fewest that the nets allow in every row | always |
+| mirrored breaks | a row and the row that holds its letters in reverse order are turned as mirror images, so their breaks mirror each other. A row that reads the same both ways is turned symmetrically about its middle, and a middle unit whose two ends are on different nets is cut off on both sides. | when every row reads the same both ways or has a partner that reverses it |
+| one pitch | a break after every unit | always |
+
+So we chose symmetric breaks, with one pitch as the fallback for the rows that cannot be mirrored. Because rows differ in width only by their breaks and each row is centred, a row whose breaks mirror its partner's adds nothing to the members' centroids. The centroid of every member is computed from the drawn channels (poly over diffusion) of each placement before anything is written, with the exact arithmetic of our centroid check. When no placement coincides, the build is refused with an error that names the pattern and, for each placement, the two members furthest apart and their distance, and nothing is written. On one pitch every unit's gates sit at its column and row times a fixed pitch, so one pitch gives coinciding centroids for every pattern that the rule accepts, and no accepted pattern reaches that refusal. `tests/faults/fewest_breaks.sh` shows the refusal on a real description (below). `tests/placement.rs` builds every accepted pattern of up to eight units in one row, two rows of up to four, three rows of three and three members in six units, each with four sets of drain and source nets (552 descriptions), and the centroid check reads 0 nm on every GDS.
+
+The choice costs the ten earlier cells nothing: each of them coincides with the fewest breaks and is drawn as before, with the same shapes (a klayout dump of every layer before and after), netlist and LEF. One pitch would have widened their rows by 0.56 um (diffpair_cc, pair_p) to 3.92 um (diffpair_n). For the cells that need it, `make` of this commit printed:
+
+| cell | drawn | rows | fewest breaks | one pitch |
+|---|---|---|---|---|
+| split_abaaba | mirrored breaks, 2 breaks | 7.73 um | 7.73 um, MA and MB 280 nm apart | 9.41 um |
+| split_aba_aba | mirrored breaks, 2 breaks | 9.54 um | 9.54 um, MA and MB 280 nm apart | 10.1 um |
+| split_aaba_abaa | mirrored breaks, 2 breaks | 5.59 um | 5.59 um, MA and MB 280 nm apart | 6.71 um |
+| mirror_aba | mirrored breaks, 2 breaks | 5.36 um | 4.8 um, MOUT and MREF 280 nm apart | 5.36 um |
+| onepitch_n | one pitch, 6 breaks | 10.76 um | 7.96 um, MA and MB 186.667 nm apart | 10.76 um |
+
+The widths are those of the diffusion from the first dummy to the last. In `mirror_aba` the diode's two ends are REF and VDD, so it can share with at most one neighbour, and it is cut off on both sides, which puts the breaks at both ends of the row. ABBAAAB reads differently from each end and has no mirrored placement, so `onepitch_n` stands every unit on its own diffusion.
 
 With `deep_nwell`, the p-tap ring stands in an isolated p-well: deep n-well (64/18) under the ring and everything inside it, and around it an n-tap ring in an n-well annulus that overlaps the deep n-well's edge, pinned on metal 1 as the named net (`src/deepwell.rs`). The distances come from the kit's rules dnwell.2, dnwell.3, nwell.5, nwell.6, nwell.7 and nsd.7, and the tests of `src/deepwell.rs` check them on a sample cell. The body net is then a port of its own, apart from the substrate. `triode_dnw` is the triode pair so drawn, and `follower_dnw` is one device whose ring is its own source, as M1 of each folded follower needs. In the extracted netlists of `signoff run signoff/primitives.toml` every device body of both cells is the ring net, and the junctions between the p-well, the deep n-well and the substrate appear only as wiring capacitance (12.3 fF from BODY to VNW in `triode_dnw`), not as diodes. The cells tie no substrate contact of their own; a block that places them provides it.
 
@@ -99,9 +130,9 @@ Three invariants of the plan are not judged by `signoff`, so `inset-bridge check
 - **dummies**: in every row of matched units, the finger at each end must be a dummy, with its gate on the ring net and its regions on that net or on the net of the region it shares with its neighbour.
 - **rings**: every described ring is one closed loop of tap, contacts, local interconnect and metal 1, with no gap, on the net that the description gives it.
 
-A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built pattern cell, and all ten pass with a centroid distance of 0 nm (the `make check` run of this commit).
+A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built pattern cell, and all fifteen pass with a centroid distance of 0 nm (the `make check` run of this commit).
 
-`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, the whole tap of the ring removed, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs `tests/faults/abab_wiring.sh`: it applies `tests/faults/abab_wiring.patch`, a deliberate test bug that wires the units ABAB, to a copy of the library, builds `mirror_phvt` (ABBA) with it, and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, the patch's removed lines to stand in `src/primitive.rs` and its added lines not to, and no file under `src/` to name a planted file.
+`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, the whole tap of the ring removed, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs two scripts, each of which applies a deliberate test bug to a copy of the library. `tests/faults/abab_wiring.sh` applies `tests/faults/abab_wiring.patch`, which draws the units ABAB while the netlist and the compiler's own record keep ABBA, so the compiler's centroid computation passes it. It builds `mirror_phvt` (ABBA) and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. `tests/faults/fewest_breaks.sh` applies `tests/faults/fewest_breaks.patch`, which lets the compiler try only the fewest breaks. It requires the build of `split_abaaba` to be refused at 280 nm, worked out by hand in the script, and to write nothing. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, every patch's removed lines to stand in `src/primitive.rs` and its added lines not to, and no file under `src/` to name a planted file.
 
 ## Block descriptions
 
@@ -339,7 +370,7 @@ The block's report runs on the kit's table, `sizing/mos.table`, which `make char
 | `sizing/` | the characterisation deck, its runner and check, and the device table they generate |
 | `tests/cases/patterns/` | pattern test cells and rejected descriptions |
 | `tests/cases/checks/` | a description for the checks' tests: triode_nlvt with a ring net that its GDS lacks |
-| `tests/faults/` | planted faults: the ABAB wiring patch and its script, the ring-opening script, and the GDS editor of the checks' tests |
+| `tests/faults/` | planted faults: the ABAB wiring and fewest-breaks patches with their scripts and the script that builds a patched copy, the ring-opening script, and the GDS editor of the checks' tests |
 | `tests/common/` | the case lister that `tests/build.rs`, `tests/block.rs` and `tests/checks.rs` share |
 | `tests/cases/blocks/` | block test descriptions and rejected ones |
 | `tests/cases/dcfit/` | dc surfaces for `dc-fit`, written by `make_cases.sh`, and the ideal multiplier stand-in |
