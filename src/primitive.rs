@@ -419,8 +419,11 @@ fn draw(
     }))
 }
 
-/// The narrowest drawing whose centroids coincide, the earlier placement among equals
-fn choose(pattern: &str, drawings: Vec<Drawing>) -> Result<Drawing, PrimitiveError> {
+/// The narrowest drawing whose centroids coincide, the earlier placement among equals, and the others
+fn choose(
+    pattern: &str,
+    mut drawings: Vec<Drawing>,
+) -> Result<(Drawing, Vec<Drawing>), PrimitiveError> {
     let tried: Vec<String> = drawings
         .iter()
         .map(|d| match &d.between {
@@ -432,14 +435,15 @@ fn choose(pattern: &str, drawings: Vec<Drawing>) -> Result<Drawing, PrimitiveErr
             None => format!("{}: 0 nm", d.placement.name()),
         })
         .collect();
-    drawings
-        .into_iter()
-        .filter(|d| d.distance.is_zero())
-        .min_by_key(|d| d.width)
+    let chosen = (0..drawings.len())
+        .filter(|&k| drawings[k].distance.is_zero())
+        .min_by_key(|&k| drawings[k].width)
         .ok_or_else(|| PrimitiveError::CentroidsApart {
             pattern: pattern.to_string(),
             tried,
-        })
+        })?;
+    let drawing = drawings.remove(chosen);
+    Ok((drawing, drawings))
 }
 
 /// What was drawn, and the placements that were not
@@ -515,15 +519,12 @@ pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
     for placement in Placement::ALL {
         drawings.extend(draw(spec, placement, &rows)?);
     }
-    let chosen = choose(&pattern.text(), drawings.clone())?;
+    let (chosen, others) = choose(&pattern.text(), drawings)?;
     let placed = Placed {
         placement: chosen.placement,
         width: chosen.width,
         breaks: chosen.breaks,
-        others: drawings
-            .into_iter()
-            .filter(|d| d.placement != chosen.placement)
-            .collect(),
+        others,
     };
     let Drawing {
         mut cell,
@@ -806,9 +807,10 @@ mod tests {
         let fewest = drawing(&spec, Placement::FewestBreaks);
         let one_pitch = drawing(&spec, Placement::OnePitch);
         assert!(fewest.width < one_pitch.width);
-        let chosen = choose("ABBA", vec![one_pitch.clone(), fewest.clone()]).unwrap();
+        let (chosen, others) = choose("ABBA", vec![one_pitch.clone(), fewest.clone()]).unwrap();
+        assert_eq!(others[0].placement, Placement::OnePitch);
         assert_eq!(chosen.placement, Placement::FewestBreaks);
-        let chosen = choose("ABBA", vec![fewest, one_pitch]).unwrap();
+        let (chosen, _) = choose("ABBA", vec![fewest, one_pitch]).unwrap();
         assert_eq!(chosen.placement, Placement::FewestBreaks);
     }
 
@@ -822,7 +824,7 @@ mod tests {
             vec![fewest.clone(), one_pitch.clone()],
             vec![one_pitch, fewest],
         ] {
-            let chosen = choose("ABBAAAB", drawings).unwrap();
+            let (chosen, _) = choose("ABBAAAB", drawings).unwrap();
             assert_eq!(chosen.placement, Placement::OnePitch);
         }
     }
