@@ -482,6 +482,25 @@ impl Placed {
     }
 }
 
+/// The member of every unit, row by row from the top
+fn units(spec: &PairSpec) -> Result<Vec<Vec<&Member>>, PrimitiveError> {
+    let pattern = &spec.pattern;
+    let by_letter: HashMap<char, &Member> = spec.members.iter().map(|m| (m.letter, m)).collect();
+    (0..pattern.rows())
+        .map(|row| {
+            (0..pattern.columns())
+                .map(|column| {
+                    let letter = pattern.letter(row, column);
+                    by_letter
+                        .get(&letter)
+                        .copied()
+                        .ok_or(PrimitiveError::UnknownLetter { letter })
+                })
+                .collect()
+        })
+        .collect()
+}
+
 /// An interdigitated row, or with `array = true` a common-centroid array of several rows, each row
 /// with its end dummies and one guard ring around all of them
 pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
@@ -498,21 +517,8 @@ pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
             pattern: pattern.text(),
         });
     }
-    let by_letter: HashMap<char, &Member> = spec.members.iter().map(|m| (m.letter, m)).collect();
     let mos = spec.mos;
-    let mut rows = Vec::new();
-    for row in 0..pattern.rows() {
-        let mut units = Vec::new();
-        for column in 0..pattern.columns() {
-            let letter = pattern.letter(row, column);
-            units.push(
-                *by_letter
-                    .get(&letter)
-                    .ok_or(PrimitiveError::UnknownLetter { letter })?,
-            );
-        }
-        rows.push(units);
-    }
+    let rows = units(spec)?;
 
     // every placement is drawn, so the choice rests on the drawn gates
     let mut drawings = Vec::new();
@@ -715,22 +721,10 @@ mod tests {
         crate::describe::read_pair(&folder.join(format!("{cell}.toml"))).unwrap()
     }
 
-    fn units(spec: &PairSpec) -> Vec<Vec<&Member>> {
-        let pattern = &spec.pattern;
-        (0..pattern.rows())
-            .map(|row| {
-                (0..pattern.columns())
-                    .map(|column| {
-                        let letter = pattern.letter(row, column);
-                        spec.members.iter().find(|m| m.letter == letter).unwrap()
-                    })
-                    .collect()
-            })
-            .collect()
-    }
-
     fn drawing(spec: &PairSpec, placement: Placement) -> Drawing {
-        draw(spec, placement, &units(spec)).unwrap().unwrap()
+        draw(spec, placement, &units(spec).unwrap())
+            .unwrap()
+            .unwrap()
     }
 
     /// Gates of each island
@@ -880,7 +874,7 @@ mod tests {
     #[test]
     fn row_that_reads_differently_from_each_end_has_no_mirrored_breaks() {
         let spec = spec("onepitch_n");
-        let rows = units(&spec);
+        let rows = units(&spec).unwrap();
         assert!(Placement::MirroredBreaks.arrange(&rows, 1).is_none());
         assert!(
             draw(&spec, Placement::MirroredBreaks, &rows)
