@@ -183,3 +183,44 @@ pub fn read_pair(path: &Path) -> Result<PairSpec, DescribeError> {
         .map_err(|e| DescribeError::Read(format!("{}: {e}", path.display())))?;
     parse_pair(&text)
 }
+
+/// A cell description of any primitive
+#[derive(Debug, Clone)]
+pub enum Described {
+    Pair(PairSpec),
+}
+
+impl Described {
+    pub fn name(&self) -> &str {
+        match self {
+            Described::Pair(spec) => &spec.name,
+        }
+    }
+
+    /// The matched groups of transistors, each with its own pattern and ring, that the layout
+    /// checks judge
+    pub fn groups(&self) -> Vec<PairSpec> {
+        match self {
+            Described::Pair(spec) => vec![spec.clone()],
+        }
+    }
+}
+
+#[derive(Debug, Deserialize)]
+struct Kind {
+    primitive: Option<String>,
+}
+
+pub fn parse(text: &str) -> Result<Described, DescribeError> {
+    let kind: Kind = toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
+    match kind.primitive.as_deref() {
+        Some("pair" | "array") | None => parse_pair(text).map(Described::Pair),
+        Some(other) => Err(DescribeError::Primitive(other.to_string())),
+    }
+}
+
+pub fn read(path: &Path) -> Result<Described, DescribeError> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| DescribeError::Read(format!("{}: {e}", path.display())))?;
+    parse(&text)
+}

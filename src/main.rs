@@ -22,10 +22,13 @@ fn usage() -> ExitCode {
 
 /// Checks and draws everything before the first file is written, so a rejected description leaves nothing
 fn build(description: &Path, folder: &Path) -> Result<String, String> {
-    let spec =
-        describe::read_pair(description).map_err(|e| format!("{}: {e}", description.display()))?;
-    let (cell, placed) =
-        primitive::pair_placed(&spec).map_err(|e| format!("{}: {e}", description.display()))?;
+    let at = |problem: &dyn std::fmt::Display| format!("{}: {problem}", description.display());
+    let described = describe::read(description).map_err(|e| at(&e))?;
+    let (cell, placed) = match &described {
+        describe::Described::Pair(spec) => primitive::pair_placed(spec)
+            .map(|(cell, placed)| (cell, placed.text()))
+            .map_err(|e| at(&e))?,
+    };
     let spice = views::spice::subcircuit(&cell);
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let gds = folder.join(format!("{}.gds", cell.name));
@@ -37,7 +40,7 @@ fn build(description: &Path, folder: &Path) -> Result<String, String> {
     Ok(format!(
         "placed {}: {}\n{}",
         cell.name,
-        placed.text(),
+        placed,
         written(vec![gds, lef, netlist])
     ))
 }

@@ -25,16 +25,26 @@ pub struct Figure {
     pub between: Option<(String, String)>,
 }
 
-/// The cell's largest centroid distance, none when a member has no finger, and the problems found
-pub fn check(spec: &PairSpec, traced: &Traced, rails: &[&str]) -> (Option<Figure>, Vec<String>) {
+/// The largest centroid distance within any group, none when a member has no finger, and the
+/// problems found. Each finger must match exactly one member of all the groups.
+pub fn check(
+    groups: &[PairSpec],
+    traced: &Traced,
+    rails: &[&str],
+) -> (Option<Figure>, Vec<String>) {
     let mut problems = Vec::new();
-    let mut tallies = vec![Tally::default(); spec.members.len()];
+    let members: Vec<(usize, &Member)> = groups
+        .iter()
+        .enumerate()
+        .flat_map(|(g, spec)| spec.members.iter().map(move |m| (g, m)))
+        .collect();
+    let mut tallies = vec![Tally::default(); members.len()];
     for finger in &traced.fingers {
         if rails.contains(&finger.gate_net.as_deref().unwrap_or("")) {
             continue;
         }
-        let found: Vec<usize> = (0..spec.members.len())
-            .filter(|&k| matches(&spec.members[k], finger))
+        let found: Vec<usize> = (0..members.len())
+            .filter(|&k| matches(members[k].1, finger))
             .collect();
         match found.as_slice() {
             [k] => {
@@ -54,17 +64,16 @@ pub fn check(spec: &PairSpec, traced: &Traced, rails: &[&str]) -> (Option<Figure
                 several.len(),
                 several
                     .iter()
-                    .map(|&k| spec.members[k].name.as_str())
+                    .map(|&k| members[k].1.name.as_str())
                     .collect::<Vec<_>>()
                     .join(", ")
             )),
         }
     }
 
-    let per_unit = i64::from(spec.mos.fingers);
     let mut measured = true;
-    for (member, tally) in spec.members.iter().zip(&tallies) {
-        let expected = member.units as i64 * per_unit;
+    for ((g, member), tally) in members.iter().zip(&tallies) {
+        let expected = member.units as i64 * i64::from(groups[*g].mos.fingers);
         if tally.count == 0 {
             problems.push(format!("member {} has no finger", member.name));
             measured = false;
@@ -79,16 +88,25 @@ pub fn check(spec: &PairSpec, traced: &Traced, rails: &[&str]) -> (Option<Figure
         return (None, problems);
     }
 
-    let figure = match widest(&tallies) {
-        Some((distance, a, b)) => Figure {
-            distance,
-            between: Some((spec.members[a].name.clone(), spec.members[b].name.clone())),
-        },
-        None => Figure {
-            distance: Distance::ZERO,
-            between: None,
-        },
+    let mut figure = Figure {
+        distance: Distance::ZERO,
+        between: None,
     };
+    for g in 0..groups.len() {
+        let indices: Vec<usize> = (0..members.len()).filter(|&k| members[k].0 == g).collect();
+        let group: Vec<Tally> = indices.iter().map(|&k| tallies[k].clone()).collect();
+        if let Some((distance, a, b)) = widest(&group)
+            && (figure.between.is_none() || distance > figure.distance)
+        {
+            figure = Figure {
+                distance,
+                between: Some((
+                    members[indices[a]].1.name.clone(),
+                    members[indices[b]].1.name.clone(),
+                )),
+            };
+        }
+    }
     (Some(figure), problems)
 }
 
@@ -108,7 +126,7 @@ mod tests {
             sketch.row(0, 2000 * k as i64, gates, &REGIONS);
         }
         let traced = trace(sketch.layout).unwrap();
-        check(&sketch::spec(pattern, units, None), &traced, &["VSS"])
+        check(&[sketch::spec(pattern, units, None)], &traced, &["VSS"])
     }
 
     #[test]
@@ -154,5 +172,65 @@ mod tests {
             problems[0],
             "finger at x 1.9, y 0.25 um matches no member (gate on GC, regions on S and D)"
         );
+    }
+
+    fn renamed(spec: PairSpec, suffix: &str) -> PairSpec {
+        let mut spec = spec;
+        for member in &mut spec.members {
+            member.name.push_str(suffix);
+            member.gate.push_str(suffix);
+            member.drain.push_str(suffix);
+            member.source.push_str(suffix);
+        }
+        spec
+    }
+
+    /// Group 1 is centred, group 2 (gates GA2 and GB2) is drawn ABAB, one pitch apart
+    fn two_groups(centred_first: bool) -> (Option<Figure>, Vec<String>) {
+        let mut sketch = Sketch::new("t");
+        let centred = ["VSS", "GA", "GB", "GB", "GA", "VSS"];
+        let apart = ["VSS2", "GA2", "GB2", "GA2", "GB2", "VSS2"];
+        let regions2 = ["S2", "S2", "D2", "S2", "D2", "S2", "S2"];
+        let (first, second) = if centred_first { (0, 2000) } else { (2000, 0) };
+        sketch.row(0, first, &centred, &REGIONS);
+        sketch.row(0, second, &apart, &regions2);
+        let traced = trace(sketch.layout).unwrap();
+        let groups = [
+            sketch::spec("ABBA", 2, None),
+            renamed(sketch::spec("ABBA", 2, None), "2"),
+        ];
+        check(&groups, &traced, &["VSS", "VSS2"])
+    }
+
+    #[test]
+    fn largest_distance_of_any_group_in_either_order() {
+        for centred_first in [true, false] {
+            let (figure, problems) = two_groups(centred_first);
+            assert!(problems.is_empty(), "{problems:?}");
+            let figure = figure.unwrap();
+            assert_eq!(figure.distance.text(), "500");
+            assert_eq!(figure.between, Some(("MA2".into(), "MB2".into())));
+        }
+    }
+
+    #[test]
+    fn groups_are_not_centred_on_each_other() {
+        let mut sketch = Sketch::new("t");
+        let regions2 = ["S2", "S2", "D2", "S2", "D2", "S2", "S2"];
+        sketch.row(0, 0, &FIRST, &REGIONS);
+        sketch.row(
+            3000,
+            2000,
+            &["VSS2", "GA2", "GB2", "GB2", "GA2", "VSS2"],
+            &regions2,
+        );
+        let traced = trace(sketch.layout).unwrap();
+        let groups = [
+            sketch::spec("ABBA", 2, None),
+            renamed(sketch::spec("ABBA", 2, None), "2"),
+        ];
+        let (figure, problems) = check(&groups, &traced, &["VSS", "VSS2"]);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert!(figure.unwrap().distance.is_zero());
     }
 }

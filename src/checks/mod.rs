@@ -57,14 +57,15 @@ impl Report {
 
 /// Checks one cell and returns its centroid figure when every member was found
 fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, Distance)> {
-    let spec = match describe::read_pair(description) {
-        Ok(spec) => spec,
+    let described = match describe::read(description) {
+        Ok(described) => described,
         Err(error) => {
             report.problem(format!("read {}: {error}", description.display()));
             return None;
         }
     };
-    let name = spec.name.clone();
+    let name = described.name().to_string();
+    let groups = described.groups();
     let layout = match gds::read(gds) {
         Ok(layout) => layout,
         Err(error) => {
@@ -87,10 +88,16 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
             return None;
         }
     };
-    let mut rails = vec![spec.ring.as_str()];
-    rails.extend(spec.deep_nwell.as_deref());
+    let mut rails: Vec<&str> = Vec::new();
+    for group in &groups {
+        for net in std::iter::once(&group.ring).chain(group.deep_nwell.iter()) {
+            if !rails.contains(&net.as_str()) {
+                rails.push(net);
+            }
+        }
+    }
 
-    let (figure, problems) = centroid::check(&spec, &traced, &rails);
+    let (figure, problems) = centroid::check(&groups, &traced, &rails);
     let measured = match &figure {
         Some(figure) => {
             let line = format!(
@@ -125,7 +132,7 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         report.problem(format!("dummies {name}: {problem}"));
     }
 
-    let (closed, problems) = rings::check(&spec, &traced);
+    let (closed, problems) = rings::check(&groups, &traced);
     if problems.is_empty() {
         report.note(format!("rings {name}: {}", closed.join(", ")));
     }

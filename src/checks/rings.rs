@@ -328,18 +328,24 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
 }
 
 /// Rings found closed and the problems
-pub fn check(spec: &PairSpec, traced: &Traced) -> (Vec<String>, Vec<String>) {
+pub fn check(groups: &[PairSpec], traced: &Traced) -> (Vec<String>, Vec<String>) {
     let gates: Vec<Rect> = traced.fingers.iter().map(|f| f.gate).collect();
     let mut closed = Vec::new();
     let mut problems = Vec::new();
-    for wanted in wanted(spec) {
+    let mut all: Vec<Wanted> = Vec::new();
+    for wanted in groups.iter().flat_map(wanted) {
+        if !all.contains(&wanted) {
+            all.push(wanted);
+        }
+    }
+    for wanted in all {
         let found = ring(traced, &wanted, &gates);
         if found.is_empty() {
             closed.push(format!("ring {} closed", wanted.net));
         }
         problems.extend(found);
     }
-    if spec.deep_nwell.is_some() {
+    if groups.iter().any(|g| g.deep_nwell.is_some()) {
         let deep = traced.layout.on(Mask::DeepNwell);
         let bare: Vec<&Rect> = gates.iter().filter(|g| !covered(g, deep)).collect();
         if let Some(first) = bare.first() {
@@ -379,7 +385,7 @@ mod tests {
     }
 
     fn found(deep: bool, sketch: Sketch) -> (Vec<String>, Vec<String>) {
-        check(&spec(deep), &trace(sketch.layout).unwrap())
+        check(&[spec(deep)], &trace(sketch.layout).unwrap())
     }
 
     #[test]
