@@ -2,7 +2,9 @@ CARGO ?= cargo
 SIGNOFF ?= signoff
 BIN := target/release/inset-bridge
 PATTERNS := $(wildcard tests/cases/patterns/*.toml)
-CELLS := $(patsubst tests/cases/patterns/%.toml,build/primitives/%.gds,$(PATTERNS))
+PRIMITIVES := $(wildcard tests/cases/primitives/*.toml)
+DESCRIPTIONS := $(PATTERNS) $(PRIMITIVES)
+CELLS := $(patsubst %.toml,build/primitives/%.gds,$(notdir $(DESCRIPTIONS)))
 BLOCKS := $(basename $(notdir $(wildcard blocks/*.toml)))
 NETLISTS := $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
@@ -18,6 +20,9 @@ $(BIN): $(SOURCES)
 build/primitives/%.gds: tests/cases/patterns/%.toml $(BIN)
 	$(BIN) build $< build/primitives
 
+build/primitives/%.gds: tests/cases/primitives/%.toml $(BIN)
+	$(BIN) build $< build/primitives
+
 # a pattern rule cannot repeat the stem in the folder and the file name
 define block_netlist
 build/$(1)/$(1).spice: blocks/$(1).toml $(BIN) | $(CELLS)
@@ -26,7 +31,7 @@ endef
 $(foreach block,$(BLOCKS),$(eval $(call block_netlist,$(block))))
 
 check: $(CELLS)
-	$(BIN) check $(foreach cell,$(CELLS),tests/cases/patterns/$(basename $(notdir $(cell))).toml $(cell))
+	$(BIN) check $(foreach description,$(DESCRIPTIONS),$(description) build/primitives/$(basename $(notdir $(description))).gds)
 
 # planted faults that need a patched copy of the library (the ones that edit a built GDS are tests of
 # tests/checks.rs and the ring fault of signoff/primitives.toml); the copies share one cargo target
