@@ -13,6 +13,7 @@ pub mod loopgain;
 pub mod mc;
 pub mod pattern;
 pub mod primitive;
+pub mod ratio;
 pub mod sizing;
 pub mod tech;
 pub mod tiler;

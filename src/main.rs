@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
 use inset_bridge::loopbreak::{self, Probe};
-use inset_bridge::{checks, dcfit, describe, loopgain, mc, primitive, sizing, views};
+use inset_bridge::{checks, dcfit, describe, loopgain, mc, primitive, ratio, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -17,6 +17,9 @@ fn usage() -> ExitCode {
     eprintln!("       inset-bridge loop-margin FOLDER LOOP POINT [POINT ...]");
     eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N [--run TEXT]");
     eprintln!("       inset-bridge check DESCRIPTION.toml GDS [DESCRIPTION.toml GDS ...]");
+    eprintln!(
+        "       inset-bridge ratio-error CURRENTS --reference NAME:UNITS --output NAME:UNITS [--output ...] --drain V"
+    );
     ExitCode::from(2)
 }
 
@@ -143,6 +146,44 @@ fn loop_break(arguments: &[&str]) -> Result<String, Vec<String>> {
     ))
 }
 
+/// The mirror bench's currents against the members' unit counts
+fn ratio_error(arguments: &[&str]) -> Result<String, Vec<String>> {
+    let (file, options) = match arguments {
+        [file, options @ ..] => (file, options),
+        _ => return Err(vec!["ratio-error needs CURRENTS".to_string()]),
+    };
+    let mut reference = None;
+    let mut outputs = Vec::new();
+    let mut drain = None;
+    let mut rest = options.iter();
+    while let Some(option) = rest.next() {
+        let value = rest
+            .next()
+            .ok_or_else(|| vec![format!("{option} needs a value")])?;
+        match *option {
+            "--reference" => reference = Some(ratio::Share::parse(value).map_err(|e| vec![e])?),
+            "--output" => outputs.push(ratio::Share::parse(value).map_err(|e| vec![e])?),
+            "--drain" => {
+                drain = Some(
+                    value
+                        .parse::<f64>()
+                        .map_err(|_| vec![format!("--drain '{value}' is not a number")])?,
+                )
+            }
+            other => return Err(vec![format!("unknown option {other}")]),
+        }
+    }
+    let reference = reference.ok_or_else(|| vec!["ratio-error needs --reference".to_string()])?;
+    let drain = drain.ok_or_else(|| vec!["ratio-error needs --drain".to_string()])?;
+    if outputs.is_empty() {
+        return Err(vec!["ratio-error needs an --output".to_string()]);
+    }
+    let text = std::fs::read_to_string(file).map_err(|e| vec![format!("{file}: {e}")])?;
+    let errors = ratio::errors(&text, &reference, &outputs, drain)
+        .map_err(|e| vec![format!("{file}: {e}")])?;
+    ratio::report(&errors).map_err(|e| vec![format!("{file}: {e}")])
+}
+
 fn written(files: Vec<PathBuf>) -> String {
     files
         .iter()
@@ -184,6 +225,7 @@ fn main() -> ExitCode {
             sizing::predict_k(Path::new(block), corner),
         )),
         [_, "loop-break", rest @ ..] => finish(loop_break(rest)),
+        [_, "ratio-error", rest @ ..] => finish(ratio_error(rest)),
         [_, "loop-margin", folder, name, points @ ..] => {
             let points: Vec<String> = points.iter().map(|p| p.to_string()).collect();
             finish(loopgain::report(Path::new(folder), name, &points))
