@@ -5,6 +5,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::complementary::{ComplementaryError, ComplementarySpec};
 use crate::device::{DeviceError, Mosfet};
 use crate::geometry::from_um;
 use crate::pattern::{Pattern, PatternError};
@@ -69,6 +70,35 @@ struct MemberFile {
     source: String,
 }
 
+/// One device of a complementary pair
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DeviceFile {
+    device: String,
+    w: f64,
+    l: f64,
+    #[serde(default = "one")]
+    fingers: u32,
+    #[serde(default)]
+    dummies: Dummies,
+    drain: String,
+    gate: String,
+    source: String,
+    ring: String,
+    deep_nwell: Option<String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ComplementaryFile {
+    name: String,
+    kit: String,
+    primitive: String,
+    ports: Option<Vec<String>>,
+    nfet: DeviceFile,
+    pfet: DeviceFile,
+}
+
 #[derive(Debug)]
 pub enum DescribeError {
     Read(String),
@@ -79,6 +109,7 @@ pub enum DescribeError {
     Name(String),
     EndDummies { cell: String },
     DeepWell { cell: String, device: String },
+    Complementary(ComplementaryError),
 }
 
 impl fmt::Display for DescribeError {
@@ -87,7 +118,10 @@ impl fmt::Display for DescribeError {
             DescribeError::Read(detail) => write!(f, "cannot read description: {detail}"),
             DescribeError::Syntax(detail) => write!(f, "description does not parse: {detail}"),
             DescribeError::Primitive(name) => {
-                write!(f, "primitive \"{name}\" is not known (known: pair, array)")
+                write!(
+                    f,
+                    "primitive \"{name}\" is not known (known: pair, array, complementary)"
+                )
             }
             DescribeError::EndDummies { cell } => write!(
                 f,
@@ -100,6 +134,7 @@ impl fmt::Display for DescribeError {
             DescribeError::Device(error) => write!(f, "{error}"),
             DescribeError::Pattern(error) => write!(f, "{error}"),
             DescribeError::Name(detail) => write!(f, "{detail}"),
+            DescribeError::Complementary(error) => write!(f, "{error}"),
         }
     }
 }
@@ -178,6 +213,88 @@ pub fn parse_pair(text: &str) -> Result<PairSpec, DescribeError> {
     })
 }
 
+fn plain_names<'a>(names: impl Iterator<Item = &'a String>) -> Result<(), DescribeError> {
+    for name in names {
+        if !plain_name(name) {
+            return Err(DescribeError::Name(format!(
+                "\"{name}\" is not a plain name (a letter, then letters, digits or _)"
+            )));
+        }
+    }
+    Ok(())
+}
+
+/// One device as a group of one unit, named MN or MP
+fn device_group(
+    cell: &str,
+    kit: &str,
+    member: &str,
+    file: DeviceFile,
+) -> Result<PairSpec, DescribeError> {
+    let mos = Mosfet::new(
+        kit,
+        &file.device,
+        from_um(file.w),
+        from_um(file.l),
+        file.fingers,
+    )
+    .map_err(DescribeError::Device)?;
+    let dummies = file.dummies.count();
+    if dummies == 0 {
+        return Err(DescribeError::EndDummies {
+            cell: cell.to_string(),
+        });
+    }
+    if file.deep_nwell.is_some() && mos.kind.is_p() {
+        return Err(DescribeError::DeepWell {
+            cell: cell.to_string(),
+            device: mos.kind.name().to_string(),
+        });
+    }
+    plain_names(
+        [&file.drain, &file.gate, &file.source, &file.ring]
+            .into_iter()
+            .chain(file.deep_nwell.iter()),
+    )?;
+    Ok(PairSpec {
+        name: cell.to_string(),
+        mos,
+        pattern: Pattern::parse("A").map_err(DescribeError::Pattern)?,
+        members: vec![Member {
+            letter: 'A',
+            name: member.to_string(),
+            units: 1,
+            drain: file.drain,
+            gate: file.gate,
+            source: file.source,
+        }],
+        array: false,
+        dummies,
+        ring: file.ring,
+        deep_nwell: file.deep_nwell,
+        ports: None,
+    })
+}
+
+pub fn parse_complementary(text: &str) -> Result<ComplementarySpec, DescribeError> {
+    let file: ComplementaryFile =
+        toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
+    if file.primitive != "complementary" {
+        return Err(DescribeError::Primitive(file.primitive));
+    }
+    plain_names(std::iter::once(&file.name).chain(file.ports.iter().flatten()))?;
+    let spec = ComplementarySpec {
+        nfet: device_group(&file.name, &file.kit, "MN", file.nfet)?,
+        pfet: device_group(&file.name, &file.kit, "MP", file.pfet)?,
+        name: file.name,
+        ports: file.ports,
+    };
+    match spec.refusal() {
+        Some(error) => Err(DescribeError::Complementary(error)),
+        None => Ok(spec),
+    }
+}
+
 pub fn read_pair(path: &Path) -> Result<PairSpec, DescribeError> {
     let text = std::fs::read_to_string(path)
         .map_err(|e| DescribeError::Read(format!("{}: {e}", path.display())))?;
@@ -188,12 +305,14 @@ pub fn read_pair(path: &Path) -> Result<PairSpec, DescribeError> {
 #[derive(Debug, Clone)]
 pub enum Described {
     Pair(PairSpec),
+    Complementary(ComplementarySpec),
 }
 
 impl Described {
     pub fn name(&self) -> &str {
         match self {
             Described::Pair(spec) => &spec.name,
+            Described::Complementary(spec) => &spec.name,
         }
     }
 
@@ -202,6 +321,7 @@ impl Described {
     pub fn groups(&self) -> Vec<PairSpec> {
         match self {
             Described::Pair(spec) => vec![spec.clone()],
+            Described::Complementary(spec) => spec.groups(),
         }
     }
 }
@@ -215,6 +335,7 @@ pub fn parse(text: &str) -> Result<Described, DescribeError> {
     let kind: Kind = toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
     match kind.primitive.as_deref() {
         Some("pair" | "array") | None => parse_pair(text).map(Described::Pair),
+        Some("complementary") => parse_complementary(text).map(Described::Complementary),
         Some(other) => Err(DescribeError::Primitive(other.to_string())),
     }
 }

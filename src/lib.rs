@@ -3,6 +3,7 @@
 pub mod block;
 pub mod cell;
 pub mod checks;
+pub mod complementary;
 pub mod dcfit;
 pub mod deepwell;
 pub mod describe;

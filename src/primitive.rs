@@ -509,6 +509,23 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
 
 /// The cell, and which placement of the rows' breaks it was drawn with
 pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
+    pair_drawn(spec).map(|drawn| (drawn.cell, drawn.placed))
+}
+
+/// A drawn group with what a cell that holds several groups needs to join them, every place
+/// given in the cell's own coordinates
+#[derive(Debug, Clone)]
+pub struct Drawn {
+    pub cell: Cell,
+    pub placed: Placed,
+    /// net and y of every metal 2 track, each of which runs out to the cell's left edge
+    pub tracks: Vec<(String, i64)>,
+    /// diffusion of every row from the first dummy to the last
+    pub rows: Vec<Rect>,
+}
+
+/// The cell at the origin with its tracks and rows
+pub fn pair_drawn(spec: &PairSpec) -> Result<Drawn, PrimitiveError> {
     let pattern = &spec.pattern;
     let counts: Vec<(char, usize)> = spec.members.iter().map(|m| (m.letter, m.units)).collect();
     pattern.accept(&counts)?;
@@ -635,8 +652,19 @@ pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
             )
         }
     };
+    let corner = cell.bbox().expect("rows drawn");
+    let (dx, dy) = (-corner.left, -corner.bottom);
     cell.to_origin();
-    Ok((cell, placed))
+    Ok(Drawn {
+        cell,
+        placed,
+        tracks: routing
+            .tracks
+            .iter()
+            .map(|(net, y)| (net.clone(), y + dy))
+            .collect(),
+        rows: rows.iter().map(|row| row.diff.translate(dx, dy)).collect(),
+    })
 }
 
 #[cfg(test)]

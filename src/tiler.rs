@@ -66,12 +66,12 @@ pub fn distinct<'a>(nets: impl Iterator<Item = &'a String>) -> Vec<String> {
 }
 
 // Track and ring dimensions
-const TRACK_WIDTH: i64 = 280;
+pub const TRACK_WIDTH: i64 = 280;
 const TRACK_PITCH: i64 = 480;
 const FIRST_LOW_TRACK: i64 = -480;
 const FIRST_HIGH_TRACK: i64 = 760;
 pub const RING_CLEARANCE: i64 = 300;
-const SPINE_PITCH: i64 = 480;
+pub const SPINE_PITCH: i64 = 480;
 
 /// What a drawn row offers the router
 #[derive(Debug, Clone)]

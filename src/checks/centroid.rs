@@ -4,7 +4,7 @@ use super::trace::{Finger, Traced};
 use crate::geometry::{Distance, Tally, widest};
 use crate::primitive::{Member, PairSpec};
 
-fn matches(member: &Member, finger: &Finger) -> bool {
+pub(super) fn matches(member: &Member, finger: &Finger) -> bool {
     let nets = [
         finger.sides[0].net.as_deref(),
         finger.sides[1].net.as_deref(),

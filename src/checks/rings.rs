@@ -1,8 +1,9 @@
 // Guard rings that the description calls for, looked for in the layout
 
+use super::centroid::matches;
 use super::gds::Mask;
 use super::grid::Grid;
-use super::trace::Traced;
+use super::trace::{Finger, Traced};
 use crate::geometry::{GRID, Rect, to_um};
 use crate::primitive::PairSpec;
 
@@ -327,30 +328,78 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     problems
 }
 
+/// Whether a finger belongs to a group: a finger of one of its members or a dummy on its ring
+fn owns(group: &PairSpec, finger: &Finger) -> bool {
+    finger.gate_net.as_deref() == Some(group.ring.as_str())
+        || group.members.iter().any(|m| matches(m, finger))
+}
+
+/// The gates that each group's rings and deep n-well are judged on. A finger that no group owns
+/// is judged by every group, so a single group judges every gate.
+fn judged_gates(groups: &[PairSpec], traced: &Traced) -> Vec<Vec<Rect>> {
+    let owners: Vec<Vec<bool>> = traced
+        .fingers
+        .iter()
+        .map(|finger| groups.iter().map(|g| owns(g, finger)).collect())
+        .collect();
+    (0..groups.len())
+        .map(|g| {
+            traced
+                .fingers
+                .iter()
+                .zip(&owners)
+                .filter(|(_, owner)| owner[g] || !owner.contains(&true))
+                .map(|(finger, _)| finger.gate)
+                .collect()
+        })
+        .collect()
+}
+
 /// Rings found closed and the problems
 pub fn check(groups: &[PairSpec], traced: &Traced) -> (Vec<String>, Vec<String>) {
-    let gates: Vec<Rect> = traced.fingers.iter().map(|f| f.gate).collect();
+    let judged = judged_gates(groups, traced);
     let mut closed = Vec::new();
     let mut problems = Vec::new();
-    let mut all: Vec<Wanted> = Vec::new();
-    for wanted in groups.iter().flat_map(wanted) {
-        if !all.contains(&wanted) {
-            all.push(wanted);
+
+    // a ring that several groups describe encloses the gates of all of them
+    let mut all: Vec<(Wanted, Vec<Rect>)> = Vec::new();
+    for (group, gates) in groups.iter().zip(&judged) {
+        for wanted in wanted(group) {
+            match all.iter_mut().find(|(known, _)| *known == wanted) {
+                Some((_, known)) => {
+                    for gate in gates {
+                        if !known.contains(gate) {
+                            known.push(*gate);
+                        }
+                    }
+                }
+                None => all.push((wanted, gates.clone())),
+            }
         }
     }
-    for wanted in all {
+    for (wanted, gates) in all {
         let found = ring(traced, &wanted, &gates);
         if found.is_empty() {
             closed.push(format!("ring {} closed", wanted.net));
         }
         problems.extend(found);
     }
-    if groups.iter().any(|g| g.deep_nwell.is_some()) {
-        let deep = traced.layout.on(Mask::DeepNwell);
+
+    let deep = traced.layout.on(Mask::DeepNwell);
+    for (group, gates) in groups.iter().zip(&judged) {
+        if group.deep_nwell.is_none() {
+            continue;
+        }
         let bare: Vec<&Rect> = gates.iter().filter(|g| !covered(g, deep)).collect();
         if let Some(first) = bare.first() {
+            let of = if groups.len() > 1 {
+                let names: Vec<&str> = group.members.iter().map(|m| m.name.as_str()).collect();
+                format!(" of {}", listed(&names))
+            } else {
+                String::new()
+            };
             problems.push(format!(
-                "deep n-well is missing under {} of {} gates, the first at {}",
+                "deep n-well is missing under {} of {} gates{of}, the first at {}",
                 bare.len(),
                 gates.len(),
                 box_text(first)
