@@ -65,8 +65,9 @@ impl fmt::Display for ComplementaryError {
         match self {
             ComplementaryError::WrongKind { cell, side, device } => write!(
                 f,
-                "{cell}: complementary rule: [{0}] takes an {0}, not {device}",
-                side.name()
+                "{cell}: complementary rule: [{0}] takes {1} {0}, not {device}",
+                side.name(),
+                if *side == Side::Nfet { "an" } else { "a" }
             ),
             ComplementaryError::NothingShared { cell } => write!(
                 f,
@@ -87,7 +88,7 @@ impl fmt::Display for ComplementaryError {
                 ring,
             } => write!(
                 f,
-                "{cell}: dummy rule: the {} gate is on {net}, the net of the {ring}, and a finger with its gate on a ring is a dummy",
+                "{cell}: dummy rule: the {}'s gate is on {net}, the net of the {ring}, and a finger with its gate on a ring is taken for a dummy",
                 side.name()
             ),
         }
@@ -483,4 +484,244 @@ pub fn draw(spec: &ComplementarySpec) -> Result<(Cell, Joined), PrimitiveError> 
         size: (size.width(), size.height()),
     };
     Ok((cell, joined))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::describe::{DescribeError, parse_complementary};
+
+    const FOLLOWER: &str = r#"
+name = "t"
+kit = "sky130"
+primitive = "complementary"
+{PORTS}
+
+[nfet]
+device = "{NDEVICE}"
+w = 1.0
+l = 0.35
+fingers = 2
+drain = "{ND}"
+gate = "{NG}"
+source = "{NS}"
+ring = "{NB}"
+{NWELL}
+
+[pfet]
+device = "{PDEVICE}"
+w = 1.0
+l = 0.35
+fingers = 2
+drain = "{PD}"
+gate = "{PG}"
+source = "{PS}"
+ring = "{PB}"
+{PWELL}
+"#;
+
+    /// The description with each placeholder replaced once: the nets by their own names unless
+    /// changed, the devices by the lvt ones, and the optional lines by nothing
+    fn text(changes: &[(&str, &str)]) -> String {
+        let defaults = [
+            ("NDEVICE", "nfet_01v8_lvt"),
+            ("PDEVICE", "pfet_01v8_lvt"),
+            ("PORTS", ""),
+            ("NWELL", ""),
+            ("PWELL", ""),
+        ];
+        let nets = ["ND", "NG", "NS", "NB", "PD", "PG", "PS", "PB"].map(|n| (n, n));
+        let mut text = FOLLOWER.to_string();
+        for (key, default) in defaults.iter().chain(&nets) {
+            let value = changes
+                .iter()
+                .find(|(k, _)| k == key)
+                .map_or(*default, |(_, v)| *v);
+            text = text.replace(&format!("{{{key}}}"), value);
+        }
+        text
+    }
+
+    fn follower(changes: &[(&str, &str)]) -> Result<ComplementarySpec, DescribeError> {
+        parse_complementary(&text(changes))
+    }
+
+    fn refused(changes: &[(&str, &str)]) -> String {
+        follower(changes).unwrap_err().to_string()
+    }
+
+    const SOURCES_JOINED: [(&str, &str); 5] = [
+        ("ND", "VDD"),
+        ("NS", "S"),
+        ("NB", "VSS"),
+        ("PS", "S"),
+        ("PB", "VDD"),
+    ];
+
+    #[test]
+    fn follower_and_class_ab_are_accepted() {
+        let spec = follower(&SOURCES_JOINED).unwrap();
+        assert_eq!(Joining::of(&spec.nfet, &spec.pfet), Joining::SourceToSource);
+        let class_ab = follower(&[
+            ("ND", "GP"),
+            ("NS", "E"),
+            ("NB", "E"),
+            ("NWELL", "deep_nwell = \"VDD\""),
+            ("PD", "E"),
+            ("PS", "GP"),
+            ("PB", "GP"),
+        ])
+        .unwrap();
+        assert_eq!(
+            Joining::of(&class_ab.nfet, &class_ab.pfet),
+            Joining::ClassAb
+        );
+        assert_eq!(class_ab.groups()[0].deep_nwell.as_deref(), Some("VDD"));
+        assert_eq!(class_ab.groups()[1].deep_nwell, None);
+    }
+
+    #[test]
+    fn joinings_are_named_from_the_terminals() {
+        let named = |changes: &[(&str, &str)]| {
+            let spec = follower(changes).unwrap();
+            Joining::of(&spec.nfet, &spec.pfet)
+        };
+        assert_eq!(named(&[("ND", "A"), ("PD", "A")]), Joining::DrainToDrain);
+        assert_eq!(
+            named(&[("ND", "A"), ("PD", "A"), ("NS", "B"), ("PS", "B")]),
+            Joining::Parallel
+        );
+        assert_eq!(named(&[("NG", "IN"), ("PG", "IN")]), Joining::Other);
+        assert_eq!(named(&[("NB", "PD")]), Joining::Other);
+    }
+
+    #[test]
+    fn wrong_device_on_either_side_is_refused() {
+        assert_eq!(
+            refused(&[("PDEVICE", "nfet_01v8"), ("NS", "S"), ("PS", "S")]),
+            "t: complementary rule: [pfet] takes a pfet, not nfet_01v8"
+        );
+        assert_eq!(
+            refused(&[("NDEVICE", "pfet_01v8_hvt"), ("NS", "S"), ("PS", "S")]),
+            "t: complementary rule: [nfet] takes an nfet, not pfet_01v8_hvt"
+        );
+    }
+
+    #[test]
+    fn pair_without_a_shared_net_is_refused() {
+        assert!(refused(&[]).contains("share no net"));
+        // one shared net, a ring on the other's terminal, is enough
+        assert!(follower(&[("PD", "NB")]).is_ok());
+    }
+
+    #[test]
+    fn both_rings_on_one_net_are_refused() {
+        assert!(refused(&[("NB", "B"), ("PB", "B")]).starts_with("t: ring rule:"));
+    }
+
+    #[test]
+    fn deep_nwell_rules() {
+        let error = refused(&[("PWELL", "deep_nwell = \"VDD\""), ("NS", "S"), ("PS", "S")]);
+        assert!(error.contains("deep_nwell isolates a p-well"), "{error}");
+        let error = refused(&[("NWELL", "deep_nwell = \"NB\""), ("NS", "S"), ("PS", "S")]);
+        assert!(error.starts_with("t: deep n-well rule:"), "{error}");
+    }
+
+    #[test]
+    fn gate_on_either_ring_is_refused() {
+        for (gate, net) in [("NG", "PB"), ("PG", "NB"), ("NG", "NB")] {
+            let error = refused(&[(gate, net), ("NS", "S"), ("PS", "S")]);
+            assert!(error.starts_with("t: dummy rule:"), "{error}");
+        }
+        let error = refused(&[
+            ("NWELL", "deep_nwell = \"W\""),
+            ("PG", "W"),
+            ("NS", "S"),
+            ("PS", "S"),
+        ]);
+        assert!(error.contains("deep n-well ring"), "{error}");
+    }
+
+    fn drawn(changes: &[(&str, &str)]) -> (Cell, Joined) {
+        draw(&follower(changes).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn every_net_is_pinned_once_on_its_metal() {
+        let (cell, joined) = drawn(&SOURCES_JOINED);
+        let mut pinned: Vec<&str> = cell.pins.iter().map(|p| p.net.as_str()).collect();
+        pinned.sort();
+        assert_eq!(pinned, ["NG", "PD", "PG", "S", "VDD", "VSS"]);
+        for pin in &cell.pins {
+            assert!(cell.on(pin.layer).any(|r| r.contains(&pin.rect)), "{pin:?}");
+        }
+        let nets: Vec<&str> = joined.nets.iter().map(|(n, _, _)| n.as_str()).collect();
+        assert_eq!(nets, ["VDD", "S"]);
+        let names: Vec<&str> = cell.instances.iter().map(|i| i.name.as_str()).collect();
+        assert_eq!(
+            names,
+            ["MN_0", "dummy_0", "dummy_1", "MP_0", "dummy_2", "dummy_3"]
+        );
+    }
+
+    #[test]
+    fn listed_ports_must_be_the_pinned_nets() {
+        let mut changes = SOURCES_JOINED.to_vec();
+        changes.push(("PORTS", "ports = [\"S\", \"VDD\"]"));
+        let error = draw(&follower(&changes).unwrap()).unwrap_err();
+        assert!(error.to_string().starts_with("ports: listed"), "{error}");
+    }
+
+    fn gap(a: &Rect, b: &Rect) -> i64 {
+        (b.bottom - a.top).max(a.bottom - b.top)
+    }
+
+    #[test]
+    fn pfet_well_keeps_its_distance_from_the_p_tap_ring() {
+        let (cell, _) = drawn(&SOURCES_JOINED);
+        let well = Rect::bound(cell.on(Layer::Nwell)).unwrap();
+        let lowest = cell
+            .on(Layer::Tap)
+            .map(|t| t.top)
+            .filter(|&top| top < well.bottom)
+            .max();
+        assert_eq!(well.bottom - lowest.unwrap(), tech::NWELL_SPACE_PTAP.value);
+    }
+
+    #[test]
+    fn pfet_well_keeps_its_distance_from_the_deep_nwell() {
+        let (cell, _) = drawn(&[
+            ("ND", "GP"),
+            ("NS", "E"),
+            ("NB", "E"),
+            ("NWELL", "deep_nwell = \"VDD\""),
+            ("PD", "E"),
+            ("PS", "GP"),
+            ("PB", "GP"),
+        ]);
+        let deep = Rect::bound(cell.on(Layer::Dnwell)).unwrap();
+        let wells: Vec<&Rect> = cell
+            .on(Layer::Nwell)
+            .filter(|w| w.bottom > deep.top)
+            .collect();
+        assert!(!wells.is_empty());
+        let nearest = wells.iter().map(|w| gap(&deep, w)).min().unwrap();
+        assert_eq!(nearest, tech::NWELL_SPACE_DNWELL.value);
+    }
+
+    #[test]
+    fn ring_without_a_track_is_reached_by_a_stub() {
+        // VSS is only the nfet's ring and the pfet's drain, VDD only the nfet's drain and the pfet's ring
+        let spec = follower(&SOURCES_JOINED).unwrap();
+        let nfet = Placed {
+            spec: &spec.nfet,
+            drawn: primitive::pair_drawn(&spec.nfet).unwrap(),
+            lift: 0,
+        };
+        assert_eq!(nfet.pieces("VSS"), 1);
+        assert_eq!(nfet.ring_stubs("VSS").len(), 1);
+        assert_eq!(nfet.pieces("VDD"), 1);
+        assert!(nfet.ring_stubs("VDD").is_empty());
+        assert_eq!(nfet.pieces("PG"), 0);
+    }
 }

@@ -34,9 +34,15 @@ fn build(description: &str, test: &str) -> PathBuf {
     folder
 }
 
+const ACCEPTED: [&str; 2] = ["tests/cases/patterns", "tests/cases/primitives"];
+const REJECTED: [&str; 2] = [
+    "tests/cases/patterns/rejected",
+    "tests/cases/primitives/rejected",
+];
+
 #[test]
 fn every_accepted_case_writes_three_views() {
-    for case in cases("tests/cases/patterns") {
+    for case in ACCEPTED.iter().flat_map(|folder| cases(folder)) {
         let stem = case.file_stem().unwrap().to_str().unwrap();
         let folder = build(case.to_str().unwrap(), &format!("accepted_{stem}"));
         for ending in ["gds", "lef", "spice"] {
@@ -50,7 +56,7 @@ fn every_accepted_case_writes_three_views() {
 
 #[test]
 fn every_rejected_case_fails_with_its_reason_and_writes_nothing() {
-    for case in cases("tests/cases/patterns/rejected") {
+    for case in REJECTED.iter().flat_map(|folder| cases(folder)) {
         let text = std::fs::read_to_string(&case).unwrap();
         let expect = text
             .lines()
@@ -235,4 +241,80 @@ fn follower_device_has_its_body_on_its_source() {
     }
     let library = GdsLibrary::load(folder.join("follower_dnw.gds")).unwrap();
     assert_eq!(shapes_on(&library, 64, 18), 1, "one deep n-well");
+}
+
+/// Unit and dummy lines of a netlist, each as name, drain, gate, source and body
+fn terminals(text: &str) -> Vec<[&str; 5]> {
+    instances(text)
+        .iter()
+        .map(|d| [d[0], d[1], d[2], d[3], d[4]])
+        .collect()
+}
+
+#[test]
+fn follower_pair_has_its_sources_joined_and_each_body_on_its_rail() {
+    let folder = build(
+        "tests/cases/primitives/csf_follower.toml",
+        "csf_follower_netlist",
+    );
+    let text = std::fs::read_to_string(folder.join("csf_follower.spice")).unwrap();
+    assert!(
+        text.contains(".subckt csf_follower GN GP S VDD VSS\n"),
+        "{text}"
+    );
+    assert_eq!(
+        terminals(&text),
+        [
+            ["XMN_0", "VDD", "GN", "S", "VSS"],
+            ["Xdummy_0", "S", "VSS", "S", "VSS"],
+            ["Xdummy_1", "S", "VSS", "S", "VSS"],
+            ["XMP_0", "VSS", "GP", "S", "VDD"],
+            ["Xdummy_2", "S", "VDD", "S", "VDD"],
+            ["Xdummy_3", "S", "VDD", "S", "VDD"],
+        ]
+    );
+    assert!(text.contains("sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4"));
+    assert!(text.contains("sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4"));
+    assert!(!text.to_lowercase().contains(" m="), "m= in the netlist");
+}
+
+#[test]
+fn class_ab_pair_has_each_source_on_the_other_drain() {
+    let folder = build(
+        "tests/cases/primitives/csf_classab.toml",
+        "csf_classab_netlist",
+    );
+    let text = std::fs::read_to_string(folder.join("csf_classab.spice")).unwrap();
+    assert!(
+        text.contains(".subckt csf_classab E GP VBP VBN VDD\n"),
+        "{text}"
+    );
+    let devices = terminals(&text);
+    assert_eq!(devices[0], ["XMN_0", "GP", "VBN", "E", "E"]);
+    assert_eq!(devices[3], ["XMP_0", "E", "VBP", "GP", "GP"]);
+    assert_eq!(devices.len(), 6);
+    let library = GdsLibrary::load(folder.join("csf_classab.gds")).unwrap();
+    assert_eq!(shapes_on(&library, 64, 18), 1, "one deep n-well");
+}
+
+#[test]
+fn build_names_the_joining() {
+    for (cell, joining) in [
+        (
+            "csf_follower",
+            "placed csf_follower: source to source (VDD: nfet drain, pfet ring; S: nfet source, pfet source; VSS: nfet ring, pfet drain)",
+        ),
+        (
+            "csf_classab",
+            "placed csf_classab: floating class-AB (GP: nfet drain, pfet source and ring; E: nfet source and ring, pfet drain)",
+        ),
+    ] {
+        let folder = scratch(&format!("{cell}_joining"));
+        let output = run(
+            Path::new(&format!("tests/cases/primitives/{cell}.toml")),
+            &folder,
+        );
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        assert!(stdout.starts_with(joining), "{stdout}");
+    }
 }

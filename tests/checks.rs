@@ -8,11 +8,12 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use common::cases;
-use inset_bridge::describe::read_pair;
+use inset_bridge::describe::{self, read_pair};
 use inset_bridge::geometry::{Rect, to_um};
 use plant::{LI, LICON, MCON, MET1, POLY, Planted, TAP, VIA1};
 
 const PATTERNS: &str = "tests/cases/patterns";
+const PRIMITIVES: &str = "tests/cases/primitives";
 
 fn scratch(name: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
@@ -26,10 +27,14 @@ fn description(cell: &str) -> PathBuf {
 
 /// Builds one pattern cell into the test's own folder and returns its GDS
 fn built(cell: &str, test: &str) -> PathBuf {
+    built_from(&description(cell), test)
+}
+
+fn built_from(description: &Path, test: &str) -> PathBuf {
     let folder = scratch(test);
     let output = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
         .arg("build")
-        .arg(description(cell))
+        .arg(description)
         .arg(&folder)
         .output()
         .unwrap();
@@ -38,6 +43,7 @@ fn built(cell: &str, test: &str) -> PathBuf {
         "{}",
         String::from_utf8_lossy(&output.stderr)
     );
+    let cell = description.file_stem().unwrap().to_str().unwrap();
     folder.join(format!("{cell}.gds"))
 }
 
@@ -155,6 +161,45 @@ fn every_accepted_cell_passes_every_check() {
         pairs.push((
             case.clone(),
             built(cell, &format!("checks_accepted_{cell}")),
+        ));
+    }
+    expected.push(format!(
+        "centroid: largest distance 0 nm over {} cells",
+        cases.len()
+    ));
+    expected.push("check PASS".to_string());
+    let run = check(&pairs);
+    assert_eq!(run.code, 0, "{}", run.text);
+    assert_eq!(run.text.lines().collect::<Vec<_>>(), expected);
+}
+
+#[test]
+fn every_primitive_cell_passes_every_check() {
+    let cases = cases(PRIMITIVES);
+    let mut pairs = Vec::new();
+    let mut expected = Vec::new();
+    for case in &cases {
+        let cell = case.file_stem().unwrap().to_str().unwrap();
+        let groups = describe::read(case).unwrap().groups();
+        let rows: usize = groups.iter().map(|g| g.pattern.rows()).sum();
+        let mut rings: Vec<String> = Vec::new();
+        for group in &groups {
+            for net in std::iter::once(&group.ring).chain(group.deep_nwell.iter()) {
+                let line = format!("ring {net} closed");
+                if !rings.contains(&line) {
+                    rings.push(line);
+                }
+            }
+        }
+        expected.push(format!("centroid {cell}: largest distance 0 nm"));
+        expected.push(format!(
+            "dummies {cell}: {rows} row{}, every end a dummy",
+            if rows == 1 { "" } else { "s" }
+        ));
+        expected.push(format!("rings {cell}: {}", rings.join(", ")));
+        pairs.push((
+            case.clone(),
+            built_from(case, &format!("checks_primitive_{cell}")),
         ));
     }
     expected.push(format!(
@@ -448,5 +493,59 @@ fn odd_argument_count_is_a_usage_error() {
     assert_eq!(output.status.code(), Some(2));
     assert!(
         String::from_utf8_lossy(&output.stderr).contains("inset-bridge check DESCRIPTION.toml GDS")
+    );
+}
+
+/// The right side of the upper ring of a complementary cell, the pfet's
+fn upper_right_side(planted: &Planted) -> Rect {
+    let sides: Vec<Rect> = planted
+        .rects(TAP)
+        .into_iter()
+        .filter(|r| r.height() > r.width())
+        .collect();
+    let top = sides.iter().map(|r| r.bottom).max().unwrap();
+    *sides
+        .iter()
+        .filter(|r| r.bottom == top)
+        .max_by_key(|r| r.right)
+        .unwrap()
+}
+
+#[test]
+fn pfet_ring_opened_in_a_class_ab_pair_fails() {
+    let case = Path::new(PRIMITIVES).join("csf_classab.toml");
+    let gds = built_from(&case, "checks_csf_pfet_ring");
+    let mut planted = Planted::load(&gds);
+    let side = upper_right_side(&planted);
+    for layer in [TAP, LI, MET1] {
+        assert_eq!(planted.remove(layer, |r| *r == side), 1);
+    }
+    planted.save(&gds);
+    let run = check(&[(case, gds)]);
+    fails_with(
+        &run,
+        "rings csf_classab: ring GP open in tap, li and met1 on the right side at x ",
+    );
+    // the right dummy loses its tie with the side, so it belongs to no group, and the nfet's
+    // rings are judged on it too
+    let orphan = "ring E open in tap, li and met1 with no gap on its outer edge, reaching x 5.355";
+    assert!(run.text.contains(orphan), "{}", run.text);
+}
+
+#[test]
+fn nfet_moved_off_the_deep_nwell_fails() {
+    let case = Path::new(PRIMITIVES).join("csf_classab.toml");
+    let gds = built_from(&case, "checks_csf_deep_nwell");
+    let mut planted = Planted::load(&gds);
+    let deep = planted.rects((64, 18));
+    assert_eq!(deep.len(), 1);
+    let lowest_gate = planted.rects(POLY).iter().map(|p| p.bottom).min().unwrap();
+    let shrunk = Rect::new(deep[0].left, lowest_gate + 300, deep[0].right, deep[0].top);
+    assert_eq!(planted.remove((64, 18), |_| true), 1);
+    planted.add((64, 18), shrunk);
+    planted.save(&gds);
+    fails_with(
+        &check(&[(case, gds)]),
+        "rings csf_classab: deep n-well is missing under 6 of 6 gates of MN, the first at ",
     );
 }

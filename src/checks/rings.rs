@@ -515,6 +515,115 @@ mod tests {
         );
     }
 
+    /// Group one (MA and MB on ring VSS) over deep n-well inside a ring on VDNW, group two (MA2
+    /// and MB2 on ring VSS2) beside it without; the deep n-well is drawn as `deep`
+    fn two_groups(deep: Rect) -> Traced {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        let inner = sketch.ring(Rect::new(-500, -500, 2800, 1300), "VSS", false);
+        sketch.ring(inner.grow(600), "VDNW", true);
+        sketch.row(
+            6000,
+            0,
+            &["VSS2", "GA2", "GB2", "VSS2"],
+            &["S2", "S2", "D2", "S2", "S2"],
+        );
+        sketch.ring(Rect::new(5500, -500, 8800, 1300), "VSS2", false);
+        sketch.layout.add(Mask::DeepNwell, deep);
+        trace(sketch.layout).unwrap()
+    }
+
+    fn plain_second_group() -> PairSpec {
+        let mut spec = sketch::spec("AB", 1, None);
+        spec.ring = "VSS2".into();
+        for member in &mut spec.members {
+            for net in [
+                &mut member.name,
+                &mut member.drain,
+                &mut member.gate,
+                &mut member.source,
+            ] {
+                net.push('2');
+            }
+        }
+        spec
+    }
+
+    /// Poly over diffusion of group one, from its left dummy to its right one
+    const FIRST_GATES: Rect = Rect {
+        left: 300,
+        bottom: 0,
+        right: 2000,
+        top: 500,
+    };
+
+    #[test]
+    fn deep_well_is_judged_on_its_own_group_in_either_order() {
+        let traced = two_groups(FIRST_GATES);
+        let deep = sketch::spec("AB", 1, Some("VDNW"));
+        let plain = plain_second_group();
+        for groups in [[deep.clone(), plain.clone()], [plain, deep]] {
+            let (closed, problems) = check(&groups, &traced);
+            assert!(problems.is_empty(), "{problems:?}");
+            assert_eq!(closed.len(), 3, "{closed:?}");
+        }
+    }
+
+    #[test]
+    fn deep_well_one_step_short_fails_in_either_order() {
+        let short = Rect::new(FIRST_GATES.left + 5, 0, FIRST_GATES.right, 500);
+        let traced = two_groups(short);
+        let deep = sketch::spec("AB", 1, Some("VDNW"));
+        let plain = plain_second_group();
+        for groups in [[deep.clone(), plain.clone()], [plain, deep]] {
+            let (_, problems) = check(&groups, &traced);
+            assert_eq!(
+                problems,
+                [
+                    "deep n-well is missing under 1 of 4 gates of MA and MB, the first at x 0.3 to 0.5 um, y 0 to 0.5 um"
+                ]
+            );
+        }
+    }
+
+    #[test]
+    fn deep_well_under_the_other_group_only_fails() {
+        let traced = two_groups(Rect::new(6000, 0, 9000, 500));
+        let groups = [sketch::spec("AB", 1, Some("VDNW")), plain_second_group()];
+        let (_, problems) = check(&groups, &traced);
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(problems[0].starts_with("deep n-well is missing under 4 of 4 gates of MA and MB"));
+    }
+
+    #[test]
+    fn finger_of_no_group_is_judged_by_every_ring() {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        sketch.ring(Rect::new(-500, -500, 2800, 1300), "VSS", false);
+        sketch.row(6000, 0, &["VSS2", "GX", "VSS2"], &["S2", "S2", "D2", "S2"]);
+        sketch.ring(Rect::new(5500, -500, 8300, 1300), "VSS2", false);
+        let groups = [sketch::spec("AB", 1, None), plain_second_group()];
+        let (closed, problems) = check(&groups, &trace(sketch.layout).unwrap());
+        assert_eq!(closed, ["ring VSS2 closed"]);
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(
+            problems[0].starts_with(
+                "ring VSS open in tap, li and met1 with no gap on its outer edge, reaching x 6.8"
+            ),
+            "{problems:?}"
+        );
+    }
+
     #[test]
     fn lists_read_as_english() {
         assert_eq!(listed(&["tap"]), "tap");

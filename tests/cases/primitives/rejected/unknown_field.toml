@@ -1,0 +1,26 @@
+# expect: does not parse
+# A field the primitive does not know
+name = "rejected_unknown_field"
+kit = "sky130"
+primitive = "complementary"
+
+[nfet]
+device = "nfet_01v8_lvt"
+w = 3.0
+l = 0.35
+fingers = 4
+drain = "VDD"
+gate = "GN"
+source = "S"
+ring = "VSS"
+
+[pfet]
+device = "pfet_01v8_lvt"
+w = 3.0
+l = 0.35
+fingers = 4
+drain = "VSS"
+gate = "GP"
+source = "S"
+ring = "VDD"
+units = 2
