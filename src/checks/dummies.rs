@@ -2,9 +2,10 @@
 
 use std::collections::BTreeMap;
 
-use super::centroid::net_text;
+use super::centroid::{matches, net_text};
 use super::trace::{Finger, Traced, half_um};
 use crate::geometry::to_um;
+use crate::primitive::PairSpec;
 
 fn on_rail(net: &Option<String>, rails: &[&str]) -> bool {
     net.as_deref().is_some_and(|n| rails.contains(&n))
@@ -35,8 +36,52 @@ fn fault(finger: &Finger, rails: &[&str]) -> Option<String> {
     None
 }
 
-/// Rows checked and the problems found
-pub fn check(traced: &Traced, rails: &[&str]) -> (usize, Vec<String>) {
+/// Rows checked and the problems found, each row's dummies judged on the rails of the groups
+/// whose members it holds, so that a dummy tied to another group's ring fails
+pub fn check_groups(traced: &Traced, groups: &[PairSpec]) -> (usize, Vec<String>) {
+    let rails_of = |group: &PairSpec| -> Vec<String> {
+        std::iter::once(&group.ring)
+            .chain(group.deep_nwell.iter())
+            .cloned()
+            .collect()
+    };
+    let mut all: Vec<String> = Vec::new();
+    for group in groups {
+        for rail in rails_of(group) {
+            if !all.contains(&rail) {
+                all.push(rail);
+            }
+        }
+    }
+    let all: Vec<&str> = all.iter().map(String::as_str).collect();
+    check_rows(traced, &all, |fingers| {
+        let owners: Vec<&PairSpec> = groups
+            .iter()
+            .filter(|g| {
+                fingers
+                    .iter()
+                    .filter(|f| !on_rail(&f.gate_net, &all))
+                    .any(|f| g.members.iter().any(|m| matches(m, f)))
+            })
+            .collect();
+        if owners.is_empty() {
+            return all.clone();
+        }
+        let mut rails: Vec<&str> = Vec::new();
+        for rail in all.iter().copied() {
+            if owners.iter().any(|g| rails_of(g).iter().any(|r| r == rail)) {
+                rails.push(rail);
+            }
+        }
+        rails
+    })
+}
+
+fn check_rows<'a>(
+    traced: &Traced,
+    all: &[&'a str],
+    rails_of: impl Fn(&[&Finger]) -> Vec<&'a str>,
+) -> (usize, Vec<String>) {
     let mut rows: BTreeMap<(i64, i64), Vec<&Finger>> = BTreeMap::new();
     for finger in &traced.fingers {
         rows.entry((finger.gate.bottom, finger.gate.top))
@@ -46,14 +91,15 @@ pub fn check(traced: &Traced, rails: &[&str]) -> (usize, Vec<String>) {
     let mut checked = 0;
     let mut problems = Vec::new();
     for (number, ((bottom, top), fingers)) in rows.iter_mut().enumerate() {
-        if fingers.iter().all(|f| on_rail(&f.gate_net, rails)) {
+        if fingers.iter().all(|f| on_rail(&f.gate_net, all)) {
             continue;
         }
         checked += 1;
         fingers.sort_by_key(|f| f.gate.left);
+        let rails = rails_of(fingers);
         let ends = [("left", fingers[0]), ("right", fingers[fingers.len() - 1])];
         for (side, finger) in ends {
-            if let Some(fault) = fault(finger, rails) {
+            if let Some(fault) = fault(finger, &rails) {
                 problems.push(format!(
                     "row {} (y {} to {} um) {side} end {fault}",
                     number + 1,
@@ -71,16 +117,75 @@ pub fn check(traced: &Traced, rails: &[&str]) -> (usize, Vec<String>) {
 
 #[cfg(test)]
 mod tests {
-    use super::super::sketch::Sketch;
+    use super::super::sketch::{self, Sketch};
     use super::super::trace::trace;
     use super::*;
 
+    /// Rows of members MA and MB (gates GA and GB between D and S) on the rail VSS
     fn rows(drawn: &[(&[&str], &[&str])]) -> (usize, Vec<String>) {
         let mut sketch = Sketch::new("t");
         for (k, (gates, regions)) in drawn.iter().enumerate() {
             sketch.row(0, 2000 * k as i64, gates, regions);
         }
-        check(&trace(sketch.layout).unwrap(), &["VSS"])
+        check_groups(
+            &trace(sketch.layout).unwrap(),
+            &[sketch::spec("AB", 1, None)],
+        )
+    }
+
+    /// Group one on VSS as above, group two of MA2 and MB2 (gates GA2 and GB2 between D2 and
+    /// S2) on VDD
+    fn second_group() -> PairSpec {
+        let mut spec = sketch::spec("AB", 1, None);
+        spec.ring = "VDD".into();
+        for member in &mut spec.members {
+            for net in [
+                &mut member.name,
+                &mut member.drain,
+                &mut member.gate,
+                &mut member.source,
+            ] {
+                net.push('2');
+            }
+        }
+        spec
+    }
+
+    /// One row of each group, the second row's right dummy on `right_rail`
+    fn two_groups(right_rail: &str) -> Traced {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        sketch.row(
+            0,
+            2000,
+            &["VDD", "GA2", "GB2", right_rail],
+            &["S2", "S2", "D2", "S2", "S2"],
+        );
+        trace(sketch.layout).unwrap()
+    }
+
+    #[test]
+    fn each_row_is_judged_on_its_own_group_in_either_order() {
+        let first = sketch::spec("AB", 1, None);
+        let second = second_group();
+        for groups in [
+            [first.clone(), second.clone()],
+            [second.clone(), first.clone()],
+        ] {
+            assert_eq!(check_groups(&two_groups("VDD"), &groups), (2, Vec::new()));
+            let (_, problems) = check_groups(&two_groups("VSS"), &groups);
+            assert_eq!(
+                problems,
+                [
+                    "row 2 (y 2 to 2.5 um) right end is not a dummy: the finger at x 1.9 um has its gate on VSS"
+                ]
+            );
+        }
     }
 
     #[test]

@@ -121,7 +121,7 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         report.problem(format!("centroid {name}: {problem}"));
     }
 
-    let (rows, problems) = dummies::check(&traced, &rails);
+    let (rows, problems) = dummies::check_groups(&traced, &groups);
     if problems.is_empty() {
         let plural = if rows == 1 { "" } else { "s" };
         report.note(format!(
