@@ -213,7 +213,7 @@ impl Joining {
 #[derive(Debug, Clone)]
 pub struct Joined {
     pub joining: Joining,
-    /// every net of both devices with what it is on the nfet and on the pfet
+    /// every net that the two devices share, with what it is on the nfet and on the pfet
     pub nets: Vec<(String, String, String)>,
     pub rows: [i64; 2],
     pub size: (i64, i64),
@@ -244,7 +244,8 @@ fn roles(spec: &PairSpec, net: &str) -> String {
 }
 
 impl Joined {
-    /// e.g. "source to source (S: nfet source, pfet source), rows 4.2 and 4.2 um wide, cell 6.1 x 15.3 um"
+    /// e.g. "drain to drain (OUT: nfet drain, pfet drain), nfet row 4.13 um and pfet row 4.13 um
+    /// wide, cell 7.4 x 13.1 um"
     pub fn text(&self) -> String {
         let nets: Vec<String> = self
             .nets

@@ -198,8 +198,8 @@ fn shapes_on_net(traced: &Traced, mask: Mask, net: &str) -> Vec<Rect> {
         .collect()
 }
 
-/// Problems of one ring; none when it is closed
-fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
+/// Problems of one ring, named `label` in them; none when it is closed
+fn ring(traced: &Traced, ring: &Wanted, label: &str, gates: &[Rect]) -> Vec<String> {
     let layout = &traced.layout;
     let net = ring.net.as_str();
     let mut problems = Vec::new();
@@ -222,7 +222,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
             let names: Vec<&str> = others.iter().map(String::as_str).collect();
             format!("its tap is on {}", listed(&names))
         };
-        problems.push(format!("ring {net} missing: no tap is on {net}, {found}"));
+        problems.push(format!("ring {label} missing: no tap is on {net}, {found}"));
         return problems;
     }
 
@@ -231,11 +231,11 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     for tap in &taps {
         match ring.tap {
             Tap::N if !covered(tap, wells) => problems.push(format!(
-                "ring {net} is no n-tap ring: its tap at {} is not inside n-well",
+                "ring {label} is no n-tap ring: its tap at {} is not inside n-well",
                 box_text(tap)
             )),
             Tap::P if overlaps_any(tap, wells) => problems.push(format!(
-                "ring {net} is no p-tap ring: its tap at {} lies in n-well",
+                "ring {label} is no p-tap ring: its tap at {} lies in n-well",
                 box_text(tap)
             )),
             _ => {}
@@ -247,7 +247,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
         targets.extend(shapes_on_net(traced, Mask::Tap, inner));
     }
     if targets.is_empty() {
-        problems.push(format!("ring {net} has no gate to enclose"));
+        problems.push(format!("ring {label} has no gate to enclose"));
         return problems;
     }
 
@@ -267,7 +267,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     let mut hole = None;
     for (mask, shapes) in &layers {
         if shapes.is_empty() {
-            problems.push(format!("ring {net} has no {} over its tap", mask.name()));
+            problems.push(format!("ring {label} has no {} over its tap", mask.name()));
             continue;
         }
         let fill = Fill::new(shapes, &targets);
@@ -296,7 +296,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
         }
     }
     for (place, masks) in opens {
-        problems.push(format!("ring {net} open in {} {place}", listed(&masks)));
+        problems.push(format!("ring {label} open in {} {place}", listed(&masks)));
     }
 
     // contacts on every side of a closed tap loop
@@ -318,7 +318,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
             for side in ["left", "right", "bottom", "top"] {
                 if !contacts.iter().any(|c| sides_of(c, &hole).contains(&side)) {
                     problems.push(format!(
-                        "ring {net} has no {name} on its {side} side (hole {})",
+                        "ring {label} has no {name} on its {side} side (hole {})",
                         box_text(&hole)
                     ));
                 }
@@ -377,10 +377,17 @@ pub fn check(groups: &[PairSpec], traced: &Traced) -> (Vec<String>, Vec<String>)
             }
         }
     }
-    for (wanted, gates) in all {
-        let found = ring(traced, &wanted, &gates);
+    // two rings on one net, a pfet's and a deep n-well's, are told apart by what they enclose
+    for (wanted, gates) in &all {
+        let label = match &wanted.around {
+            Some(inner) if all.iter().filter(|(w, _)| w.net == wanted.net).count() > 1 => {
+                format!("{} around {inner}", wanted.net)
+            }
+            _ => wanted.net.clone(),
+        };
+        let found = ring(traced, wanted, &label, gates);
         if found.is_empty() {
-            closed.push(format!("ring {} closed", wanted.net));
+            closed.push(format!("ring {label} closed"));
         }
         problems.extend(found);
     }
@@ -621,6 +628,85 @@ mod tests {
                 "ring VSS open in tap, li and met1 with no gap on its outer edge, reaching x 6.8"
             ),
             "{problems:?}"
+        );
+    }
+
+    /// Group one as in `two_groups`, and a pfet group (MA2 and MB2) whose n-tap ring is on
+    /// VDNW too, drawn with its right side or without
+    fn well_shared(right_side: bool) -> (Traced, [PairSpec; 2]) {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        let inner = sketch.ring(Rect::new(-500, -500, 2800, 1300), "VSS", false);
+        let edge = sketch.ring(inner.grow(600), "VDNW", true);
+        sketch.layout.add(Mask::DeepNwell, edge.grow(-400));
+        sketch.row(
+            8000,
+            0,
+            &["VDNW", "GA2", "GB2", "VDNW"],
+            &["S2", "S2", "D2", "S2", "S2"],
+        );
+        let well_ring = Rect::new(7500, -500, 10800, 1300);
+        sketch.ring(well_ring, "VDNW", true);
+        if !right_side {
+            let side = Rect::new(10800, -800, 11100, 1600);
+            for mask in [Mask::Tap, Mask::Li, Mask::Met1] {
+                sketch.layout.remove(mask, &side);
+            }
+        }
+        let mut pfet = plain_second_group();
+        pfet.ring = "VDNW".into();
+        pfet.mos = crate::device::Mosfet::new("sky130", "pfet_01v8", 1000, 500, 1).unwrap();
+        let groups = [sketch::spec("AB", 1, Some("VDNW")), pfet];
+        (trace(sketch.layout).unwrap(), groups)
+    }
+
+    #[test]
+    fn two_rings_on_one_net_are_told_apart_in_either_order() {
+        let (traced, [deep, pfet]) = well_shared(true);
+        let (closed, problems) = check(&[deep.clone(), pfet.clone()], &traced);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert_eq!(
+            closed,
+            [
+                "ring VSS closed",
+                "ring VDNW around VSS closed",
+                "ring VDNW closed"
+            ]
+        );
+        let (closed, problems) = check(&[pfet, deep], &traced);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert_eq!(
+            closed,
+            [
+                "ring VDNW closed",
+                "ring VSS closed",
+                "ring VDNW around VSS closed"
+            ]
+        );
+    }
+
+    #[test]
+    fn open_pfet_ring_beside_a_deep_well_ring_on_its_net_fails() {
+        let (traced, groups) = well_shared(false);
+        let (closed, problems) = check(&groups, &traced);
+        assert_eq!(closed, ["ring VSS closed", "ring VDNW around VSS closed"]);
+        // the openings are placed on the box of both rings' taps, so there are several
+        assert!(!problems.is_empty());
+        for problem in &problems {
+            assert!(
+                problem.starts_with("ring VDNW open in tap, li and met1 on the "),
+                "{problems:?}"
+            );
+        }
+        assert!(
+            problems
+                .iter()
+                .any(|p| p.contains("right side at x 10.8 um"))
         );
     }
 
