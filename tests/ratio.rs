@@ -15,7 +15,10 @@ fn bench_file_gives_the_worst_output() {
     let output = ratio_error("one_percent.txt", &[]);
     assert!(output.status.success());
     let text = String::from_utf8(output.stdout).unwrap();
-    assert!(text.contains("ratio error MOUT1 at -0.3 V: +1.0000 %"), "{text}");
+    assert!(
+        text.contains("ratio error MOUT1 at -0.3 V: +1.0000 %"),
+        "{text}"
+    );
     assert!(text.ends_with("ratio_error_pct = 1.0000\n"), "{text}");
 }
 
@@ -24,7 +27,10 @@ fn missing_current_fails_the_run() {
     let output = ratio_error("missing.txt", &[]);
     assert!(!output.status.success());
     let text = String::from_utf8(output.stderr).unwrap();
-    assert!(text.contains("current of MOUT2 at +0.3 V is missing"), "{text}");
+    assert!(
+        text.contains("current of MOUT2 at +0.3 V is missing"),
+        "{text}"
+    );
     assert!(output.stdout.is_empty());
 }
 

@@ -1,8 +1,9 @@
 // Guard rings that the description calls for, looked for in the layout
 
+use super::centroid::matches;
 use super::gds::Mask;
 use super::grid::Grid;
-use super::trace::Traced;
+use super::trace::{Finger, Traced};
 use crate::geometry::{GRID, Rect, to_um};
 use crate::primitive::PairSpec;
 
@@ -197,8 +198,8 @@ fn shapes_on_net(traced: &Traced, mask: Mask, net: &str) -> Vec<Rect> {
         .collect()
 }
 
-/// Problems of one ring; none when it is closed
-fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
+/// Problems of one ring, named `label` in them; none when it is closed
+fn ring(traced: &Traced, ring: &Wanted, label: &str, gates: &[Rect]) -> Vec<String> {
     let layout = &traced.layout;
     let net = ring.net.as_str();
     let mut problems = Vec::new();
@@ -221,7 +222,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
             let names: Vec<&str> = others.iter().map(String::as_str).collect();
             format!("its tap is on {}", listed(&names))
         };
-        problems.push(format!("ring {net} missing: no tap is on {net}, {found}"));
+        problems.push(format!("ring {label} missing: no tap is on {net}, {found}"));
         return problems;
     }
 
@@ -230,11 +231,11 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     for tap in &taps {
         match ring.tap {
             Tap::N if !covered(tap, wells) => problems.push(format!(
-                "ring {net} is no n-tap ring: its tap at {} is not inside n-well",
+                "ring {label} is no n-tap ring: its tap at {} is not inside n-well",
                 box_text(tap)
             )),
             Tap::P if overlaps_any(tap, wells) => problems.push(format!(
-                "ring {net} is no p-tap ring: its tap at {} lies in n-well",
+                "ring {label} is no p-tap ring: its tap at {} lies in n-well",
                 box_text(tap)
             )),
             _ => {}
@@ -246,7 +247,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
         targets.extend(shapes_on_net(traced, Mask::Tap, inner));
     }
     if targets.is_empty() {
-        problems.push(format!("ring {net} has no gate to enclose"));
+        problems.push(format!("ring {label} has no gate to enclose"));
         return problems;
     }
 
@@ -266,7 +267,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     let mut hole = None;
     for (mask, shapes) in &layers {
         if shapes.is_empty() {
-            problems.push(format!("ring {net} has no {} over its tap", mask.name()));
+            problems.push(format!("ring {label} has no {} over its tap", mask.name()));
             continue;
         }
         let fill = Fill::new(shapes, &targets);
@@ -295,7 +296,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
         }
     }
     for (place, masks) in opens {
-        problems.push(format!("ring {net} open in {} {place}", listed(&masks)));
+        problems.push(format!("ring {label} open in {} {place}", listed(&masks)));
     }
 
     // contacts on every side of a closed tap loop
@@ -317,7 +318,7 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
             for side in ["left", "right", "bottom", "top"] {
                 if !contacts.iter().any(|c| sides_of(c, &hole).contains(&side)) {
                     problems.push(format!(
-                        "ring {net} has no {name} on its {side} side (hole {})",
+                        "ring {label} has no {name} on its {side} side (hole {})",
                         box_text(&hole)
                     ));
                 }
@@ -327,30 +328,85 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     problems
 }
 
+/// Whether a finger belongs to a group: a finger of one of its members or a dummy on its ring
+fn owns(group: &PairSpec, finger: &Finger) -> bool {
+    finger.gate_net.as_deref() == Some(group.ring.as_str())
+        || group.members.iter().any(|m| matches(m, finger))
+}
+
+/// The gates that each group's rings and deep n-well are judged on. A finger that no group owns
+/// is judged by every group, so a single group judges every gate.
+fn judged_gates(groups: &[PairSpec], traced: &Traced) -> Vec<Vec<Rect>> {
+    let owners: Vec<Vec<bool>> = traced
+        .fingers
+        .iter()
+        .map(|finger| groups.iter().map(|g| owns(g, finger)).collect())
+        .collect();
+    (0..groups.len())
+        .map(|g| {
+            traced
+                .fingers
+                .iter()
+                .zip(&owners)
+                .filter(|(_, owner)| owner[g] || !owner.contains(&true))
+                .map(|(finger, _)| finger.gate)
+                .collect()
+        })
+        .collect()
+}
+
 /// Rings found closed and the problems
 pub fn check(groups: &[PairSpec], traced: &Traced) -> (Vec<String>, Vec<String>) {
-    let gates: Vec<Rect> = traced.fingers.iter().map(|f| f.gate).collect();
+    let judged = judged_gates(groups, traced);
     let mut closed = Vec::new();
     let mut problems = Vec::new();
-    let mut all: Vec<Wanted> = Vec::new();
-    for wanted in groups.iter().flat_map(wanted) {
-        if !all.contains(&wanted) {
-            all.push(wanted);
+
+    // a ring that several groups describe encloses the gates of all of them
+    let mut all: Vec<(Wanted, Vec<Rect>)> = Vec::new();
+    for (group, gates) in groups.iter().zip(&judged) {
+        for wanted in wanted(group) {
+            match all.iter_mut().find(|(known, _)| *known == wanted) {
+                Some((_, known)) => {
+                    for gate in gates {
+                        if !known.contains(gate) {
+                            known.push(*gate);
+                        }
+                    }
+                }
+                None => all.push((wanted, gates.clone())),
+            }
         }
     }
-    for wanted in all {
-        let found = ring(traced, &wanted, &gates);
+    // two rings on one net, a pfet's and a deep n-well's, are told apart by what they enclose
+    for (wanted, gates) in &all {
+        let label = match &wanted.around {
+            Some(inner) if all.iter().filter(|(w, _)| w.net == wanted.net).count() > 1 => {
+                format!("{} around {inner}", wanted.net)
+            }
+            _ => wanted.net.clone(),
+        };
+        let found = ring(traced, wanted, &label, gates);
         if found.is_empty() {
-            closed.push(format!("ring {} closed", wanted.net));
+            closed.push(format!("ring {label} closed"));
         }
         problems.extend(found);
     }
-    if groups.iter().any(|g| g.deep_nwell.is_some()) {
-        let deep = traced.layout.on(Mask::DeepNwell);
+
+    let deep = traced.layout.on(Mask::DeepNwell);
+    for (group, gates) in groups.iter().zip(&judged) {
+        if group.deep_nwell.is_none() {
+            continue;
+        }
         let bare: Vec<&Rect> = gates.iter().filter(|g| !covered(g, deep)).collect();
         if let Some(first) = bare.first() {
+            let of = if groups.len() > 1 {
+                let names: Vec<&str> = group.members.iter().map(|m| m.name.as_str()).collect();
+                format!(" of {}", listed(&names))
+            } else {
+                String::new()
+            };
             problems.push(format!(
-                "deep n-well is missing under {} of {} gates, the first at {}",
+                "deep n-well is missing under {} of {} gates{of}, the first at {}",
                 bare.len(),
                 gates.len(),
                 box_text(first)
@@ -463,6 +519,194 @@ mod tests {
                 .iter()
                 .any(|p| p.starts_with("ring VSS open in li")),
             "{problems:?}"
+        );
+    }
+
+    /// Group one (MA and MB on ring VSS) over deep n-well inside a ring on VDNW, group two (MA2
+    /// and MB2 on ring VSS2) beside it without; the deep n-well is drawn as `deep`
+    fn two_groups(deep: Rect) -> Traced {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        let inner = sketch.ring(Rect::new(-500, -500, 2800, 1300), "VSS", false);
+        sketch.ring(inner.grow(600), "VDNW", true);
+        sketch.row(
+            6000,
+            0,
+            &["VSS2", "GA2", "GB2", "VSS2"],
+            &["S2", "S2", "D2", "S2", "S2"],
+        );
+        sketch.ring(Rect::new(5500, -500, 8800, 1300), "VSS2", false);
+        sketch.layout.add(Mask::DeepNwell, deep);
+        trace(sketch.layout).unwrap()
+    }
+
+    fn plain_second_group() -> PairSpec {
+        let mut spec = sketch::spec("AB", 1, None);
+        spec.ring = "VSS2".into();
+        for member in &mut spec.members {
+            for net in [
+                &mut member.name,
+                &mut member.drain,
+                &mut member.gate,
+                &mut member.source,
+            ] {
+                net.push('2');
+            }
+        }
+        spec
+    }
+
+    /// Poly over diffusion of group one, from its left dummy to its right one
+    const FIRST_GATES: Rect = Rect {
+        left: 300,
+        bottom: 0,
+        right: 2000,
+        top: 500,
+    };
+
+    #[test]
+    fn deep_well_is_judged_on_its_own_group_in_either_order() {
+        let traced = two_groups(FIRST_GATES);
+        let deep = sketch::spec("AB", 1, Some("VDNW"));
+        let plain = plain_second_group();
+        for groups in [[deep.clone(), plain.clone()], [plain, deep]] {
+            let (closed, problems) = check(&groups, &traced);
+            assert!(problems.is_empty(), "{problems:?}");
+            assert_eq!(closed.len(), 3, "{closed:?}");
+        }
+    }
+
+    #[test]
+    fn deep_well_one_step_short_fails_in_either_order() {
+        let short = Rect::new(FIRST_GATES.left + 5, 0, FIRST_GATES.right, 500);
+        let traced = two_groups(short);
+        let deep = sketch::spec("AB", 1, Some("VDNW"));
+        let plain = plain_second_group();
+        for groups in [[deep.clone(), plain.clone()], [plain, deep]] {
+            let (_, problems) = check(&groups, &traced);
+            assert_eq!(
+                problems,
+                [
+                    "deep n-well is missing under 1 of 4 gates of MA and MB, the first at x 0.3 to 0.5 um, y 0 to 0.5 um"
+                ]
+            );
+        }
+    }
+
+    #[test]
+    fn deep_well_under_the_other_group_only_fails() {
+        let traced = two_groups(Rect::new(6000, 0, 9000, 500));
+        let groups = [sketch::spec("AB", 1, Some("VDNW")), plain_second_group()];
+        let (_, problems) = check(&groups, &traced);
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(problems[0].starts_with("deep n-well is missing under 4 of 4 gates of MA and MB"));
+    }
+
+    #[test]
+    fn finger_of_no_group_is_judged_by_every_ring() {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        sketch.ring(Rect::new(-500, -500, 2800, 1300), "VSS", false);
+        sketch.row(6000, 0, &["VSS2", "GX", "VSS2"], &["S2", "S2", "D2", "S2"]);
+        sketch.ring(Rect::new(5500, -500, 8300, 1300), "VSS2", false);
+        let groups = [sketch::spec("AB", 1, None), plain_second_group()];
+        let (closed, problems) = check(&groups, &trace(sketch.layout).unwrap());
+        assert_eq!(closed, ["ring VSS2 closed"]);
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(
+            problems[0].starts_with(
+                "ring VSS open in tap, li and met1 with no gap on its outer edge, reaching x 6.8"
+            ),
+            "{problems:?}"
+        );
+    }
+
+    /// Group one as in `two_groups`, and a pfet group (MA2 and MB2) whose n-tap ring is on
+    /// VDNW too, drawn with its right side or without
+    fn well_shared(right_side: bool) -> (Traced, [PairSpec; 2]) {
+        let mut sketch = Sketch::new("t");
+        sketch.row(
+            0,
+            0,
+            &["VSS", "GA", "GB", "VSS"],
+            &["S", "S", "D", "S", "S"],
+        );
+        let inner = sketch.ring(Rect::new(-500, -500, 2800, 1300), "VSS", false);
+        let edge = sketch.ring(inner.grow(600), "VDNW", true);
+        sketch.layout.add(Mask::DeepNwell, edge.grow(-400));
+        sketch.row(
+            8000,
+            0,
+            &["VDNW", "GA2", "GB2", "VDNW"],
+            &["S2", "S2", "D2", "S2", "S2"],
+        );
+        let well_ring = Rect::new(7500, -500, 10800, 1300);
+        sketch.ring(well_ring, "VDNW", true);
+        if !right_side {
+            let side = Rect::new(10800, -800, 11100, 1600);
+            for mask in [Mask::Tap, Mask::Li, Mask::Met1] {
+                sketch.layout.remove(mask, &side);
+            }
+        }
+        let mut pfet = plain_second_group();
+        pfet.ring = "VDNW".into();
+        pfet.mos = crate::device::Mosfet::new("sky130", "pfet_01v8", 1000, 500, 1).unwrap();
+        let groups = [sketch::spec("AB", 1, Some("VDNW")), pfet];
+        (trace(sketch.layout).unwrap(), groups)
+    }
+
+    #[test]
+    fn two_rings_on_one_net_are_told_apart_in_either_order() {
+        let (traced, [deep, pfet]) = well_shared(true);
+        let (closed, problems) = check(&[deep.clone(), pfet.clone()], &traced);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert_eq!(
+            closed,
+            [
+                "ring VSS closed",
+                "ring VDNW around VSS closed",
+                "ring VDNW closed"
+            ]
+        );
+        let (closed, problems) = check(&[pfet, deep], &traced);
+        assert!(problems.is_empty(), "{problems:?}");
+        assert_eq!(
+            closed,
+            [
+                "ring VDNW closed",
+                "ring VSS closed",
+                "ring VDNW around VSS closed"
+            ]
+        );
+    }
+
+    #[test]
+    fn open_pfet_ring_beside_a_deep_well_ring_on_its_net_fails() {
+        let (traced, groups) = well_shared(false);
+        let (closed, problems) = check(&groups, &traced);
+        assert_eq!(closed, ["ring VSS closed", "ring VDNW around VSS closed"]);
+        // the openings are placed on the box of both rings' taps, so there are several
+        assert!(!problems.is_empty());
+        for problem in &problems {
+            assert!(
+                problem.starts_with("ring VDNW open in tap, li and met1 on the "),
+                "{problems:?}"
+            );
+        }
+        assert!(
+            problems
+                .iter()
+                .any(|p| p.contains("right side at x 10.8 um"))
         );
     }
 
