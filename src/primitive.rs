@@ -42,11 +42,28 @@ pub struct PairSpec {
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum PrimitiveError {
     Pattern(PatternError),
-    NotOneRow { pattern: String },
-    UnknownLetter { letter: char },
-    Ports { detail: String },
-    CentroidsApart { pattern: String, tried: Vec<String> },
-    Unmeasured { pattern: String, detail: String },
+    NotOneRow {
+        pattern: String,
+    },
+    UnknownLetter {
+        letter: char,
+    },
+    Ports {
+        detail: String,
+    },
+    CentroidsApart {
+        pattern: String,
+        tried: Vec<String>,
+    },
+    Unmeasured {
+        pattern: String,
+        detail: String,
+    },
+    /// a problem of one group of rows in a cell of several
+    InRow {
+        row: &'static str,
+        error: Box<PrimitiveError>,
+    },
 }
 
 impl fmt::Display for PrimitiveError {
@@ -68,6 +85,7 @@ impl fmt::Display for PrimitiveError {
                 f,
                 "pattern \"{pattern}\": the drawn gate centroids cannot be measured, {detail}"
             ),
+            PrimitiveError::InRow { row, error } => write!(f, "{row} row: {error}"),
         }
     }
 }
@@ -335,12 +353,10 @@ fn spread(
     })
 }
 
-/// The rows of one placement, drawn in a cell of their own and centred on the widest row
+/// The rows of one placement, measured in a cell of their own and centred on the widest row
 #[derive(Debug, Clone)]
 pub struct Drawing {
     pub placement: Placement,
-    cell: Cell,
-    rows: Vec<Row>,
     /// top row first, as in the pattern
     plans: Vec<RowPlan>,
     pub width: i64,
@@ -363,23 +379,15 @@ fn draw(
         .iter()
         .zip(&arrangements)
         .map(|(units, arrangement)| RowPlan {
+            mos,
             islands: islands(units, mos.fingers, arrangement),
             dummies: spec.dummies as usize,
             rail: spec.ring.clone(),
         })
         .collect();
 
-    // the first pattern row on top
-    let bottoms = tiler::stack_rows(&mos, &plans);
-    let widths: Vec<i64> = plans.iter().map(|p| tiler::row_width(&mos, p)).collect();
-    let width = *widths.iter().max().expect("a pattern has rows");
     let mut cell = Cell::new(&spec.name);
-    let mut drawn = Vec::new();
-    for (k, plan) in plans.iter().enumerate().rev() {
-        let bottom = bottoms[plans.len() - 1 - k];
-        let left = snap((width - widths[k]) / 2);
-        drawn.push(tiler::draw_row(&mut cell, &mos, left, bottom, plan));
-    }
+    let (drawn, width) = draw_rows(&mut cell, &[&plans]);
 
     let mut gates = Vec::new();
     for (units, row) in rows.iter().rev().zip(&drawn) {
@@ -409,14 +417,34 @@ fn draw(
         })?;
     Ok(Some(Drawing {
         placement,
-        cell,
-        rows: drawn,
         breaks: plans.iter().map(|p| p.islands.len() - 1).sum(),
         plans,
         width,
         distance,
         between: pair.map(|(a, b)| (spec.members[a].name.clone(), spec.members[b].name.clone())),
     }))
+}
+
+/// Rows of several groups, the first group at the bottom and each group's first pattern row on its
+/// top, every row centred on the widest row of all. Returns the drawn rows from the bottom up and
+/// the widest row's width.
+fn draw_rows(cell: &mut Cell, groups: &[&[RowPlan]]) -> (Vec<Row>, i64) {
+    let upwards: Vec<RowPlan> = groups
+        .iter()
+        .flat_map(|plans| plans.iter().rev().cloned())
+        .collect();
+    let widths: Vec<i64> = upwards.iter().map(tiler::row_width).collect();
+    let width = *widths.iter().max().expect("a pattern has rows");
+    let bottoms = tiler::stack_rows(&upwards);
+    let drawn = upwards
+        .iter()
+        .zip(widths.iter().zip(&bottoms))
+        .map(|(plan, (row_width, &bottom))| {
+            let left = snap((width - row_width) / 2);
+            tiler::draw_row(cell, left, bottom, plan)
+        })
+        .collect();
+    (drawn, width)
 }
 
 /// The narrowest drawing whose centroids coincide, the earlier placement among equals, and the others
@@ -509,40 +537,54 @@ pub fn pair(spec: &PairSpec) -> Result<Cell, PrimitiveError> {
 
 /// The cell, and which placement of the rows' breaks it was drawn with
 pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
-    let pattern = &spec.pattern;
-    let counts: Vec<(char, usize)> = spec.members.iter().map(|m| (m.letter, m.units)).collect();
-    pattern.accept(&counts)?;
-    if !spec.array && pattern.rows() != 1 {
-        return Err(PrimitiveError::NotOneRow {
-            pattern: pattern.text(),
-        });
+    let group = Group::place(spec)?;
+    let (cell, mut placed) = compose(vec![group])?;
+    Ok((cell, placed.remove(0)))
+}
+
+/// One matched group with the placement chosen for its rows
+pub(crate) struct Group<'a> {
+    spec: &'a PairSpec,
+    /// the member of every unit, top row first
+    units: Vec<Vec<&'a Member>>,
+    chosen: Drawing,
+    others: Vec<Drawing>,
+}
+
+impl<'a> Group<'a> {
+    /// Draws the group in every placement and keeps the narrowest whose centroids coincide
+    pub(crate) fn place(spec: &'a PairSpec) -> Result<Group<'a>, PrimitiveError> {
+        let pattern = &spec.pattern;
+        let counts: Vec<(char, usize)> = spec.members.iter().map(|m| (m.letter, m.units)).collect();
+        pattern.accept(&counts)?;
+        if !spec.array && pattern.rows() != 1 {
+            return Err(PrimitiveError::NotOneRow {
+                pattern: pattern.text(),
+            });
+        }
+        let rows = units(spec)?;
+
+        // every placement is drawn, so the choice rests on the drawn gates
+        let mut drawings = Vec::new();
+        for placement in Placement::ALL {
+            drawings.extend(draw(spec, placement, &rows)?);
+        }
+        let (chosen, others) = choose(&pattern.text(), drawings)?;
+        Ok(Group {
+            spec,
+            units: rows,
+            chosen,
+            others,
+        })
     }
+}
+
+/// Unit instances and the dummies at both ends, row by row
+fn push_instances(cell: &mut Cell, group: &Group, dummy_number: &mut usize) {
+    let spec = group.spec;
     let mos = spec.mos;
-    let rows = units(spec)?;
-
-    // every placement is drawn, so the choice rests on the drawn gates
-    let mut drawings = Vec::new();
-    for placement in Placement::ALL {
-        drawings.extend(draw(spec, placement, &rows)?);
-    }
-    let (chosen, others) = choose(&pattern.text(), drawings)?;
-    let placed = Placed {
-        placement: chosen.placement,
-        width: chosen.width,
-        breaks: chosen.breaks,
-        others,
-    };
-    let Drawing {
-        mut cell,
-        rows: drawn,
-        plans,
-        ..
-    } = chosen;
-
-    // unit instances and the dummies at both ends, row by row
     let mut unit_number: HashMap<char, usize> = HashMap::new();
-    let mut dummy_number = 0;
-    for (units, plan) in rows.iter().zip(&plans) {
+    for (units, plan) in group.units.iter().zip(&group.chosen.plans) {
         for member in units {
             let number = unit_number.entry(member.letter).or_insert(0);
             cell.instances.push(Instance {
@@ -575,41 +617,74 @@ pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
                     source: shared.clone(),
                     body: spec.ring.clone(),
                 });
-                dummy_number += 1;
+                *dummy_number += 1;
             }
         }
     }
-    let rows = drawn;
+}
 
-    // implant and threshold layers over all rows
-    let diffusion = Rect::bound(rows.iter().map(|r| &r.diff)).expect("a pattern has rows");
-    cell.add(
-        mos.kind.implant(),
-        diffusion.grow(tech::IMPLANT_ENCLOSE_DIFF.value),
-    );
-    if mos.kind.is_lvt() {
-        cell.add(Layer::Lvtn, diffusion.grow(tech::LVTN_ENCLOSE_GATE.value));
+/// Implant and threshold layers, one rectangle over every run of neighbouring rows whose devices
+/// need the layer, so that rows of another threshold keep the layer's spacing to their gates
+fn implants(cell: &mut Cell, rows: &[Row], devices: &[Mosfet]) {
+    let layers: [(Layer, i64, fn(&Mosfet) -> bool); 4] = [
+        (Layer::Nsdm, tech::IMPLANT_ENCLOSE_DIFF.value, |m| {
+            m.kind.implant() == Layer::Nsdm
+        }),
+        (Layer::Psdm, tech::IMPLANT_ENCLOSE_DIFF.value, |m| {
+            m.kind.implant() == Layer::Psdm
+        }),
+        (Layer::Lvtn, tech::LVTN_ENCLOSE_GATE.value, |m| {
+            m.kind.is_lvt()
+        }),
+        (Layer::Hvtp, tech::HVTP_ENCLOSE_GATE.value, |m| {
+            m.kind.is_hvt()
+        }),
+    ];
+    for (layer, enclosure, needs) in layers {
+        let marked: Vec<(bool, &Row)> = devices.iter().map(needs).zip(rows).collect();
+        for run in marked.chunk_by(|a, b| a.0 == b.0) {
+            if run[0].0 {
+                let diffusion =
+                    Rect::bound(run.iter().map(|(_, r)| &r.diff)).expect("a run has rows");
+                cell.add(layer, diffusion.grow(enclosure));
+            }
+        }
     }
-    if mos.kind.is_hvt() {
-        cell.add(Layer::Hvtp, diffusion.grow(tech::HVTP_ENCLOSE_GATE.value));
+}
+
+/// Draws the groups' chosen rows, the first group at the bottom, with their tracks and one guard
+/// ring around all of them. The first group names the cell and gives its ring, deep n-well and ports.
+pub(crate) fn compose(groups: Vec<Group>) -> Result<(Cell, Vec<Placed>), PrimitiveError> {
+    let first = groups[0].spec;
+    let mut cell = Cell::new(&first.name);
+    let plans: Vec<&[RowPlan]> = groups.iter().map(|g| g.chosen.plans.as_slice()).collect();
+    let (rows, _) = draw_rows(&mut cell, &plans);
+    let mut dummy_number = 0;
+    for group in &groups {
+        push_instances(&mut cell, group, &mut dummy_number);
     }
+    let devices: Vec<Mosfet> = plans
+        .iter()
+        .flat_map(|group| group.iter().rev().map(|plan| plan.mos))
+        .collect();
+    implants(&mut cell, &rows, &devices);
 
     // tracks, the ring around everything, and the dummies tied to it
-    let routing = tiler::route(&mut cell, &rows, &spec.ring);
+    let routing = tiler::route(&mut cell, &rows, &first.ring);
     let inside = cell.bbox().expect("rows drawn").grow(tiler::RING_CLEARANCE);
-    let tap_kind = if mos.kind.is_p() {
+    let tap_kind = if first.mos.kind.is_p() {
         TapKind::Well
     } else {
         TapKind::Substrate
     };
-    let ring = tiler::guard_ring(&mut cell, inside, tap_kind, &spec.ring);
+    let ring = tiler::guard_ring(&mut cell, inside, tap_kind, &first.ring);
     tiler::tie_dummies(&mut cell, &rows, &ring);
-    if let Some(well_net) = &spec.deep_nwell {
+    if let Some(well_net) = &first.deep_nwell {
         deepwell::isolate(&mut cell, ring.outer, well_net);
     }
-    tiler::pin_tracks(&mut cell, &routing, &ring, &spec.ring);
+    tiler::pin_tracks(&mut cell, &routing, &ring, &first.ring);
 
-    cell.ports = match &spec.ports {
+    cell.ports = match &first.ports {
         Some(ports) => {
             let mut wanted = ports.clone();
             wanted.sort();
@@ -624,18 +699,27 @@ pub fn pair_placed(spec: &PairSpec) -> Result<(Cell, Placed), PrimitiveError> {
             ports.clone()
         }
         None => {
-            let member_nets = spec
-                .members
+            let member_nets = groups
                 .iter()
+                .flat_map(|g| &g.spec.members)
                 .flat_map(|m| [&m.drain, &m.gate, &m.source]);
             distinct(
                 member_nets
-                    .chain(std::iter::once(&spec.ring))
-                    .chain(spec.deep_nwell.iter()),
+                    .chain(std::iter::once(&first.ring))
+                    .chain(first.deep_nwell.iter()),
             )
         }
     };
     cell.to_origin();
+    let placed = groups
+        .into_iter()
+        .map(|group| Placed {
+            placement: group.chosen.placement,
+            width: group.chosen.width,
+            breaks: group.chosen.breaks,
+            others: group.others,
+        })
+        .collect();
     Ok((cell, placed))
 }
 
@@ -734,6 +818,7 @@ mod tests {
 
     fn plan(islands: Vec<Island>) -> RowPlan {
         RowPlan {
+            mos: Mosfet::new("sky130", "nfet_01v8", 1000, 500, 1).unwrap(),
             islands,
             dummies: 1,
             rail: "VSS".into(),
@@ -758,20 +843,19 @@ mod tests {
 
     #[test]
     fn made_up_row_with_one_break_parts_by_half_the_break() {
-        let mos = Mosfet::new("sky130", "nfet_01v8", 1000, 500, 1).unwrap();
         let broken = plan(vec![
             island(&["GA", "GB"], &["DA", "S", "DB"]),
             island(&["GA"], &["DA", "S"]),
         ]);
         let mut cell = Cell::new("made_up");
-        let row = tiler::draw_row(&mut cell, &mos, 0, 0, &broken);
+        let row = tiler::draw_row(&mut cell, 0, 0, &broken);
         // A at 0 and 2 pitches plus the break's extra 290 + 270 nm, B at 1 pitch
         let (distance, pair) = spread(&owned(&row, &[0, 1, 0]), 2).unwrap();
         assert_eq!(distance.text(), "280");
         assert_eq!(pair, Some((0, 1)));
 
         let whole = plan(vec![island(&["GA", "GB", "GA"], &["DA", "S", "DB", "S"])]);
-        let row = tiler::draw_row(&mut cell, &mos, 0, 0, &whole);
+        let row = tiler::draw_row(&mut cell, 0, 0, &whole);
         let (distance, _) = spread(&owned(&row, &[0, 1, 0]), 2).unwrap();
         assert!(distance.is_zero());
     }

@@ -12,9 +12,10 @@ pub struct Island {
     pub regions: Vec<String>,
 }
 
-/// A row of islands, with `dummies` fingers at each end tied to `rail`
+/// A row of islands of one device, with `dummies` fingers at each end tied to `rail`
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct RowPlan {
+    pub mos: Mosfet,
     pub islands: Vec<Island>,
     pub dummies: usize,
     pub rail: String,
@@ -100,17 +101,18 @@ fn stack_at(cell: &mut Cell, mos: &Mosfet, left: i64, bottom: i64, contacted: &[
 }
 
 /// Width of the row's diffusion from the first dummy to the last
-pub fn row_width(mos: &Mosfet, plan: &RowPlan) -> i64 {
+pub fn row_width(plan: &RowPlan) -> i64 {
     let islands = plan.with_dummies();
     let fingers: usize = islands.iter().map(|i| i.gates.len()).sum();
     let spaces = islands.len() as i64 - 1;
     islands.len() as i64 * device::REGION
-        + fingers as i64 * mos.pitch()
+        + fingers as i64 * plan.mos.pitch()
         + spaces * tech::DIFFTAP_SPACE.value
 }
 
 /// Draws the row with its diffusion from `left` and its bottom at `bottom`, and places its tracks
-pub fn draw_row(cell: &mut Cell, mos: &Mosfet, left: i64, bottom: i64, plan: &RowPlan) -> Row {
+pub fn draw_row(cell: &mut Cell, left: i64, bottom: i64, plan: &RowPlan) -> Row {
+    let mos = &plan.mos;
     let islands = plan.with_dummies();
     let mut x = left;
     let mut regions = Vec::new();
@@ -188,15 +190,34 @@ pub fn draw_row(cell: &mut Cell, mos: &Mosfet, left: i64, bottom: i64, plan: &Ro
     }
 }
 
-/// Bottom of every row, on one row pitch so that rows with fewer tracks keep the gates' rows evenly
-/// spaced; the pitch puts the lowest track of the row with the most low tracks one track pitch above
-/// the highest track of the row with the most high tracks
-pub fn stack_rows(mos: &Mosfet, plans: &[RowPlan]) -> Vec<i64> {
-    let most = |count: fn(&RowPlan) -> usize| plans.iter().map(count).max().unwrap_or(1) as i64;
+/// Bottom of every row, listed from the bottom up. Consecutive rows of one device share one row
+/// pitch, so that rows with fewer tracks keep the gates' rows evenly spaced; the pitch puts the
+/// lowest track of the run's row with the most low tracks one track pitch above the highest track of
+/// its row with the most high tracks. A run of another device starts with its lowest track one
+/// track pitch above the highest track of the run below.
+pub fn stack_rows(plans: &[RowPlan]) -> Vec<i64> {
+    let mut bottoms = Vec::with_capacity(plans.len());
+    let mut top_track: Option<i64> = None;
+    for run in plans.chunk_by(|a, b| a.mos == b.mos) {
+        let (lowest, highest) = track_reach(run);
+        let pitch = highest + TRACK_PITCH - lowest;
+        let first = match top_track {
+            Some(top) => top + TRACK_PITCH - lowest,
+            None => 0,
+        };
+        bottoms.extend((0..run.len() as i64).map(|k| first + k * pitch));
+        top_track = Some(first + (run.len() as i64 - 1) * pitch + highest);
+    }
+    bottoms
+}
+
+/// Lowest low track and highest high track of a run of rows of one device, from a row's bottom
+fn track_reach(run: &[RowPlan]) -> (i64, i64) {
+    let most = |count: fn(&RowPlan) -> usize| run.iter().map(count).max().unwrap_or(1) as i64;
     let lowest = FIRST_LOW_TRACK - TRACK_PITCH * (most(|p| p.low_nets().len()) - 1);
-    let highest = mos.width + FIRST_HIGH_TRACK + TRACK_PITCH * (most(|p| p.high_nets().len()) - 1);
-    let pitch = highest + TRACK_PITCH - lowest;
-    (0..plans.len() as i64).map(|k| k * pitch).collect()
+    let highest =
+        run[0].mos.width + FIRST_HIGH_TRACK + TRACK_PITCH * (most(|p| p.high_nets().len()) - 1);
+    (lowest, highest)
 }
 
 /// Where the router drops from a strip to its track
@@ -381,13 +402,27 @@ mod tests {
         }
     }
 
+    fn nfet(width: i64) -> Mosfet {
+        Mosfet::new("sky130", "nfet_01v8", width, 500, 1).unwrap()
+    }
+
+    fn plan(mos: Mosfet, islands: Vec<Island>, dummies: usize, rail: &str) -> RowPlan {
+        RowPlan {
+            mos,
+            islands,
+            dummies,
+            rail: rail.into(),
+        }
+    }
+
     #[test]
     fn end_dummies_share_the_end_regions() {
-        let plan = RowPlan {
-            islands: vec![island(&["G5", "G6"], &["S5", "X", "S6"])],
-            dummies: 2,
-            rail: "BODY".into(),
-        };
+        let plan = plan(
+            nfet(1000),
+            vec![island(&["G5", "G6"], &["S5", "X", "S6"])],
+            2,
+            "BODY",
+        );
         let islands = plan.with_dummies();
         assert_eq!(islands.len(), 1);
         assert_eq!(
@@ -403,14 +438,15 @@ mod tests {
 
     #[test]
     fn dummies_of_a_broken_row_join_its_outer_islands() {
-        let plan = RowPlan {
-            islands: vec![
+        let plan = plan(
+            nfet(1000),
+            vec![
                 island(&["GB"], &["SB", "DB"]),
                 island(&["GA"], &["DA", "SA"]),
             ],
-            dummies: 1,
-            rail: "VNW".into(),
-        };
+            1,
+            "VNW",
+        );
         let islands = plan.with_dummies();
         assert_eq!(islands[0].regions, ["SB", "SB", "DB"]);
         assert_eq!(islands[1].regions, ["DA", "SA", "SA"]);
@@ -418,13 +454,13 @@ mod tests {
 
     #[test]
     fn rows_stack_one_track_pitch_apart() {
-        let mos = Mosfet::new("sky130", "nfet_01v8", 1000, 500, 1).unwrap();
-        let plan = RowPlan {
-            islands: vec![island(&["GA", "GB"], &["DA", "T", "DB"])],
-            dummies: 1,
-            rail: "VSS".into(),
-        };
-        let bottoms = stack_rows(&mos, &[plan.clone(), plan]);
+        let plan = plan(
+            nfet(1000),
+            vec![island(&["GA", "GB"], &["DA", "T", "DB"])],
+            1,
+            "VSS",
+        );
+        let bottoms = stack_rows(&[plan.clone(), plan]);
         // two gate tracks above the first row, three region tracks below the second
         let top = 1000 + FIRST_HIGH_TRACK + TRACK_PITCH;
         let lowest = FIRST_LOW_TRACK - 2 * TRACK_PITCH;
@@ -434,18 +470,19 @@ mod tests {
     #[test]
     fn row_width_is_the_drawn_diffusion() {
         let mos = Mosfet::new("sky130", "pfet_01v8", 1000, 500, 2).unwrap();
-        let plan = RowPlan {
-            islands: vec![
+        let plan = plan(
+            mos,
+            vec![
                 island(&["GA", "GA"], &["S", "DA", "S"]),
                 island(&["GB", "GB"], &["SB", "DB", "SB"]),
             ],
-            dummies: 2,
-            rail: "VNW".into(),
-        };
+            2,
+            "VNW",
+        );
         let mut cell = Cell::new("row");
-        let row = draw_row(&mut cell, &mos, 1000, 0, &plan);
+        let row = draw_row(&mut cell, 1000, 0, &plan);
         assert_eq!(row.diff.left, 1000);
-        assert_eq!(row_width(&mos, &plan), row.diff.width());
+        assert_eq!(row_width(&plan), row.diff.width());
         // two islands of four fingers each and one space between them
         let island_width = device::REGION + 4 * mos.pitch();
         assert_eq!(
@@ -457,24 +494,69 @@ mod tests {
 
     #[test]
     fn rows_with_fewer_tracks_keep_one_pitch() {
-        let mos = Mosfet::new("sky130", "nfet_01v8", 1000, 500, 1).unwrap();
-        let full = RowPlan {
-            islands: vec![island(&["GA", "GB"], &["DA", "T", "DB"])],
-            dummies: 1,
-            rail: "VSS".into(),
-        };
-        let sparse = RowPlan {
-            islands: vec![island(&["GC", "GC"], &["DC", "T", "DC"])],
-            dummies: 1,
-            rail: "VSS".into(),
-        };
+        let full = plan(
+            nfet(1000),
+            vec![island(&["GA", "GB"], &["DA", "T", "DB"])],
+            1,
+            "VSS",
+        );
+        let sparse = plan(
+            nfet(1000),
+            vec![island(&["GC", "GC"], &["DC", "T", "DC"])],
+            1,
+            "VSS",
+        );
         let pitch =
             1000 + FIRST_HIGH_TRACK + TRACK_PITCH + TRACK_PITCH - FIRST_LOW_TRACK + 2 * TRACK_PITCH;
         for plans in [
             [full.clone(), sparse.clone(), full.clone()],
             [sparse.clone(), full.clone(), sparse.clone()],
         ] {
-            assert_eq!(stack_rows(&mos, &plans), [0, pitch, 2 * pitch]);
+            assert_eq!(stack_rows(&plans), [0, pitch, 2 * pitch]);
         }
+    }
+
+    #[test]
+    fn row_of_another_device_starts_one_track_pitch_above_the_run_below() {
+        // the wide row has one high track and two low tracks, the narrow one one and three
+        let wide = plan(
+            nfet(3000),
+            vec![island(&["G", "G"], &["S", "D", "S"])],
+            1,
+            "VSS",
+        );
+        let narrow = plan(
+            nfet(1000),
+            vec![island(&["K", "K"], &["D", "O", "P"])],
+            1,
+            "VSS",
+        );
+        let above_wide =
+            3000 + FIRST_HIGH_TRACK + TRACK_PITCH - (FIRST_LOW_TRACK - 2 * TRACK_PITCH);
+        assert_eq!(stack_rows(&[wide.clone(), narrow.clone()]), [0, above_wide]);
+        let above_narrow = 1000 + FIRST_HIGH_TRACK + TRACK_PITCH - (FIRST_LOW_TRACK - TRACK_PITCH);
+        assert_eq!(stack_rows(&[narrow, wide]), [0, above_narrow]);
+    }
+
+    #[test]
+    fn each_run_of_one_device_keeps_its_own_pitch() {
+        let unit = plan(
+            nfet(2000),
+            vec![island(&["G", "G"], &["S", "D", "S"])],
+            1,
+            "VSS",
+        );
+        let cascode = plan(
+            nfet(1000),
+            vec![island(&["K", "K"], &["D", "O", "D"])],
+            1,
+            "VSS",
+        );
+        let bottoms = stack_rows(&[unit.clone(), unit, cascode.clone(), cascode]);
+        let unit_pitch = 2000 + FIRST_HIGH_TRACK + TRACK_PITCH - (FIRST_LOW_TRACK - TRACK_PITCH);
+        let cascode_pitch = 1000 + FIRST_HIGH_TRACK + TRACK_PITCH - (FIRST_LOW_TRACK - TRACK_PITCH);
+        assert_eq!(bottoms[1], unit_pitch);
+        assert_eq!(bottoms[2], 2 * unit_pitch);
+        assert_eq!(bottoms[3] - bottoms[2], cascode_pitch);
     }
 }
