@@ -7,8 +7,10 @@ use serde::Deserialize;
 
 use crate::device::{DeviceError, Mosfet};
 use crate::geometry::from_um;
+use crate::mirror::{MirrorSpec, cascode_name};
 use crate::pattern::{Pattern, PatternError};
 use crate::primitive::{Member, PairSpec};
+use crate::tiler::distinct;
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -77,8 +79,19 @@ pub enum DescribeError {
     Device(DeviceError),
     Pattern(PatternError),
     Name(String),
-    EndDummies { cell: String },
-    DeepWell { cell: String, device: String },
+    EndDummies {
+        cell: String,
+    },
+    DeepWell {
+        cell: String,
+        device: String,
+    },
+    /// a rule of one primitive, named in the message
+    Rule {
+        cell: String,
+        rule: &'static str,
+        detail: String,
+    },
 }
 
 impl fmt::Display for DescribeError {
@@ -87,7 +100,10 @@ impl fmt::Display for DescribeError {
             DescribeError::Read(detail) => write!(f, "cannot read description: {detail}"),
             DescribeError::Syntax(detail) => write!(f, "description does not parse: {detail}"),
             DescribeError::Primitive(name) => {
-                write!(f, "primitive \"{name}\" is not known (known: pair, array)")
+                write!(
+                    f,
+                    "primitive \"{name}\" is not known (known: pair, array, mirror)"
+                )
             }
             DescribeError::EndDummies { cell } => write!(
                 f,
@@ -100,6 +116,9 @@ impl fmt::Display for DescribeError {
             DescribeError::Device(error) => write!(f, "{error}"),
             DescribeError::Pattern(error) => write!(f, "{error}"),
             DescribeError::Name(detail) => write!(f, "{detail}"),
+            DescribeError::Rule { cell, rule, detail } => {
+                write!(f, "{cell}: {rule} rule: {detail}")
+            }
         }
     }
 }
@@ -184,24 +203,371 @@ pub fn read_pair(path: &Path) -> Result<PairSpec, DescribeError> {
     parse_pair(&text)
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MirrorFile {
+    name: String,
+    kit: String,
+    primitive: String,
+    device: String,
+    w: f64,
+    l: f64,
+    #[serde(default = "one")]
+    fingers: u32,
+    ratio: String,
+    units: usize,
+    pattern: String,
+    gate: String,
+    source: String,
+    ring: String,
+    #[serde(default)]
+    dummies: Dummies,
+    ports: Option<Vec<String>>,
+    cascode: Option<CascodeFile>,
+    member: Vec<MirrorMemberFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CascodeFile {
+    device: String,
+    w: f64,
+    l: f64,
+    #[serde(default = "one")]
+    fingers: u32,
+    gate: String,
+}
+
+/// `gate` is read only to refuse a member whose gate is not the shared one
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MirrorMemberFile {
+    letter: char,
+    name: String,
+    drain: String,
+    node: Option<String>,
+    gate: Option<String>,
+}
+
+/// Whole parts of at least 1 between colons, such as 1:1:2
+fn ratio_parts(text: &str) -> Option<Vec<usize>> {
+    text.split(':')
+        .map(|part| {
+            let part = part.trim();
+            if part.is_empty() || !part.chars().all(|c| c.is_ascii_digit()) {
+                return None;
+            }
+            part.parse::<usize>().ok().filter(|&n| n >= 1)
+        })
+        .collect()
+}
+
+pub fn parse_mirror(text: &str) -> Result<MirrorSpec, DescribeError> {
+    let file: MirrorFile =
+        toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
+    let cell = file.name.clone();
+    let refuse = |rule: &'static str, detail: String| DescribeError::Rule {
+        cell: cell.clone(),
+        rule,
+        detail,
+    };
+    if file.primitive != "mirror" {
+        return Err(DescribeError::Primitive(file.primitive));
+    }
+    let mos = Mosfet::new(
+        &file.kit,
+        &file.device,
+        from_um(file.w),
+        from_um(file.l),
+        file.fingers,
+    )
+    .map_err(DescribeError::Device)?;
+    let cascode_mos = match &file.cascode {
+        Some(cascode) => Some(
+            Mosfet::new(
+                &file.kit,
+                &cascode.device,
+                from_um(cascode.w),
+                from_um(cascode.l),
+                cascode.fingers,
+            )
+            .map_err(DescribeError::Device)?,
+        ),
+        None => None,
+    };
+    let pattern = Pattern::parse(&file.pattern).map_err(DescribeError::Pattern)?;
+    let dummies = file.dummies.count();
+    if dummies == 0 {
+        return Err(DescribeError::EndDummies { cell });
+    }
+
+    // names
+    let mut names = vec![
+        file.name.clone(),
+        file.gate.clone(),
+        file.source.clone(),
+        file.ring.clone(),
+    ];
+    names.extend(file.cascode.iter().map(|c| c.gate.clone()));
+    for m in &file.member {
+        names.extend([m.name.clone(), m.drain.clone()]);
+        names.extend(m.node.iter().chain(m.gate.iter()).cloned());
+    }
+    if let Some(bad) = names.iter().find(|n| !plain_name(n)) {
+        return Err(DescribeError::Name(format!(
+            "\"{bad}\" is not a plain name (a letter, then letters, digits or _)"
+        )));
+    }
+
+    // mirror rule: one shared gate and source, a drain of its own for every member
+    let members = &file.member;
+    if members.len() < 2 {
+        return Err(refuse(
+            "mirror",
+            format!(
+                "a mirror has a reference and at least one output, and the description lists {} member{}",
+                members.len(),
+                if members.len() == 1 { "" } else { "s" }
+            ),
+        ));
+    }
+    for (k, m) in members.iter().enumerate() {
+        if let Some(gate) = m.gate.as_ref().filter(|g| **g != file.gate) {
+            let role = if k == 0 { "reference" } else { "output" };
+            return Err(refuse(
+                "mirror",
+                format!(
+                    "{role} member {} has its gate on {gate}, but every unit of a mirror shares gate {}",
+                    m.name, file.gate
+                ),
+            ));
+        }
+    }
+    if file.gate == file.ring {
+        return Err(refuse(
+            "mirror",
+            format!(
+                "gate {} is the ring net, which holds the dummies off, so every unit would be off",
+                file.gate
+            ),
+        ));
+    }
+    for (k, m) in members.iter().enumerate() {
+        if m.drain == file.source {
+            return Err(refuse(
+                "mirror",
+                format!(
+                    "member {} has its drain on the source {}",
+                    m.name, file.source
+                ),
+            ));
+        }
+        if let Some(other) = members[..k].iter().find(|o| o.drain == m.drain) {
+            return Err(refuse(
+                "mirror",
+                format!(
+                    "members {} and {} share drain {}, so they are one member",
+                    other.name, m.name, m.drain
+                ),
+            ));
+        }
+    }
+
+    // ratio rule
+    let ratio = ratio_parts(&file.ratio).ok_or_else(|| {
+        refuse(
+            "ratio",
+            format!(
+                "\"{}\" is not whole parts of at least 1 between colons, such as 1:1:2",
+                file.ratio
+            ),
+        )
+    })?;
+    if ratio.len() != members.len() {
+        return Err(refuse(
+            "ratio",
+            format!(
+                "{} has {} part{} for {} members, one part a member with the reference first",
+                file.ratio,
+                ratio.len(),
+                if ratio.len() == 1 { "" } else { "s" },
+                members.len()
+            ),
+        ));
+    }
+    let sum: usize = ratio.iter().sum();
+    if file.units == 0 || file.units % sum != 0 {
+        return Err(refuse(
+            "ratio",
+            format!(
+                "{} takes a multiple of {sum} units, and the description asks for {}",
+                file.ratio, file.units
+            ),
+        ));
+    }
+
+    // cascode rule: a node for every member exactly when there is a cascode row
+    if let Some(cascode_mos) = cascode_mos {
+        if cascode_mos.kind.is_p() != mos.kind.is_p() {
+            return Err(refuse(
+                "cascode",
+                format!(
+                    "the cascode of a {} mirror is a {}, not {}",
+                    mos.kind.name(),
+                    if mos.kind.is_p() { "pfet" } else { "nfet" },
+                    cascode_mos.kind.name()
+                ),
+            ));
+        }
+        let cascode_gate = &file.cascode.as_ref().expect("cascode read").gate;
+        if *cascode_gate == file.ring || *cascode_gate == file.source {
+            return Err(refuse(
+                "cascode",
+                format!(
+                    "cascode gate {cascode_gate} is the source or ring net, so every cascode would be off"
+                ),
+            ));
+        }
+        for (k, m) in members.iter().enumerate() {
+            let Some(node) = &m.node else {
+                return Err(refuse(
+                    "cascode",
+                    format!(
+                        "member {} gives no node, and every member of a cascoded mirror needs one between its unit and its cascode",
+                        m.name
+                    ),
+                ));
+            };
+            let clash = if *node == file.source || *node == file.ring {
+                Some("the source or ring net".to_string())
+            } else if node == cascode_gate {
+                Some("the cascode gate".to_string())
+            } else if let Some(other) = members.iter().find(|o| o.drain == *node) {
+                Some(format!("the drain of {}", other.name))
+            } else {
+                members[..k]
+                    .iter()
+                    .find(|o| o.node.as_ref() == Some(node))
+                    .map(|other| format!("the node of {}", other.name))
+            };
+            if let Some(clash) = clash {
+                return Err(refuse(
+                    "cascode",
+                    format!("node {node} of member {} is also {clash}", m.name),
+                ));
+            }
+        }
+    } else if let Some(m) = members.iter().find(|m| m.node.is_some()) {
+        return Err(refuse(
+            "cascode",
+            format!(
+                "member {} gives node {}, but the description has no [cascode] to put above it",
+                m.name,
+                m.node.as_ref().unwrap()
+            ),
+        ));
+    }
+
+    // the two groups
+    let per_part = file.units / sum;
+    let units: Vec<Member> = members
+        .iter()
+        .zip(&ratio)
+        .map(|(m, part)| Member {
+            letter: m.letter,
+            name: m.name.clone(),
+            units: part * per_part,
+            drain: m.node.clone().unwrap_or_else(|| m.drain.clone()),
+            gate: file.gate.clone(),
+            source: file.source.clone(),
+        })
+        .collect();
+    let cascodes: Option<Vec<Member>> = file.cascode.as_ref().map(|cascode| {
+        members
+            .iter()
+            .zip(&units)
+            .map(|(m, unit)| Member {
+                letter: m.letter,
+                name: cascode_name(&m.name),
+                units: unit.units,
+                drain: m.drain.clone(),
+                gate: cascode.gate.clone(),
+                source: unit.drain.clone(),
+            })
+            .collect()
+    });
+    let every_name: Vec<&String> = units
+        .iter()
+        .chain(cascodes.iter().flatten())
+        .map(|m| &m.name)
+        .collect();
+    if let Some((k, name)) = every_name
+        .iter()
+        .enumerate()
+        .find(|(k, name)| every_name[..*k].contains(name))
+        .map(|(k, name)| (k, name.to_string()))
+    {
+        let what = if k < units.len() { "member" } else { "cascode" };
+        return Err(refuse(
+            "mirror",
+            format!(
+                "{what} name {name} is used twice (a cascode takes its member's name with K for M)"
+            ),
+        ));
+    }
+
+    // ports: outputs, nodes, gates, source and ring
+    let ports = file.ports.clone().unwrap_or_else(|| {
+        let nets = members
+            .iter()
+            .map(|m| &m.drain)
+            .chain(members.iter().filter_map(|m| m.node.as_ref()))
+            .chain(std::iter::once(&file.gate))
+            .chain(file.cascode.iter().map(|c| &c.gate))
+            .chain([&file.source, &file.ring]);
+        distinct(nets)
+    });
+    let group = |mos: Mosfet, members: Vec<Member>, ports: Option<Vec<String>>| PairSpec {
+        name: file.name.clone(),
+        mos,
+        pattern: pattern.clone(),
+        members,
+        array: true,
+        dummies,
+        ring: file.ring.clone(),
+        deep_nwell: None,
+        ports,
+    };
+    Ok(MirrorSpec {
+        units: group(mos, units, Some(ports)),
+        cascodes: cascode_mos
+            .zip(cascodes)
+            .map(|(mos, members)| group(mos, members, None)),
+        ratio,
+    })
+}
+
 /// A cell description of any primitive
 #[derive(Debug, Clone)]
 pub enum Described {
     Pair(PairSpec),
+    Mirror(MirrorSpec),
 }
 
 impl Described {
     pub fn name(&self) -> &str {
         match self {
             Described::Pair(spec) => &spec.name,
+            Described::Mirror(spec) => &spec.units.name,
         }
     }
 
     /// The matched groups of transistors, each with its own pattern and ring, that the layout
-    /// checks judge
+    /// checks judge; a mirror gives its unit rows and its cascode rows as two groups
     pub fn groups(&self) -> Vec<PairSpec> {
         match self {
             Described::Pair(spec) => vec![spec.clone()],
+            Described::Mirror(spec) => spec.groups(),
         }
     }
 }
@@ -215,6 +581,7 @@ pub fn parse(text: &str) -> Result<Described, DescribeError> {
     let kind: Kind = toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
     match kind.primitive.as_deref() {
         Some("pair" | "array") | None => parse_pair(text).map(Described::Pair),
+        Some("mirror") => parse_mirror(text).map(Described::Mirror),
         Some(other) => Err(DescribeError::Primitive(other.to_string())),
     }
 }

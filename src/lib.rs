@@ -11,6 +11,7 @@ pub mod geometry;
 pub mod loopbreak;
 pub mod loopgain;
 pub mod mc;
+pub mod mirror;
 pub mod pattern;
 pub mod primitive;
 pub mod sizing;

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
 use inset_bridge::loopbreak::{self, Probe};
-use inset_bridge::{checks, dcfit, describe, loopgain, mc, primitive, sizing, views};
+use inset_bridge::{checks, dcfit, describe, loopgain, mc, mirror, primitive, sizing, views};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -27,6 +27,9 @@ fn build(description: &Path, folder: &Path) -> Result<String, String> {
     let (cell, placed) = match &described {
         describe::Described::Pair(spec) => primitive::pair_placed(spec)
             .map(|(cell, placed)| (cell, placed.text()))
+            .map_err(|e| at(&e))?,
+        describe::Described::Mirror(spec) => mirror::mirror_placed(spec)
+            .map(|(cell, placed)| (cell, mirror::placed_text(&placed)))
             .map_err(|e| at(&e))?,
     };
     let spice = views::spice::subcircuit(&cell);
