@@ -220,8 +220,12 @@ pub const IMPLANT_ENCLOSE_DIFF: Rule = rule("nsd.5a", 125);
 pub const IMPLANT_SPACE_OPPOSITE: Rule = rule("nsd.7", 130);
 pub const LVTN_WIDTH: Rule = rule("lvtn.1a", 380);
 pub const LVTN_ENCLOSE_GATE: Rule = rule("lvtn.4b", 180);
+pub const LVTN_SPACE_GATE: Rule = rule("lvtn.3a", 180);
+pub const LVTN_SPACE_PDIFF: Rule = rule("lvtn.3b", 235);
+pub const LVTN_SPACE_HVTP: Rule = rule("lvtn.9", 380);
 pub const HVTP_WIDTH: Rule = rule("hvtp.1", 380);
 pub const HVTP_ENCLOSE_GATE: Rule = rule("hvtp.3", 180);
+pub const HVTP_SPACE_GATE: Rule = rule("hvtp.4", 180);
 
 // Local interconnect
 pub const LI_WIDTH: Rule = rule("li.1", 170);
@@ -285,8 +289,12 @@ pub const RULES: &[Rule] = &[
     IMPLANT_SPACE_OPPOSITE,
     LVTN_WIDTH,
     LVTN_ENCLOSE_GATE,
+    LVTN_SPACE_GATE,
+    LVTN_SPACE_PDIFF,
+    LVTN_SPACE_HVTP,
     HVTP_WIDTH,
     HVTP_ENCLOSE_GATE,
+    HVTP_SPACE_GATE,
     LI_WIDTH,
     LI_SPACE,
     LI_ENCLOSE_LICON_ONE,

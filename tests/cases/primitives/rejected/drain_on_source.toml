@@ -1,0 +1,30 @@
+# expect: mirror rule: member MOUT2 has its drain on the source VSS
+# An output shorted to the shared source
+name = "rejected_drain_on_source"
+kit = "sky130"
+primitive = "mirror"
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+fingers = 2
+ratio = "1:1:2"
+units = 8
+pattern = "CABC/CBAC"
+gate = "REF"
+source = "VSS"
+ring = "VSS"
+
+[[member]]
+letter = "A"
+name = "MREF"
+drain = "REF"
+
+[[member]]
+letter = "B"
+name = "MOUT1"
+drain = "OUT1"
+
+[[member]]
+letter = "C"
+name = "MOUT2"
+drain = "VSS"

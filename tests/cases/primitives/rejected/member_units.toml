@@ -1,0 +1,31 @@
+# expect: unknown field `units`
+# A member gives its unit count, which the ratio sets
+name = "rejected_member_units"
+kit = "sky130"
+primitive = "mirror"
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+fingers = 2
+ratio = "1:1:2"
+units = 8
+pattern = "CABC/CBAC"
+gate = "REF"
+source = "VSS"
+ring = "VSS"
+
+[[member]]
+letter = "A"
+name = "MREF"
+drain = "REF"
+units = 2
+
+[[member]]
+letter = "B"
+name = "MOUT1"
+drain = "OUT1"
+
+[[member]]
+letter = "C"
+name = "MOUT2"
+drain = "OUT2"

@@ -1,0 +1,30 @@
+# expect: ratio rule: "1::2" is not whole parts of at least 1
+# Two colons with nothing between them
+name = "rejected_ratio_empty_part"
+kit = "sky130"
+primitive = "mirror"
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+fingers = 2
+ratio = "1::2"
+units = 8
+pattern = "CABC/CBAC"
+gate = "REF"
+source = "VSS"
+ring = "VSS"
+
+[[member]]
+letter = "A"
+name = "MREF"
+drain = "REF"
+
+[[member]]
+letter = "B"
+name = "MOUT1"
+drain = "OUT1"
+
+[[member]]
+letter = "C"
+name = "MOUT2"
+drain = "OUT2"

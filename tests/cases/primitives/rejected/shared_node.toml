@@ -1,0 +1,34 @@
+# expect: cascode rule: node PD of member MPC is also the node of MP
+# Two members on one node
+name = "rejected_shared_node"
+kit = "sky130"
+primitive = "mirror"
+device = "pfet_01v8"
+w = 2.0
+l = 0.35
+fingers = 2
+ratio = "1:1"
+units = 4
+pattern = "ABBA"
+gate = "GP"
+source = "VDD"
+ring = "VDD"
+
+[cascode]
+device = "pfet_01v8_lvt"
+w = 1.0
+l = 0.35
+fingers = 2
+gate = "VKP"
+
+[[member]]
+letter = "A"
+name = "MP"
+drain = "N"
+node = "PD"
+
+[[member]]
+letter = "B"
+name = "MPC"
+drain = "O"
+node = "PD"
