@@ -396,7 +396,7 @@ pub fn parse_mirror(text: &str) -> Result<MirrorSpec, DescribeError> {
         ));
     }
     let sum: usize = ratio.iter().sum();
-    if file.units == 0 || file.units % sum != 0 {
+    if file.units == 0 || !file.units.is_multiple_of(sum) {
         return Err(refuse(
             "ratio",
             format!(

@@ -626,29 +626,31 @@ fn push_instances(cell: &mut Cell, group: &Group, dummy_number: &mut usize) {
 /// Implant and threshold layers, one rectangle over every run of neighbouring rows whose devices
 /// need the layer, so that rows of another threshold keep the layer's spacing to their gates
 fn implants(cell: &mut Cell, rows: &[Row], devices: &[Mosfet]) {
-    let layers: [(Layer, i64, fn(&Mosfet) -> bool); 4] = [
-        (Layer::Nsdm, tech::IMPLANT_ENCLOSE_DIFF.value, |m| {
-            m.kind.implant() == Layer::Nsdm
-        }),
-        (Layer::Psdm, tech::IMPLANT_ENCLOSE_DIFF.value, |m| {
-            m.kind.implant() == Layer::Psdm
-        }),
-        (Layer::Lvtn, tech::LVTN_ENCLOSE_GATE.value, |m| {
-            m.kind.is_lvt()
-        }),
-        (Layer::Hvtp, tech::HVTP_ENCLOSE_GATE.value, |m| {
-            m.kind.is_hvt()
-        }),
-    ];
-    for (layer, enclosure, needs) in layers {
-        let marked: Vec<(bool, &Row)> = devices.iter().map(needs).zip(rows).collect();
-        for run in marked.chunk_by(|a, b| a.0 == b.0) {
-            if run[0].0 {
+    for layer in [Layer::Nsdm, Layer::Psdm, Layer::Lvtn, Layer::Hvtp] {
+        let marked: Vec<(Option<i64>, &Row)> = devices
+            .iter()
+            .map(|mos| enclosure(layer, mos))
+            .zip(rows)
+            .collect();
+        for run in marked.chunk_by(|a, b| a.0.is_some() == b.0.is_some()) {
+            if let Some(enclosure) = run[0].0 {
                 let diffusion =
                     Rect::bound(run.iter().map(|(_, r)| &r.diff)).expect("a run has rows");
                 cell.add(layer, diffusion.grow(enclosure));
             }
         }
+    }
+}
+
+/// How far `layer` encloses the diffusion of a device that needs it
+fn enclosure(layer: Layer, mos: &Mosfet) -> Option<i64> {
+    match layer {
+        Layer::Nsdm | Layer::Psdm if mos.kind.implant() == layer => {
+            Some(tech::IMPLANT_ENCLOSE_DIFF.value)
+        }
+        Layer::Lvtn if mos.kind.is_lvt() => Some(tech::LVTN_ENCLOSE_GATE.value),
+        Layer::Hvtp if mos.kind.is_hvt() => Some(tech::HVTP_ENCLOSE_GATE.value),
+        _ => None,
     }
 }
 
