@@ -481,7 +481,7 @@ pub fn draw(spec: &ComplementarySpec) -> Result<(Cell, Joined), PrimitiveError> 
             })
             .filter(|(_, n, p)| !n.is_empty() && !p.is_empty())
             .collect(),
-        rows: [nfet.drawn.placed.width, pfet.drawn.placed.width],
+        rows: [nfet.drawn.placed[0].width, pfet.drawn.placed[0].width],
         size: (size.width(), size.height()),
     };
     Ok((cell, joined))
