@@ -169,7 +169,7 @@ fn triode_pins_are_labelled_on_metal_in_the_top_cell() {
 }
 
 #[test]
-fn signoff_configuration_lists_every_pattern_cell() {
+fn signoff_configuration_lists_every_test_cell() {
     let text = std::fs::read_to_string("signoff/primitives.toml").unwrap();
     let config: toml::Value = toml::from_str(&text).unwrap();
     let mut listed: Vec<String> = config["library"]["cells"]
@@ -179,8 +179,9 @@ fn signoff_configuration_lists_every_pattern_cell() {
         .map(|v| v.as_str().unwrap().to_string())
         .collect();
     listed.sort();
-    let mut cells: Vec<String> = cases("tests/cases/patterns")
+    let mut cells: Vec<String> = ACCEPTED
         .iter()
+        .flat_map(|folder| cases(folder))
         .map(|p| p.file_stem().unwrap().to_str().unwrap().to_string())
         .collect();
     cells.sort();

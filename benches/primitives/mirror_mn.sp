@@ -15,7 +15,6 @@ Xmirror n o nd ndc e vkn 0 mirror_mn
 * the gate that sinks 36 uA from N
 dc ve 0.2 1.2 0.5m
 meas dc gate when i(vn)=-36u
-echo "shunt_gate_v = $&gate"
 set gate = "$&gate"
 alter ve dc = $gate
 op

@@ -15,7 +15,6 @@ Xmirror n o pd pdc gp vkp vdd mirror_mp
 * the gate that sources 17 uA into N
 dc vgp 0.6 1.6 0.5m
 meas dc gate when i(vn)=17u
-echo "shunt_gate_v = $&gate"
 set gate = "$&gate"
 alter vgp dc = $gate
 op
