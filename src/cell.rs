@@ -1,6 +1,7 @@
 // The cell database that every view is written from
 
 use crate::geometry::Rect;
+use crate::resistor::HighPo;
 use crate::tech::{Layer, MosKind};
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -38,6 +39,23 @@ impl Instance {
     }
 }
 
+/// One resistor unit, written as one instance in the netlist
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Resistor {
+    pub name: String,
+    pub kind: HighPo,
+    pub length: i64,
+    pub ends: [String; 2],
+    pub body: String,
+}
+
+impl Resistor {
+    /// Both ends on the body, so nothing flows through it
+    pub fn is_dummy(&self) -> bool {
+        self.ends.iter().all(|end| *end == self.body)
+    }
+}
+
 #[derive(Debug, Clone, Default)]
 pub struct Cell {
     pub name: String,
@@ -45,6 +63,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub instances: Vec<Instance>,
+    pub resistors: Vec<Resistor>,
 }
 
 impl Cell {

@@ -9,6 +9,8 @@ use crate::device::{DeviceError, Mosfet};
 use crate::geometry::from_um;
 use crate::pattern::{Pattern, PatternError};
 use crate::primitive::{Member, PairSpec};
+use crate::resistor::{PolyResistor, ResistorError};
+use crate::resistor_array::{ResistorSpec, ResistorString};
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -79,6 +81,8 @@ pub enum DescribeError {
     Name(String),
     EndDummies { cell: String },
     DeepWell { cell: String, device: String },
+    Resistor(ResistorError),
+    Strings { cell: String, detail: String },
 }
 
 impl fmt::Display for DescribeError {
@@ -87,7 +91,10 @@ impl fmt::Display for DescribeError {
             DescribeError::Read(detail) => write!(f, "cannot read description: {detail}"),
             DescribeError::Syntax(detail) => write!(f, "description does not parse: {detail}"),
             DescribeError::Primitive(name) => {
-                write!(f, "primitive \"{name}\" is not known (known: pair, array)")
+                write!(
+                    f,
+                    "primitive \"{name}\" is not known (known: pair, array, resistor)"
+                )
             }
             DescribeError::EndDummies { cell } => write!(
                 f,
@@ -100,6 +107,8 @@ impl fmt::Display for DescribeError {
             DescribeError::Device(error) => write!(f, "{error}"),
             DescribeError::Pattern(error) => write!(f, "{error}"),
             DescribeError::Name(detail) => write!(f, "{detail}"),
+            DescribeError::Resistor(error) => write!(f, "{error}"),
+            DescribeError::Strings { cell, detail } => write!(f, "{cell}: {detail}"),
         }
     }
 }
@@ -184,24 +193,142 @@ pub fn read_pair(path: &Path) -> Result<PairSpec, DescribeError> {
     parse_pair(&text)
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorFile {
+    name: String,
+    kit: String,
+    primitive: String,
+    device: String,
+    w: f64,
+    l: f64,
+    pattern: String,
+    #[serde(default)]
+    dummies: Dummies,
+    ring: String,
+    ports: Option<Vec<String>>,
+    string: Vec<StringFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StringFile {
+    letter: char,
+    name: String,
+    units: usize,
+    ends: [String; 2],
+}
+
+pub fn parse_resistor(text: &str) -> Result<ResistorSpec, DescribeError> {
+    let file: ResistorFile =
+        toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
+    if file.primitive != "resistor" {
+        return Err(DescribeError::Primitive(file.primitive));
+    }
+    let unit = PolyResistor::new(&file.kit, &file.device, from_um(file.w), from_um(file.l))
+        .map_err(DescribeError::Resistor)?;
+    let pattern = Pattern::parse(&file.pattern).map_err(DescribeError::Pattern)?;
+    let dummies = file.dummies.count();
+    if dummies == 0 {
+        return Err(DescribeError::EndDummies { cell: file.name });
+    }
+
+    let mut names = vec![file.name.clone(), file.ring.clone()];
+    names.extend(file.ports.iter().flatten().cloned());
+    for string in &file.string {
+        names.push(string.name.clone());
+        names.extend(string.ends.iter().cloned());
+    }
+    if let Some(bad) = names.iter().find(|n| !plain_name(n)) {
+        return Err(DescribeError::Name(format!(
+            "\"{bad}\" is not a plain name (a letter, then letters, digits or _)"
+        )));
+    }
+    let refuse = |detail: String| DescribeError::Strings {
+        cell: file.name.clone(),
+        detail,
+    };
+    if file.string.is_empty() {
+        return Err(refuse(
+            "a resistor array has at least one [[string]]".into(),
+        ));
+    }
+    let strings: Vec<ResistorString> = file
+        .string
+        .into_iter()
+        .map(|s| ResistorString {
+            letter: s.letter,
+            name: s.name,
+            units: s.units,
+            ends: s.ends,
+        })
+        .collect();
+
+    // every string runs between two nets of its own choice, and its joints are nets of no one else
+    let ends: Vec<&String> = strings.iter().flat_map(|s| s.ends.iter()).collect();
+    for (k, string) in strings.iter().enumerate() {
+        let name = &string.name;
+        if strings[..k].iter().any(|s| &s.name == name) {
+            return Err(refuse(format!("string name {name} is given twice")));
+        }
+        if string.ends[0] == string.ends[1] {
+            return Err(refuse(format!(
+                "string {name} has both ends on {}, so nothing flows through it",
+                string.ends[0]
+            )));
+        }
+        if string.ends.iter().all(|end| *end == file.ring) {
+            return Err(refuse(format!(
+                "string {name} has both ends on the ring {}, which makes its units dummies",
+                file.ring
+            )));
+        }
+        for joint in (1..string.units).map(|j| string.node(j)) {
+            let taken = ends.iter().any(|end| **end == joint)
+                || joint == file.ring
+                || file.ports.iter().flatten().any(|port| *port == joint)
+                || strings.iter().any(|other| {
+                    other.name != *name && (1..other.units).any(|j| other.node(j) == joint)
+                });
+            if taken {
+                return Err(refuse(format!(
+                    "joint {joint} of string {name} is also the name of another net"
+                )));
+            }
+        }
+    }
+    Ok(ResistorSpec {
+        name: file.name,
+        unit,
+        pattern,
+        strings,
+        dummies,
+        ring: file.ring,
+        ports: file.ports,
+    })
+}
+
 /// A cell description of any primitive
 #[derive(Debug, Clone)]
 pub enum Described {
     Pair(PairSpec),
+    Resistor(ResistorSpec),
 }
 
 impl Described {
     pub fn name(&self) -> &str {
         match self {
             Described::Pair(spec) => &spec.name,
+            Described::Resistor(spec) => &spec.name,
         }
     }
 
     /// The matched groups of transistors, each with its own pattern and ring, that the layout
-    /// checks judge
+    /// checks judge; a resistor array has none
     pub fn groups(&self) -> Vec<PairSpec> {
         match self {
             Described::Pair(spec) => vec![spec.clone()],
+            Described::Resistor(_) => Vec::new(),
         }
     }
 }
@@ -215,6 +342,7 @@ pub fn parse(text: &str) -> Result<Described, DescribeError> {
     let kind: Kind = toml::from_str(text).map_err(|e| DescribeError::Syntax(e.to_string()))?;
     match kind.primitive.as_deref() {
         Some("pair" | "array") | None => parse_pair(text).map(Described::Pair),
+        Some("resistor") => parse_resistor(text).map(Described::Resistor),
         Some(other) => Err(DescribeError::Primitive(other.to_string())),
     }
 }

@@ -13,6 +13,8 @@ pub mod loopgain;
 pub mod mc;
 pub mod pattern;
 pub mod primitive;
+pub mod resistor;
+pub mod resistor_array;
 pub mod sizing;
 pub mod tech;
 pub mod tiler;

@@ -3,7 +3,9 @@ use std::process::ExitCode;
 
 use inset_bridge::block::{self, BlockError};
 use inset_bridge::loopbreak::{self, Probe};
-use inset_bridge::{checks, dcfit, describe, loopgain, mc, primitive, sizing, views};
+use inset_bridge::{
+    checks, dcfit, describe, loopgain, mc, primitive, resistor_array, sizing, views,
+};
 
 fn usage() -> ExitCode {
     eprintln!("usage: inset-bridge build DESCRIPTION.toml OUTPUT_FOLDER");
@@ -26,6 +28,9 @@ fn build(description: &Path, folder: &Path) -> Result<String, String> {
     let described = describe::read(description).map_err(|e| at(&e))?;
     let (cell, placed) = match &described {
         describe::Described::Pair(spec) => primitive::pair_placed(spec)
+            .map(|(cell, placed)| (cell, placed.text()))
+            .map_err(|e| at(&e))?,
+        describe::Described::Resistor(spec) => resistor_array::array_placed(spec)
             .map(|(cell, placed)| (cell, placed.text()))
             .map_err(|e| at(&e))?,
     };

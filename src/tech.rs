@@ -7,8 +7,10 @@ pub enum Layer {
     Diff,
     Tap,
     Poly,
+    PolyRes,
     Licon,
     Npc,
+    Rpm,
     Nsdm,
     Psdm,
     Lvtn,
@@ -29,14 +31,16 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 17] = [
+    pub const ALL: [Layer; 19] = [
         Layer::Dnwell,
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
         Layer::Poly,
+        Layer::PolyRes,
         Layer::Licon,
         Layer::Npc,
+        Layer::Rpm,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Lvtn,
@@ -57,8 +61,10 @@ impl Layer {
             Layer::Diff => (65, 20),
             Layer::Tap => (65, 44),
             Layer::Poly => (66, 20),
+            Layer::PolyRes => (66, 13),
             Layer::Licon => (66, 44),
             Layer::Npc => (95, 20),
+            Layer::Rpm => (86, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Lvtn => (125, 44),
@@ -200,6 +206,13 @@ pub const POLY_SPACE_DIFF: Rule = rule("poly.4", 75);
 pub const DIFF_EXTEND_GATE: Rule = rule("poly.7", 250);
 pub const POLY_EXTEND_DIFF: Rule = rule("poly.8", 130);
 
+// Precision poly resistors
+pub const RES_CONTACT_WIDTH: Rule = rule("licon.1b", 190);
+pub const RES_CONTACT_LENGTH: Rule = rule("licon.1c", 2000);
+pub const RPM_WIDTH: Rule = rule("rpm.1a", 1270);
+pub const RPM_ENCLOSE_POLY: Rule = rule("rpm.3", 200);
+pub const RES_SPACE_DIFF: Rule = rule("poly.9", 480);
+
 // Local interconnect contact
 pub const LICON_SIZE: Rule = rule("licon.1", 170);
 pub const LICON_SPACE: Rule = rule("licon.2", 170);
@@ -268,6 +281,11 @@ pub const RULES: &[Rule] = &[
     POLY_SPACE_DIFF,
     DIFF_EXTEND_GATE,
     POLY_EXTEND_DIFF,
+    RES_CONTACT_WIDTH,
+    RES_CONTACT_LENGTH,
+    RPM_WIDTH,
+    RPM_ENCLOSE_POLY,
+    RES_SPACE_DIFF,
     LICON_SIZE,
     LICON_SPACE,
     DIFF_ENCLOSE_LICON,

@@ -66,7 +66,7 @@ pub fn distinct<'a>(nets: impl Iterator<Item = &'a String>) -> Vec<String> {
 }
 
 // Track and ring dimensions
-const TRACK_WIDTH: i64 = 280;
+pub const TRACK_WIDTH: i64 = 280;
 const TRACK_PITCH: i64 = 480;
 const FIRST_LOW_TRACK: i64 = -480;
 const FIRST_HIGH_TRACK: i64 = 760;
@@ -203,7 +203,8 @@ pub fn stack_rows(mos: &Mosfet, plans: &[RowPlan]) -> Vec<i64> {
 #[derive(Debug, Clone)]
 pub struct Routing {
     pub tracks: Vec<(String, i64)>,
-    drops: Vec<(String, i64, i64)>,
+    /// net, x and y of every via from metal 1 to a track
+    pub drops: Vec<(String, i64, i64)>,
 }
 
 /// Metal 1 from every region and gate to its track, and a metal 1 spine left of the rows for every

@@ -27,6 +27,17 @@ pub fn subcircuit(cell: &Cell) -> String {
             instance.fingers
         ));
     }
+    for resistor in &cell.resistors {
+        text.push_str(&format!(
+            "X{} {} {} {} {} l={}\n",
+            resistor.name,
+            resistor.ends[0],
+            resistor.ends[1],
+            resistor.body,
+            resistor.kind.model(),
+            to_um(resistor.length)
+        ));
+    }
     text.push_str(&format!(".ends {}\n", cell.name));
     text
 }
