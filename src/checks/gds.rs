@@ -15,6 +15,8 @@ pub enum Mask {
     Diff,
     Tap,
     Poly,
+    PolyRes,
+    Rpm,
     Licon,
     Li,
     Mcon,
@@ -24,12 +26,14 @@ pub enum Mask {
 }
 
 impl Mask {
-    pub const ALL: [Mask; 11] = [
+    pub const ALL: [Mask; 13] = [
         Mask::Nwell,
         Mask::DeepNwell,
         Mask::Diff,
         Mask::Tap,
         Mask::Poly,
+        Mask::PolyRes,
+        Mask::Rpm,
         Mask::Licon,
         Mask::Li,
         Mask::Mcon,
@@ -45,6 +49,8 @@ impl Mask {
             Mask::Diff => (65, 20),
             Mask::Tap => (65, 44),
             Mask::Poly => (66, 20),
+            Mask::PolyRes => (66, 13),
+            Mask::Rpm => (86, 20),
             Mask::Licon => (66, 44),
             Mask::Li => (67, 20),
             Mask::Mcon => (67, 44),
@@ -61,6 +67,8 @@ impl Mask {
             Mask::Diff => "diff",
             Mask::Tap => "tap",
             Mask::Poly => "poly",
+            Mask::PolyRes => "poly resistor marker",
+            Mask::Rpm => "rpm",
             Mask::Licon => "licon",
             Mask::Li => "li",
             Mask::Mcon => "mcon",
@@ -115,6 +123,11 @@ impl Layout {
 
     pub fn add(&mut self, mask: Mask, rect: Rect) {
         self.shapes.entry(mask).or_default().push(rect);
+    }
+
+    /// Every shape on `mask` replaced by `rects`
+    pub fn replace(&mut self, mask: Mask, rects: Vec<Rect>) {
+        self.shapes.insert(mask, rects);
     }
 
     #[cfg(test)]

@@ -4,6 +4,7 @@ mod centroid;
 mod dummies;
 pub mod gds;
 mod grid;
+mod resistors;
 mod rings;
 #[cfg(test)]
 mod sketch;
@@ -65,7 +66,6 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         }
     };
     let name = described.name().to_string();
-    let groups = described.groups();
     let layout = match gds::read(gds) {
         Ok(layout) => layout,
         Err(error) => {
@@ -81,6 +81,20 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         ));
         return None;
     }
+    match &described {
+        describe::Described::Pair(_) => transistors(&name, &described.groups(), layout, report),
+        describe::Described::Resistor(spec) => resistors::cell(spec, layout, report),
+    }
+}
+
+/// Judges the matched groups of transistors of one cell
+fn transistors(
+    name: &str,
+    groups: &[crate::primitive::PairSpec],
+    layout: gds::Layout,
+    report: &mut Report,
+) -> Option<(String, Distance)> {
+    let name = name.to_string();
     let traced = match trace::trace(layout) {
         Ok(traced) => traced,
         Err(error) => {
@@ -89,7 +103,7 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         }
     };
     let mut rails: Vec<&str> = Vec::new();
-    for group in &groups {
+    for group in groups {
         for net in std::iter::once(&group.ring).chain(group.deep_nwell.iter()) {
             if !rails.contains(&net.as_str()) {
                 rails.push(net);
@@ -97,7 +111,7 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         }
     }
 
-    let (figure, problems) = centroid::check(&groups, &traced, &rails);
+    let (figure, problems) = centroid::check(groups, &traced, &rails);
     let measured = match &figure {
         Some(figure) => {
             let line = format!(
@@ -132,7 +146,7 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
         report.problem(format!("dummies {name}: {problem}"));
     }
 
-    let (closed, problems) = rings::check(&groups, &traced);
+    let (closed, problems) = rings::check(groups, &traced);
     if problems.is_empty() {
         report.note(format!("rings {name}: {}", closed.join(", ")));
     }

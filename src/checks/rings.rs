@@ -327,6 +327,16 @@ fn ring(traced: &Traced, ring: &Wanted, gates: &[Rect]) -> Vec<String> {
     problems
 }
 
+/// Problems of the p-tap ring on `net` that must enclose `targets`; none when it is closed
+pub fn substrate_ring(traced: &Traced, net: &str, targets: &[Rect]) -> Vec<String> {
+    let wanted = Wanted {
+        net: net.to_string(),
+        tap: Tap::P,
+        around: None,
+    };
+    ring(traced, &wanted, targets)
+}
+
 /// Rings found closed and the problems
 pub fn check(groups: &[PairSpec], traced: &Traced) -> (Vec<String>, Vec<String>) {
     let gates: Vec<Rect> = traced.fingers.iter().map(|f| f.gate).collect();

@@ -1,0 +1,509 @@
+// Resistor arrays read from the layout: bodies, the strings their connections form, centroids and end dummies
+
+use std::collections::BTreeMap;
+
+use super::Report;
+use super::gds::{Layout, Mask};
+use super::grid::Grid;
+use super::rings;
+use super::trace::{self, Traced, half_um};
+use crate::geometry::{Distance, Rect, Tally, to_um, widest};
+use crate::resistor_array::ResistorSpec;
+
+/// One resistor body, poly under the resistor marker, with the head at each of its ends
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Body {
+    pub rect: Rect,
+    /// conductor of the head at each end, the lower or left one first
+    pub ends: [usize; 2],
+    pub nets: [Option<String>; 2],
+    /// the heads sit above and below the body, so its length runs along y
+    pub upright: bool,
+    pub under_rpm: bool,
+}
+
+impl Body {
+    pub fn width(&self) -> i64 {
+        if self.upright {
+            self.rect.width()
+        } else {
+            self.rect.height()
+        }
+    }
+
+    pub fn length(&self) -> i64 {
+        if self.upright {
+            self.rect.height()
+        } else {
+            self.rect.width()
+        }
+    }
+
+    fn doubled_centre(&self) -> (i64, i64) {
+        (
+            self.rect.left + self.rect.right,
+            self.rect.bottom + self.rect.top,
+        )
+    }
+
+    pub fn place(&self) -> String {
+        let (x, y) = self.doubled_centre();
+        format!("x {}, y {} um", half_um(x), half_um(y))
+    }
+
+    fn on(&self, net: &str) -> bool {
+        self.nets.iter().all(|n| n.as_deref() == Some(net))
+    }
+}
+
+fn net_text(net: &Option<String>) -> &str {
+    net.as_deref().unwrap_or("an unlabelled net")
+}
+
+/// Finds every body and traces the layout with the poly cut at the bodies, so that each head is a
+/// conductor of its own
+pub fn trace(layout: Layout) -> Result<(Traced, Vec<Body>), String> {
+    let poly = layout.on(Mask::Poly).to_vec();
+    let marker = layout.on(Mask::PolyRes).to_vec();
+    let grid = Grid::new(poly.iter().chain(marker.iter()), 0);
+    let in_poly = grid.mark(poly.iter());
+    let in_marker = grid.mark(marker.iter());
+    let body_cells: Vec<bool> = (0..grid.len())
+        .map(|k| in_poly[k] && in_marker[k])
+        .collect();
+    let head_cells: Vec<bool> = (0..grid.len())
+        .map(|k| in_poly[k] && !in_marker[k])
+        .collect();
+    let (body_of, bodies) = grid.components(&body_cells);
+    let (head_of, _) = grid.components(&head_cells);
+
+    // every head cell becomes a poly shape of its own
+    let mut shape_of = vec![None; grid.len()];
+    let mut heads = Vec::new();
+    for (k, &head) in head_cells.iter().enumerate() {
+        if head {
+            shape_of[k] = Some(heads.len());
+            heads.push(grid.cell(k));
+        }
+    }
+    let rpm = layout.on(Mask::Rpm).to_vec();
+    let mut cut = layout;
+    cut.replace(Mask::Poly, heads);
+    let traced = trace::trace(cut)?;
+
+    let mut cells: Vec<Vec<usize>> = vec![Vec::new(); bodies];
+    for (k, body) in body_of.iter().enumerate() {
+        if let Some(body) = body {
+            cells[*body].push(k);
+        }
+    }
+    let mut found = Vec::new();
+    for list in &cells {
+        let rects: Vec<Rect> = list.iter().map(|&k| grid.cell(k)).collect();
+        let bound = Rect::bound(rects.iter()).expect("a body has cells");
+        let area: i64 = rects.iter().map(Rect::area).sum();
+        let place = format!(
+            "x {} to {}, y {} to {} um",
+            to_um(bound.left),
+            to_um(bound.right),
+            to_um(bound.bottom),
+            to_um(bound.top)
+        );
+        if area != bound.area() {
+            return Err(format!("resistor body at {place} is not a rectangle"));
+        }
+
+        // the heads beside the body, each by its nearest cell
+        let mut beside: Vec<(usize, Rect)> = Vec::new();
+        for &k in list {
+            for next in grid.neighbours(k, false) {
+                if let Some(head) = head_of[next] {
+                    let at = grid.cell(next);
+                    match beside.iter_mut().find(|(h, _)| *h == head) {
+                        Some((_, first)) => {
+                            if (at.bottom, at.left) < (first.bottom, first.left) {
+                                *first = at;
+                            }
+                        }
+                        None => beside.push((head, at)),
+                    }
+                }
+            }
+        }
+        if beside.len() != 2 {
+            return Err(format!(
+                "resistor body at {place} has {} contact heads, not 2",
+                beside.len()
+            ));
+        }
+        beside.sort_by_key(|(_, at)| (at.bottom, at.left));
+        let conductor = |at: &Rect| {
+            let cell = grid.span(at)[0];
+            let shape = shape_of[cell].expect("a head cell is a poly shape");
+            traced
+                .conductor(Mask::Poly, shape)
+                .expect("poly is a conductor")
+        };
+        let ends = [conductor(&beside[0].1), conductor(&beside[1].1)];
+        let upright = beside[0].1.top <= bound.bottom && beside[1].1.bottom >= bound.top;
+        found.push(Body {
+            rect: bound,
+            ends,
+            nets: ends.map(|c| traced.conductor_net(c).map(String::from)),
+            upright,
+            under_rpm: rpm.iter().any(|r| r.contains(&bound)),
+        });
+    }
+    found.sort_by_key(|b| (b.rect.bottom, b.rect.left));
+    Ok((traced, found))
+}
+
+/// The bodies of every string in the order of its chain, and the dummies
+#[derive(Debug, Clone, Default)]
+pub struct Strings {
+    /// none for a string whose chain was not found
+    pub members: Vec<Option<Vec<usize>>>,
+    pub dummies: Vec<usize>,
+    pub problems: Vec<String>,
+}
+
+/// How a walk along the units from one end of a string stopped
+enum Walk {
+    Reached(Vec<usize>),
+    Stopped(Vec<usize>, String),
+}
+
+/// Follows the units from `start` over `first` until a labelled net or a joint that is not a
+/// plain link between two units
+fn walk(bodies: &[Body], start: usize, first: usize, to: &str) -> Walk {
+    let mut chain = vec![first];
+    let mut node = start;
+    loop {
+        let body = &bodies[*chain.last().unwrap()];
+        if body.ends[0] == body.ends[1] {
+            let text = format!("meets the shorted unit at {}", body.place());
+            return Walk::Stopped(chain, text);
+        }
+        let side = if body.ends[0] == node { 1 } else { 0 };
+        node = body.ends[side];
+        match body.nets[side].as_deref() {
+            Some(net) if net == to => return Walk::Reached(chain),
+            Some(net) => {
+                let text = format!("reaches {net}");
+                return Walk::Stopped(chain, text);
+            }
+            None => {}
+        }
+        let next: Vec<usize> = (0..bodies.len())
+            .filter(|&k| !chain.contains(&k) && bodies[k].ends.contains(&node))
+            .collect();
+        match next.as_slice() {
+            [one] => chain.push(*one),
+            [] => {
+                let text = format!("ends open after the unit at {}", body.place());
+                return Walk::Stopped(chain, text);
+            }
+            several => {
+                let text = format!(
+                    "branches into {} units after the unit at {}",
+                    several.len(),
+                    body.place()
+                );
+                return Walk::Stopped(chain, text);
+            }
+        }
+    }
+}
+
+/// Units are given to the strings by the connections of the layout alone: a string is the chain of
+/// units that runs from its first end to its second through joints that join exactly two units
+pub fn assign(spec: &ResistorSpec, bodies: &[Body]) -> Strings {
+    let mut strings = Strings::default();
+    let mut owner: Vec<Option<usize>> = vec![None; bodies.len()];
+    for (number, string) in spec.strings.iter().enumerate() {
+        // walk from an end that is not the ring, whose dummies would start walks of their own
+        let [from, to] = if string.ends[0] == spec.ring {
+            [&string.ends[1], &string.ends[0]]
+        } else {
+            [&string.ends[0], &string.ends[1]]
+        };
+        let mut reached = Vec::new();
+        let mut stopped = Vec::new();
+        for (k, body) in bodies.iter().enumerate() {
+            for side in 0..2 {
+                if body.nets[side].as_deref() == Some(from.as_str()) && !body.on(from) {
+                    match walk(bodies, body.ends[side], k, to) {
+                        Walk::Reached(chain) => reached.push(chain),
+                        Walk::Stopped(chain, why) => stopped.push((chain.len(), why)),
+                    }
+                }
+            }
+        }
+        let name = &string.name;
+        match reached.as_slice() {
+            [chain] => {
+                for &k in chain {
+                    match owner[k] {
+                        Some(other) => strings.problems.push(format!(
+                            "unit at {} is in string {name} and in string {}",
+                            bodies[k].place(),
+                            spec.strings[other].name
+                        )),
+                        None => owner[k] = Some(number),
+                    }
+                }
+                if chain.len() != string.units {
+                    strings.problems.push(format!(
+                        "string {name} has {} units from {from} to {to}, and the description gives {}",
+                        chain.len(),
+                        string.units
+                    ));
+                }
+                strings.members.push(Some(chain.clone()));
+            }
+            [] => {
+                let mut detail: Vec<String> = stopped
+                    .iter()
+                    .map(|(units, why)| {
+                        let plural = if *units == 1 { "" } else { "s" };
+                        format!("the chain from {from} {why} ({units} unit{plural})")
+                    })
+                    .collect();
+                if detail.is_empty() {
+                    detail.push(format!("no unit ends on {from}"));
+                }
+                strings.problems.push(format!(
+                    "string {name}: no chain of units runs from {from} to {to}; {}",
+                    detail.join(", ")
+                ));
+                strings.members.push(None);
+            }
+            several => {
+                strings.problems.push(format!(
+                    "string {name}: {} chains of units run in parallel from {from} to {to}",
+                    several.len()
+                ));
+                strings.members.push(None);
+            }
+        }
+    }
+
+    for (k, body) in bodies.iter().enumerate() {
+        if owner[k].is_some() {
+            continue;
+        }
+        if body.on(&spec.ring) {
+            strings.dummies.push(k);
+        } else if strings.members.iter().all(Option::is_some) {
+            strings.problems.push(format!(
+                "unit at {} is in no string and no dummy: its ends are on {} and {}",
+                body.place(),
+                net_text(&body.nets[0]),
+                net_text(&body.nets[1])
+            ));
+        }
+    }
+    strings
+}
+
+#[derive(Debug, Clone)]
+pub struct Figure {
+    pub distance: Distance,
+    pub between: Option<(String, String)>,
+}
+
+/// The largest distance between the centroids of two strings' bodies, none when a string was not found
+pub fn centroid(spec: &ResistorSpec, bodies: &[Body], strings: &Strings) -> Option<Figure> {
+    let mut tallies = Vec::new();
+    for members in &strings.members {
+        let mut tally = Tally::default();
+        for &k in members.as_ref()? {
+            let (x, y) = bodies[k].doubled_centre();
+            tally.add(x, y);
+        }
+        tallies.push(tally);
+    }
+    Some(match widest(&tallies) {
+        Some((distance, a, b)) => Figure {
+            distance,
+            between: Some((spec.strings[a].name.clone(), spec.strings[b].name.clone())),
+        },
+        None => Figure {
+            distance: Distance::ZERO,
+            between: None,
+        },
+    })
+}
+
+/// Rows that hold a string unit, and the problems: the described number of units at each end of
+/// every such row must be dummies
+pub fn dummies(spec: &ResistorSpec, bodies: &[Body], strings: &Strings) -> (usize, Vec<String>) {
+    let owner = |k: usize| {
+        strings
+            .members
+            .iter()
+            .position(|m| m.as_ref().is_some_and(|m| m.contains(&k)))
+    };
+    let mut rows: BTreeMap<(i64, i64), Vec<usize>> = BTreeMap::new();
+    for (k, body) in bodies.iter().enumerate() {
+        rows.entry((body.rect.bottom, body.rect.top))
+            .or_default()
+            .push(k);
+    }
+    let count = spec.dummies as usize;
+    let mut checked = 0;
+    let mut problems = Vec::new();
+    for (number, ((bottom, top), units)) in rows.iter_mut().enumerate() {
+        if units.iter().all(|&k| bodies[k].on(&spec.ring)) {
+            continue;
+        }
+        checked += 1;
+        units.sort_by_key(|&k| bodies[k].rect.left);
+        let width = units.len();
+        for (position, &k) in units.iter().enumerate() {
+            let side = if position < count {
+                "left"
+            } else if position + count >= width {
+                "right"
+            } else {
+                continue;
+            };
+            let body = &bodies[k];
+            if body.on(&spec.ring) {
+                continue;
+            }
+            let what = match owner(k) {
+                Some(string) => format!("it is in string {}", spec.strings[string].name),
+                None => format!(
+                    "its ends are on {} and {}",
+                    net_text(&body.nets[0]),
+                    net_text(&body.nets[1])
+                ),
+            };
+            problems.push(format!(
+                "row {} (y {} to {} um) {side} end unit at x {} um is not a dummy on {}: {what}",
+                number + 1,
+                to_um(*bottom),
+                to_um(*top),
+                half_um(body.doubled_centre().0),
+                spec.ring
+            ));
+        }
+    }
+    if checked == 0 {
+        problems.push("no row holds a string unit".to_string());
+    }
+    (checked, problems)
+}
+
+/// Every body of the description's width and length under the resistor implant
+fn sizes(spec: &ResistorSpec, bodies: &[Body]) -> Vec<String> {
+    let (width, length) = (spec.unit.width(), spec.unit.length);
+    let mut problems = Vec::new();
+    for body in bodies {
+        if (body.width(), body.length()) != (width, length) {
+            problems.push(format!(
+                "unit at {} is {} x {} um, and the description gives {} x {} um",
+                body.place(),
+                to_um(body.width()),
+                to_um(body.length()),
+                to_um(width),
+                to_um(length)
+            ));
+        }
+        if !body.under_rpm {
+            problems.push(format!(
+                "unit at {} lies outside rpm, so it is no res_high_po",
+                body.place()
+            ));
+        }
+    }
+    problems
+}
+
+/// Judges one resistor array and returns its centroid figure when every string was found
+pub(super) fn cell(
+    spec: &ResistorSpec,
+    layout: Layout,
+    report: &mut Report,
+) -> Option<(String, Distance)> {
+    let name = spec.name.clone();
+    let (traced, bodies) = match trace(layout) {
+        Ok(found) => found,
+        Err(error) => {
+            report.problem(format!("trace {name}: {error}"));
+            return None;
+        }
+    };
+    if bodies.is_empty() {
+        report.problem(format!(
+            "units {name}: no resistor body, poly under the poly resistor marker (66/13), is in the layout"
+        ));
+        return None;
+    }
+
+    let strings = assign(spec, &bodies);
+    let mut problems = sizes(spec, &bodies);
+    problems.extend(strings.problems.iter().cloned());
+    if problems.is_empty() {
+        let chains: Vec<String> = spec
+            .strings
+            .iter()
+            .map(|s| format!("{} {}", s.name, s.units))
+            .collect();
+        report.note(format!(
+            "units {name}: {} bodies of {} x {} um, strings {}, {} dummies",
+            bodies.len(),
+            to_um(spec.unit.width()),
+            to_um(spec.unit.length),
+            chains.join(", "),
+            strings.dummies.len()
+        ));
+    }
+    for problem in problems {
+        report.problem(format!("units {name}: {problem}"));
+    }
+
+    let measured = match centroid(spec, &bodies, &strings) {
+        Some(figure) => {
+            let line = format!(
+                "centroid {name}: largest distance {} nm",
+                figure.distance.text()
+            );
+            match &figure.between {
+                Some((a, b)) if !figure.distance.is_zero() => {
+                    report.problem(format!("{line}, between {a} and {b}"));
+                }
+                _ => report.note(line),
+            }
+            Some((name.clone(), figure.distance))
+        }
+        None => {
+            report.problem(format!(
+                "centroid {name}: not measured, a string was not found"
+            ));
+            None
+        }
+    };
+
+    let (rows, problems) = dummies(spec, &bodies, &strings);
+    if problems.is_empty() {
+        let plural = if rows == 1 { "" } else { "s" };
+        report.note(format!(
+            "dummies {name}: {rows} row{plural}, every end a dummy"
+        ));
+    }
+    for problem in problems {
+        report.problem(format!("dummies {name}: {problem}"));
+    }
+
+    let targets: Vec<Rect> = bodies.iter().map(|b| b.rect).collect();
+    let problems = rings::substrate_ring(&traced, &spec.ring, &targets);
+    if problems.is_empty() {
+        report.note(format!("rings {name}: ring {} closed", spec.ring));
+    }
+    for problem in problems {
+        report.problem(format!("rings {name}: {problem}"));
+    }
+    measured
+}
