@@ -277,12 +277,6 @@ pub fn parse_resistor(text: &str) -> Result<ResistorSpec, DescribeError> {
                 string.ends[0]
             )));
         }
-        if string.ends.iter().all(|end| *end == file.ring) {
-            return Err(refuse(format!(
-                "string {name} has both ends on the ring {}, which makes its units dummies",
-                file.ring
-            )));
-        }
         for joint in (1..string.units).map(|j| string.node(j)) {
             let taken = ends.iter().any(|end| **end == joint)
                 || joint == file.ring

@@ -96,7 +96,7 @@ type Slots = Vec<Option<(usize, usize)>>;
 /// unit k - 1 was left, so every joint lies on one side of the array.
 fn head_nets(string: &ResistorString, k: usize) -> [String; 2] {
     let (entry, exit) = (string.node(k), string.node(k + 1));
-    if k % 2 == 0 {
+    if k.is_multiple_of(2) {
         [exit, entry]
     } else {
         [entry, exit]
@@ -178,6 +178,18 @@ fn pin_ends(cell: &mut Cell, routing: &Routing, ring: &Ring, ring_net: &str, end
             );
             cell.add_pin(net, Layer::Met2, pin);
         }
+    }
+}
+
+/// Refuses strings whose drawn centroids part, naming the two furthest apart
+fn coincide(spec: &ResistorSpec, tallies: &[Tally]) -> Result<(), ArrayError> {
+    match widest(tallies) {
+        Some((distance, a, b)) if !distance.is_zero() => Err(ArrayError::CentroidsApart {
+            pattern: spec.pattern.text(),
+            between: (spec.strings[a].name.clone(), spec.strings[b].name.clone()),
+            distance: distance.text(),
+        }),
+        _ => Ok(()),
     }
 }
 
@@ -279,15 +291,7 @@ pub fn array_placed(spec: &ResistorSpec) -> Result<(Cell, Placed), ArrayError> {
             }
         }
     }
-    if let Some((distance, a, b)) = widest(&tallies)
-        && !distance.is_zero()
-    {
-        return Err(ArrayError::CentroidsApart {
-            pattern: spec.pattern.text(),
-            between: (spec.strings[a].name.clone(), spec.strings[b].name.clone()),
-            distance: distance.text(),
-        });
-    }
+    coincide(spec, &tallies)?;
 
     // tracks, markers, and the ring clear of the poly by the resistor's spacing to diffusion
     let routing = tiler::route(&mut cell, &routed, &spec.ring);
@@ -475,6 +479,22 @@ mod tests {
     fn pattern_refused_by_the_centroid_rule() {
         let error = array(&spec("AABB", 2)).unwrap_err();
         assert!(error.to_string().contains("centroid rule"), "{error}");
+    }
+
+    #[test]
+    fn parted_drawn_centroids_are_refused() {
+        let described = spec("ABBA", 2);
+        let at = |x: i64| Tally {
+            count: 2,
+            x: 4 * x,
+            y: 0,
+        };
+        assert_eq!(coincide(&described, &[at(1000), at(1000)]), Ok(()));
+        let error = coincide(&described, &[at(1000), at(1005)]).unwrap_err();
+        assert_eq!(
+            error.to_string(),
+            "pattern \"ABBA\": the drawn body centroids of RA and RB are 5 nm apart"
+        );
     }
 
     #[test]

@@ -75,6 +75,12 @@ pub fn trace(layout: Layout) -> Result<(Traced, Vec<Body>), String> {
         .map(|k| in_poly[k] && !in_marker[k])
         .collect();
     let (body_of, bodies) = grid.components(&body_cells);
+    if bodies == 0 {
+        return Err(
+            "no resistor body, poly under the poly resistor marker (66/13), is in the layout"
+                .to_string(),
+        );
+    }
     let (head_of, _) = grid.components(&head_cells);
 
     // every head cell becomes a poly shape of its own
@@ -435,12 +441,6 @@ pub(super) fn cell(
             return None;
         }
     };
-    if bodies.is_empty() {
-        report.problem(format!(
-            "units {name}: no resistor body, poly under the poly resistor marker (66/13), is in the layout"
-        ));
-        return None;
-    }
 
     let strings = assign(spec, &bodies);
     let mut problems = sizes(spec, &bodies);
@@ -506,4 +506,372 @@ pub(super) fn cell(
         report.problem(format!("rings {name}: {problem}"));
     }
     measured
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::checks::gds;
+    use crate::describe::parse_resistor;
+    use crate::pattern::Pattern;
+    use crate::resistor::PolyResistor;
+    use crate::resistor_array::{self, ResistorString};
+
+    // conductors of the made-up arrays
+    const OUTP: usize = 1;
+    const VCM: usize = 2;
+    const OUTN: usize = 3;
+    const VSS: usize = 4;
+
+    fn net(conductor: usize) -> Option<String> {
+        match conductor {
+            OUTP => Some("OUTP".into()),
+            VCM => Some("VCM".into()),
+            OUTN => Some("OUTN".into()),
+            VSS => Some("VSS".into()),
+            _ => None,
+        }
+    }
+
+    /// A 100 nm wide body at `x` in the row at `y`, its ends on two conductors
+    fn body(x: i64, y: i64, ends: [usize; 2]) -> Body {
+        Body {
+            rect: Rect::new(x, y, x + 100, y + 1000),
+            ends,
+            nets: ends.map(net),
+            upright: true,
+            under_rpm: true,
+        }
+    }
+
+    fn string(letter: char, units: usize, ends: [&str; 2]) -> ResistorString {
+        ResistorString {
+            letter,
+            name: format!("R{letter}"),
+            units,
+            ends: ends.map(String::from),
+        }
+    }
+
+    fn spec(strings: Vec<ResistorString>, dummies: u32) -> ResistorSpec {
+        ResistorSpec {
+            name: "t".into(),
+            unit: PolyResistor::new("sky130", "res_high_po", 350, 1000).unwrap(),
+            pattern: Pattern::parse("ABBA").unwrap(),
+            strings,
+            dummies,
+            ring: "VSS".into(),
+            ports: None,
+        }
+    }
+
+    fn loads() -> ResistorSpec {
+        spec(
+            vec![
+                string('A', 2, ["OUTP", "VCM"]),
+                string('B', 2, ["OUTN", "VCM"]),
+            ],
+            1,
+        )
+    }
+
+    /// Dummy, A, B, B, A, dummy on a 200 nm pitch, joints 10 (A) and 20 (B) at the bottom
+    fn row(y: i64) -> Vec<Body> {
+        let ends = [
+            [VSS, VSS],
+            [10, OUTP],
+            [20, OUTN],
+            [20, VCM],
+            [10, VCM],
+            [VSS, VSS],
+        ];
+        ends.iter()
+            .enumerate()
+            .map(|(k, &e)| body(200 * k as i64, y, e))
+            .collect()
+    }
+
+    #[test]
+    fn chains_between_the_ends_are_the_strings() {
+        let strings = assign(&loads(), &row(0));
+        assert!(strings.problems.is_empty(), "{:?}", strings.problems);
+        assert_eq!(strings.members, [Some(vec![1, 4]), Some(vec![2, 3])]);
+        assert_eq!(strings.dummies, [0, 5]);
+    }
+
+    #[test]
+    fn string_walked_from_its_second_end_when_the_first_is_the_ring() {
+        let mut bodies = row(0);
+        bodies[4].ends = [10, VSS];
+        bodies[4].nets = [None, net(VSS)];
+        let described = spec(
+            vec![
+                string('A', 2, ["VSS", "OUTP"]),
+                string('B', 2, ["OUTN", "VCM"]),
+            ],
+            1,
+        );
+        let strings = assign(&described, &bodies);
+        assert!(strings.problems.is_empty(), "{:?}", strings.problems);
+        assert_eq!(strings.members[0], Some(vec![1, 4]));
+    }
+
+    #[test]
+    fn unit_missing_leaves_its_string_open() {
+        let mut bodies = row(0);
+        bodies.remove(4);
+        let strings = assign(&loads(), &bodies);
+        assert_eq!(strings.members[0], None);
+        assert_eq!(
+            strings.problems,
+            [
+                "string RA: no chain of units runs from OUTP to VCM; the chain from OUTP ends open after the unit at x 0.25, y 0.5 um (1 unit)"
+            ]
+        );
+        assert!(centroid(&loads(), &bodies, &strings).is_none());
+    }
+
+    #[test]
+    fn shorted_unit_stops_the_chain() {
+        let mut bodies = row(0);
+        bodies[1].ends = [OUTP, OUTP];
+        bodies[1].nets = [net(OUTP), net(OUTP)];
+        let strings = assign(&loads(), &bodies);
+        assert_eq!(strings.members[0], None);
+        assert!(
+            strings.problems[0].starts_with(
+                "string RA: no chain of units runs from OUTP to VCM; no unit ends on OUTP"
+            ),
+            "{:?}",
+            strings.problems
+        );
+        let mut bodies = row(0);
+        bodies[4].ends = [10, 10];
+        bodies[4].nets = [None, None];
+        let strings = assign(&loads(), &bodies);
+        assert!(
+            strings.problems[0].contains("meets the shorted unit at x 0.85, y 0.5 um"),
+            "{:?}",
+            strings.problems
+        );
+    }
+
+    #[test]
+    fn chains_in_parallel_are_refused() {
+        let mut bodies = row(0);
+        bodies.push(body(1200, 0, [10, OUTP]));
+        let strings = assign(&loads(), &bodies);
+        assert_eq!(strings.members[0], None);
+        assert_eq!(
+            strings.problems[0],
+            "string RA: no chain of units runs from OUTP to VCM; the chain from OUTP branches into 2 units after the unit at x 0.25, y 0.5 um (1 unit), the chain from OUTP branches into 2 units after the unit at x 1.25, y 0.5 um (1 unit)"
+        );
+        let mut bodies = row(0);
+        bodies.push(body(1200, 0, [OUTP, VCM]));
+        let strings = assign(&loads(), &bodies);
+        assert_eq!(
+            strings.problems,
+            ["string RA: 2 chains of units run in parallel from OUTP to VCM"]
+        );
+    }
+
+    #[test]
+    fn unit_count_and_stray_units_are_problems() {
+        let described = spec(
+            vec![
+                string('A', 3, ["OUTP", "VCM"]),
+                string('B', 2, ["OUTN", "VCM"]),
+            ],
+            1,
+        );
+        let mut bodies = row(0);
+        bodies.push(body(1200, 0, [VSS, OUTN]));
+        let strings = assign(&described, &bodies);
+        assert_eq!(
+            strings.problems,
+            [
+                "string RA has 2 units from OUTP to VCM, and the description gives 3",
+                "unit at x 1.25, y 0.5 um is in no string and no dummy: its ends are on VSS and OUTN"
+            ]
+        );
+    }
+
+    /// Two units a string, with the centres of A, B and C 500, 505 and 490 nm from the left
+    fn three_strings(order: [usize; 3]) -> Option<Figure> {
+        let all = [
+            string('A', 2, ["P", "Q"]),
+            string('B', 2, ["P", "Q"]),
+            string('C', 2, ["P", "Q"]),
+        ];
+        let lefts = [[0, 900], [5, 905], [-10, 890]];
+        let mut bodies = Vec::new();
+        let mut members = Vec::new();
+        for &k in &order {
+            let first = bodies.len();
+            for left in lefts[k] {
+                bodies.push(body(left, 0, [0, 0]));
+            }
+            members.push(Some(vec![first, first + 1]));
+        }
+        let described = spec(order.iter().map(|&k| all[k].clone()).collect(), 1);
+        let strings = Strings {
+            members,
+            ..Default::default()
+        };
+        centroid(&described, &bodies, &strings)
+    }
+
+    #[test]
+    fn widest_pair_of_strings_in_every_order() {
+        for order in [[0, 1, 2], [2, 1, 0], [1, 0, 2], [2, 0, 1]] {
+            let figure = three_strings(order).unwrap();
+            assert_eq!(figure.distance.text(), "15", "{order:?}");
+            let (a, b) = figure.between.unwrap();
+            let mut pair = [a, b];
+            pair.sort();
+            assert_eq!(pair, ["RB", "RC"], "{order:?}");
+        }
+    }
+
+    #[test]
+    fn one_grid_step_off_is_measured() {
+        let mut bodies = row(0);
+        bodies[2].rect = bodies[2].rect.translate(5, 0);
+        let strings = assign(&loads(), &bodies);
+        let figure = centroid(&loads(), &bodies, &strings).unwrap();
+        assert_eq!(figure.distance.text(), "2.5");
+        let figure = centroid(&loads(), &row(0), &assign(&loads(), &row(0))).unwrap();
+        assert!(figure.distance.is_zero());
+    }
+
+    #[test]
+    fn every_row_end_a_dummy() {
+        let mut bodies = row(0);
+        bodies.extend(row(2000));
+        // a row of dummies alone holds no string unit
+        bodies.extend((0..3).map(|k| body(200 * k, 4000, [VSS, VSS])));
+        let described = spec(
+            vec![
+                string('A', 4, ["OUTP", "VCM"]),
+                string('B', 4, ["OUTN", "VCM"]),
+            ],
+            1,
+        );
+        let (rows, problems) = dummies(&described, &bodies, &Strings::default());
+        assert_eq!((rows, problems), (2, Vec::new()));
+    }
+
+    #[test]
+    fn missing_dummy_at_either_end_fails() {
+        let bodies: Vec<Body> = row(0).into_iter().skip(1).collect();
+        let strings = assign(&loads(), &bodies);
+        let (_, problems) = dummies(&loads(), &bodies, &strings);
+        assert_eq!(
+            problems,
+            [
+                "row 1 (y 0 to 1 um) left end unit at x 0.25 um is not a dummy on VSS: it is in string RA"
+            ]
+        );
+        let mut bodies = row(0);
+        bodies[5].ends = [VSS, VCM];
+        bodies[5].nets = [net(VSS), net(VCM)];
+        let (_, problems) = dummies(&loads(), &bodies, &Strings::default());
+        assert_eq!(
+            problems,
+            [
+                "row 1 (y 0 to 1 um) right end unit at x 1.05 um is not a dummy on VSS: its ends are on VSS and VCM"
+            ]
+        );
+    }
+
+    #[test]
+    fn described_dummy_count_holds_at_both_ends() {
+        let mut described = loads();
+        described.dummies = 2;
+        let (_, problems) = dummies(&described, &row(0), &Strings::default());
+        assert_eq!(problems.len(), 2, "{problems:?}");
+        assert!(problems[0].contains("left end unit at x 0.25 um"));
+        assert!(problems[1].contains("right end unit at x 0.85 um"));
+    }
+
+    #[test]
+    fn row_of_dummies_alone_is_no_array() {
+        let bodies: Vec<Body> = (0..3).map(|k| body(200 * k, 0, [VSS, VSS])).collect();
+        let (rows, problems) = dummies(&loads(), &bodies, &Strings::default());
+        assert_eq!(rows, 0);
+        assert_eq!(problems, ["no row holds a string unit"]);
+    }
+
+    fn load_strings() -> (ResistorSpec, Layout) {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/primitives/load_strings.toml");
+        let described = parse_resistor(&std::fs::read_to_string(path).unwrap()).unwrap();
+        let cell = resistor_array::array(&described).unwrap();
+        let layout = gds::from_library(&crate::views::gds::library(&cell)).unwrap();
+        (described, layout)
+    }
+
+    #[test]
+    fn drawn_array_traces_to_its_strings() {
+        let (described, layout) = load_strings();
+        let (_, bodies) = trace(layout).unwrap();
+        assert_eq!(bodies.len(), 10);
+        assert!(bodies.iter().all(|b| b.upright && b.under_rpm));
+        assert!(sizes(&described, &bodies).is_empty());
+        let strings = assign(&described, &bodies);
+        assert!(strings.problems.is_empty(), "{:?}", strings.problems);
+        assert_eq!(strings.dummies, [0, 9]);
+        // ABBAABBA between the dummies
+        assert_eq!(strings.members[0], Some(vec![1, 4, 5, 8]));
+        assert_eq!(strings.members[1], Some(vec![2, 3, 6, 7]));
+        assert_eq!(bodies[1].nets[1].as_deref(), Some("OUTP"));
+    }
+
+    #[test]
+    fn body_with_one_head_fails() {
+        let (_, mut layout) = load_strings();
+        let mut poly = layout.on(Mask::Poly).to_vec();
+        poly.sort_by_key(|r| r.left);
+        let first = poly[0];
+        let body = layout.on(Mask::PolyRes)[0];
+        assert_eq!(body.left, first.left);
+        poly[0] = Rect::new(first.left, body.bottom, first.right, first.top);
+        layout.replace(Mask::Poly, poly);
+        let Err(error) = trace(layout) else {
+            panic!("a body with one head was traced")
+        };
+        assert!(error.ends_with("has 1 contact heads, not 2"), "{error}");
+    }
+
+    #[test]
+    fn body_that_is_no_rectangle_fails() {
+        let (_, mut layout) = load_strings();
+        let marker = layout.on(Mask::PolyRes)[0];
+        layout.add(
+            Mask::PolyRes,
+            Rect::new(marker.left, marker.top, marker.left + 200, marker.top + 200),
+        );
+        let Err(error) = trace(layout) else {
+            panic!("a bent body was traced")
+        };
+        assert!(error.ends_with("is not a rectangle"), "{error}");
+    }
+
+    #[test]
+    fn body_of_another_size_or_outside_rpm_fails() {
+        let (mut described, layout) = load_strings();
+        let (_, mut bodies) = trace(layout).unwrap();
+        described.unit.length += 5;
+        bodies[3].under_rpm = false;
+        let problems = sizes(&described, &bodies);
+        assert_eq!(problems.len(), 11);
+        assert!(
+            problems[0].ends_with("is 1.41 x 5.4 um, and the description gives 1.41 x 5.405 um")
+        );
+        assert!(
+            problems
+                .iter()
+                .any(|p| p.ends_with("lies outside rpm, so it is no res_high_po"))
+        );
+    }
 }

@@ -1,0 +1,23 @@
+# expect: centroid rule broken for A
+name = "load_strings"
+kit = "sky130"
+primitive = "resistor"
+device = "res_high_po"
+w = 1.41
+l = 5.4
+pattern = "AABBAABB"
+dummies = 1
+ring = "VSS"
+ports = ["OUTP", "OUTN", "VCM", "VSS"]
+
+[[string]]
+letter = "A"
+name = "RLP"
+units = 4
+ends = ["OUTP", "VCM"]
+
+[[string]]
+letter = "B"
+name = "RLN"
+units = 4
+ends = ["OUTN", "VCM"]

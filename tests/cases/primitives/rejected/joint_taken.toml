@@ -1,0 +1,23 @@
+# expect: joint RLN_1 of string RLN is also the name of another net
+name = "load_strings"
+kit = "sky130"
+primitive = "resistor"
+device = "res_high_po"
+w = 1.41
+l = 5.4
+pattern = "ABBAABBA"
+dummies = 1
+ring = "VSS"
+ports = ["OUTP", "OUTN", "VCM", "VSS"]
+
+[[string]]
+letter = "A"
+name = "RLP"
+units = 4
+ends = ["OUTP", "RLN_1"]
+
+[[string]]
+letter = "B"
+name = "RLN"
+units = 4
+ends = ["OUTN", "VCM"]

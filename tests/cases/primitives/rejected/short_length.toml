@@ -1,0 +1,23 @@
+# expect: length rule: L = 400 nm is below the kit's 500 nm
+name = "load_strings"
+kit = "sky130"
+primitive = "resistor"
+device = "res_high_po"
+w = 1.41
+l = 0.4
+pattern = "ABBAABBA"
+dummies = 1
+ring = "VSS"
+ports = ["OUTP", "OUTN", "VCM", "VSS"]
+
+[[string]]
+letter = "A"
+name = "RLP"
+units = 4
+ends = ["OUTP", "VCM"]
+
+[[string]]
+letter = "B"
+name = "RLN"
+units = 4
+ends = ["OUTN", "VCM"]
