@@ -196,6 +196,9 @@ fn coincide(spec: &ResistorSpec, tallies: &[Tally]) -> Result<(), ArrayError> {
 /// What was placed, for the build log
 #[derive(Debug, Clone)]
 pub struct Placed {
+    pub unit: PolyResistor,
+    /// name and unit count of every string
+    pub strings: Vec<(String, usize)>,
     pub rows: usize,
     pub pitch: i64,
     pub width: i64,
@@ -378,6 +381,12 @@ pub fn array_placed(spec: &ResistorSpec) -> Result<(Cell, Placed), ArrayError> {
     Ok((
         cell,
         Placed {
+            unit,
+            strings: spec
+                .strings
+                .iter()
+                .map(|s| (s.name.clone(), s.units))
+                .collect(),
             rows: rows.len(),
             pitch,
             width: bbox.width(),
@@ -387,10 +396,22 @@ pub fn array_placed(spec: &ResistorSpec) -> Result<(Cell, Placed), ArrayError> {
 }
 
 impl Placed {
-    /// One line for the build log, e.g. "1 row on a 1.91 um pitch, cell 26.5 x 17.4 um"
+    /// One line for the build log, e.g. "res_high_po_1p41 units of l = 5.4 um, RLP 4 and RLN 4 in
+    /// 1 row on a 1.91 um pitch, cell 20.43 x 15.47 um"
     pub fn text(&self) -> String {
+        let strings: Vec<String> = self
+            .strings
+            .iter()
+            .map(|(name, units)| format!("{name} {units}"))
+            .collect();
+        let strings = match strings.as_slice() {
+            [rest @ .., last] if !rest.is_empty() => format!("{} and {last}", rest.join(", ")),
+            _ => strings.join(""),
+        };
         format!(
-            "{} row{} on a {} um pitch, cell {} x {} um",
+            "{} units of l = {} um, {strings} in {} row{} on a {} um pitch, cell {} x {} um",
+            self.unit.kind.name(),
+            to_um(self.unit.length),
             self.rows,
             if self.rows == 1 { "" } else { "s" },
             to_um(self.pitch),

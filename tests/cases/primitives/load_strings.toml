@@ -1,4 +1,5 @@
-# The two output loads R_L of the multiplier, each 4 x 1497 Ohm = 5.99 kOhm at tt, interleaved ABBAABBA
+# The two loads R_L of the multiplier, interleaved. A unit is 254.77 + 230.05 * 5.4 = 1497 Ohm at tt (rcon
+# and rsheet of the kit's res_high_po_1p41 model), so a string of four is 5.99 kOhm.
 name = "load_strings"
 kit = "sky130"
 primitive = "resistor"
