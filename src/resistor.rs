@@ -1,4 +1,4 @@
-// res_high_po units: a p+ poly body under the resistor markers with a slotted contact head at each end
+// res_high_po units: a p+ poly body under the resistor markers, a slotted contact head at each end
 
 use std::fmt;
 

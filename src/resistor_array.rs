@@ -21,7 +21,7 @@ pub struct ResistorString {
 }
 
 impl ResistorString {
-    /// Net before unit `k` of the string: the first end, a joint, or after the last unit the second end
+    /// Net before unit `k`: the first end, a joint, or after the last unit the second end
     pub fn node(&self, k: usize) -> String {
         if k == 0 {
             self.ends[0].clone()
@@ -140,9 +140,9 @@ fn track_nets(spec: &ResistorSpec, columns: &Slots) -> [Vec<String>; 2] {
     ]
 }
 
-/// Every track in metal 2 from its first drop to its last. The tracks of the strings' ends run on to
-/// the cell's left edge, where the first of each net is pinned, or on the ring's net meet the ring's
-/// left side with a via; the joints stay inside the array.
+/// Every track in metal 2 from its first drop to its last. The tracks of the strings' ends run on
+/// to the cell's left edge, where the first of each net is pinned, or on the ring's net meet the
+/// ring's left side with a via; the joints stay inside the array.
 fn pin_ends(cell: &mut Cell, routing: &Routing, ring: &Ring, ring_net: &str, ends: &[&String]) {
     let via = tech::VIA1_SIZE.value;
     let edge = cell.bbox().expect("cell drawn").left;
@@ -233,7 +233,7 @@ pub fn array_placed(spec: &ResistorSpec) -> Result<(Cell, Placed), ArrayError> {
             })
             .collect();
 
-        // the bottom heads drop to the tracks below as a row's regions do, the top heads rise as its gates
+        // the bottom heads drop to the tracks below as regions do, the top heads rise as gates
         let strip = |x: i64, pad: &Rect| {
             Rect::new(
                 x - device::STRIP / 2,

@@ -1,4 +1,4 @@
-// Resistor arrays: built views, refused descriptions, and inset-bridge check on copies with planted faults
+// Resistor arrays: built views, refused descriptions, and the checks on copies with planted faults
 
 mod common;
 #[allow(dead_code)]

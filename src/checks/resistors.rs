@@ -1,4 +1,4 @@
-// Resistor arrays read from the layout: bodies, the strings their connections form, centroids and end dummies
+// Resistor arrays in the layout: bodies, the strings their connections form, centroids, end dummies
 
 use std::collections::BTreeMap;
 
@@ -300,7 +300,7 @@ pub fn assign(spec: &ResistorSpec, bodies: &[Body]) -> Strings {
         }
         if body.on(&spec.ring) {
             strings.dummies.push(k);
-        } else if strings.members.iter().all(Option::is_some) {
+        } else {
             strings.problems.push(format!(
                 "unit at {} is in no string and no dummy: its ends are on {} and {}",
                 body.place(),
@@ -318,7 +318,7 @@ pub struct Figure {
     pub between: Option<(String, String)>,
 }
 
-/// The largest distance between the centroids of two strings' bodies, none when a string was not found
+/// The largest distance between two strings' centroids, none when a string was not found
 pub fn centroid(spec: &ResistorSpec, bodies: &[Body], strings: &Strings) -> Option<Figure> {
     let mut tallies = Vec::new();
     for members in &strings.members {
@@ -625,7 +625,8 @@ mod tests {
         assert_eq!(
             strings.problems,
             [
-                "string RA: no chain of units runs from OUTP to VCM; the chain from OUTP ends open after the unit at x 0.25, y 0.5 um (1 unit)"
+                "string RA: no chain of units runs from OUTP to VCM; the chain from OUTP ends open after the unit at x 0.25, y 0.5 um (1 unit)",
+                "unit at x 0.25, y 0.5 um is in no string and no dummy: its ends are on an unlabelled net and OUTP"
             ]
         );
         assert!(centroid(&loads(), &bodies, &strings).is_none());
@@ -670,9 +671,10 @@ mod tests {
         bodies.push(body(1200, 0, [OUTP, VCM]));
         let strings = assign(&loads(), &bodies);
         assert_eq!(
-            strings.problems,
-            ["string RA: 2 chains of units run in parallel from OUTP to VCM"]
+            strings.problems[0],
+            "string RA: 2 chains of units run in parallel from OUTP to VCM"
         );
+        assert_eq!(strings.problems.len(), 4, "{:?}", strings.problems);
     }
 
     #[test]
@@ -825,6 +827,22 @@ mod tests {
         assert_eq!(strings.members[0], Some(vec![1, 4, 5, 8]));
         assert_eq!(strings.members[1], Some(vec![2, 3, 6, 7]));
         assert_eq!(bodies[1].nets[1].as_deref(), Some("OUTP"));
+    }
+
+    #[test]
+    fn string_to_the_ring_is_drawn_and_traced() {
+        let (mut described, _) = load_strings();
+        described.strings[1].ends = ["VSS".into(), "OUTN".into()];
+        described.ports = None;
+        let cell = resistor_array::array(&described).unwrap();
+        assert_eq!(cell.ports, ["OUTP", "VCM", "VSS", "OUTN"]);
+        let layout = gds::from_library(&crate::views::gds::library(&cell)).unwrap();
+        let (_, bodies) = trace(layout).unwrap();
+        let strings = assign(&described, &bodies);
+        assert!(strings.problems.is_empty(), "{:?}", strings.problems);
+        // walked from OUTN, the end off the ring
+        assert_eq!(strings.members[1], Some(vec![7, 6, 3, 2]));
+        assert_eq!(strings.dummies, [0, 9]);
     }
 
     #[test]
