@@ -16,6 +16,8 @@ pub mod mirror;
 pub mod pattern;
 pub mod primitive;
 pub mod ratio;
+pub mod resistor;
+pub mod resistor_array;
 pub mod sizing;
 pub mod tech;
 pub mod tiler;

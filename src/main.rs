@@ -4,7 +4,8 @@ use std::process::ExitCode;
 use inset_bridge::block::{self, BlockError};
 use inset_bridge::loopbreak::{self, Probe};
 use inset_bridge::{
-    checks, complementary, dcfit, describe, loopgain, mc, mirror, primitive, ratio, sizing, views,
+    checks, complementary, dcfit, describe, loopgain, mc, mirror, primitive, ratio, resistor_array,
+    sizing, views,
 };
 
 fn usage() -> ExitCode {
@@ -38,6 +39,9 @@ fn build(description: &Path, folder: &Path) -> Result<String, String> {
             .map_err(|e| at(&e))?,
         describe::Described::Mirror(spec) => mirror::mirror_placed(spec)
             .map(|(cell, placed)| (cell, mirror::placed_text(&placed)))
+            .map_err(|e| at(&e))?,
+        describe::Described::Resistor(spec) => resistor_array::array_placed(spec)
+            .map(|(cell, placed)| (cell, placed.text()))
             .map_err(|e| at(&e))?,
     };
     let spice = views::spice::subcircuit(&cell);

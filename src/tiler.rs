@@ -224,7 +224,8 @@ fn track_reach(run: &[RowPlan]) -> (i64, i64) {
 #[derive(Debug, Clone)]
 pub struct Routing {
     pub tracks: Vec<(String, i64)>,
-    drops: Vec<(String, i64, i64)>,
+    /// net, x and y of every via from metal 1 to a track
+    pub drops: Vec<(String, i64, i64)>,
 }
 
 /// Metal 1 from every region and gate to its track, and a metal 1 spine left of the rows for every

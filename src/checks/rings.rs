@@ -355,6 +355,16 @@ fn judged_gates(groups: &[PairSpec], traced: &Traced) -> Vec<Vec<Rect>> {
         .collect()
 }
 
+/// Problems of the p-tap ring on `net` that must enclose `targets`; none when it is closed
+pub fn substrate_ring(traced: &Traced, net: &str, targets: &[Rect]) -> Vec<String> {
+    let wanted = Wanted {
+        net: net.to_string(),
+        tap: Tap::P,
+        around: None,
+    };
+    ring(traced, &wanted, net, targets)
+}
+
 /// Rings found closed and the problems
 pub fn check(groups: &[PairSpec], traced: &Traced) -> (Vec<String>, Vec<String>) {
     let judged = judged_gates(groups, traced);
