@@ -271,7 +271,7 @@ mod tests {
             Err(ResistorError::UnknownDevice(_))
         ));
         assert!(matches!(
-            PolyResistor::new("gf180", "res_high_po", 1410, 4000),
+            PolyResistor::new("nokit", "res_high_po", 1410, 4000),
             Err(ResistorError::UnknownKit(_))
         ));
     }

@@ -174,8 +174,12 @@ fn every_accepted_cell_passes_every_check() {
 }
 
 #[test]
-fn every_primitive_cell_passes_every_check() {
-    let cases = cases(PRIMITIVES);
+/// The resistor arrays have tests of their own in tests/resistors.rs
+fn every_transistor_primitive_passes_every_check() {
+    let cases: Vec<_> = cases(PRIMITIVES)
+        .into_iter()
+        .filter(|case| !matches!(describe::read(case), Ok(describe::Described::Resistor(_))))
+        .collect();
     let mut pairs = Vec::new();
     let mut expected = Vec::new();
     for case in &cases {

@@ -1,6 +1,6 @@
-# expect: kit "gf180mcu" is not known
+# expect: kit "nokit" is not known
 name = "load_strings"
-kit = "gf180mcu"
+kit = "nokit"
 primitive = "resistor"
 device = "res_high_po"
 w = 1.41

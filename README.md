@@ -2,14 +2,14 @@
 
 inset-bridge is a Rust library that draws SKY130 analog layout primitives and writes every view of a cell from one cell database: GDS, LEF and a SPICE subcircuit from our own netlister. Its first block is a four-quadrant multiplier in the modified bridged-triode scheme of "±0.5V ~ ±1.5V VHF CMOS LV/LP Four-Quadrant Analog Multiplier in Modified Bridged-Triode Scheme" (Li and Cha), on a single 1.8 V supply, meant to sit beside an oscillator as a modulator or mixer cell.
 
-The first cells are matched device pairs in one row and common-centroid arrays of several rows, each with end dummies and a guard ring. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges with its dc, ac, loop and mismatch benches at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
+The cells are matched device pairs in one row, common-centroid arrays of several rows, ratioed mirror arrays with an optional cascode row, complementary nfet and pfet pairs, and interleaved strings of poly resistors, each with end dummies and a guard ring. The central one is `triode_nlvt`, the triode pair M5 and M6 of the multiplier: two nfet_01v8_lvt devices of two 2/1 units each, placed ABBA with end dummies, sharing the drain X, inside a closed p-tap ring tied to the body net BODY. The multiplier exists as a schematic netlist (`blocks/mbts_multiplier.toml`), which `signoff` judges with its dc, ac, loop and mismatch benches at all nine corners; its layout is not drawn yet, so its rows stay open in `signoff/pending`.
 
 ## Building and testing
 
 | command | what it does |
 |---|---|
-| `make` | builds every pattern cell under `tests/cases/patterns/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
-| `make check` | runs our layout checks (centroid, end dummies, guard rings) on every pattern cell that `make` built |
+| `make` | builds every test cell under `tests/cases/patterns/` and `tests/cases/primitives/` into `build/primitives/` (GDS, LEF and SPICE), then netlists every `blocks/NAME.toml` into `build/NAME/NAME.spice` |
+| `make check` | runs our layout checks (centroid, end dummies, guard rings) on every test cell that `make` built |
 | `make planted` | builds pattern cells from copies of the library with planted bugs: a wiring bug that the centroid check must fail, and a placement bug that the build must refuse |
 | `make test` | `make check`, `make planted`, `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
 | `make characterise` | reruns the device characterisation and rewrites `sizing/mos.table` (about a minute, not part of `make test`) |
@@ -121,6 +121,45 @@ With `deep_nwell`, the p-tap ring stands in an isolated p-well: deep n-well (64/
 Two printed rows characterise the cells after extraction at the three corners of their specification: `triode_k`, the differential current of the triode pair over Vds times the gate split (benches/primitives/triode_pair.sp), and `mirror_copy_error`, the copy error of the pfet mirror at 20 uA (benches/primitives/mirror.sp). At tt the triode row reads 1020.6 uA/V2 on the extracted cell (`signoff run signoff/primitives.toml`). As a second simulation, the planning triode study gives K = 173.3 uA/V2 for one 2/1 device behind gx x gy = 0.35 at tt (`studies/README.md`), which is a beta of 173.3 / 0.35 x 2 = 990 uA/V2 for two units, 3 % below the row at a somewhat different bias. The mirror row reads 5.8 % at tt, 1.3 % at ss_cold and 14.1 % at ff_hot, where the output sits 0.9 V below VDD against a diode drop of about half that.
 
 The locked specification of the primitives has no binding row, and signoff's spec check refuses a configuration without one, so that check stays open in `signoff/pending` with a 'tool:' reason.
+
+## Mirror arrays, complementary pairs and resistor arrays
+
+Three more primitives are built on the same rows, tracks and rings. Their test cells are `tests/cases/primitives/*.toml`, sized for the folded follower and the loads of the multiplier, and `tests/cases/primitives/rejected/` holds one refused description for each rule, with the expected error on its first line. A refused description writes nothing.
+
+| cell | primitive | devices | pattern | size |
+|---|---|---|---|---|
+| mirror_mp | mirror | MP and MPC, pfet_01v8 60/0.35 each in 4 units of two 7.5 um fingers, with pfet_01v8_lvt cascodes KP and KPC of 40/0.35 | ABBAABBA, both rows | 16.84 x 19.72 um |
+| mirror_mn | mirror | MN and MNC, nfet_01v8_lvt 20/0.35 each in 4 units of two 2.5 um fingers, with nfet_01v8_lvt cascodes KN and KNC of 40/0.35 | ABBAABBA, both rows | 16.73 x 14.61 um |
+| mirror_112 | mirror | MREF (a diode on REF), MOUT1 and MOUT2, nfet_01v8_lvt, 1:1:2 in units of two 1 um fingers at L = 0.5 um | CABC/CBAC | 11.35 x 9.59 um |
+| csf_follower | complementary | nfet_01v8_lvt and pfet_01v8_lvt, 12/0.35 each in four 3 um fingers, sources joined on S | one row each | 7.425 x 13.055 um |
+| csf_classab | complementary | the floating class-AB pair, pfet_01v8_lvt (GP to E, body GP) and nfet_01v8_lvt (E to GP, body E over deep n-well), 12/0.35 each | one row each | 9.705 x 20.02 um |
+| load_strings | resistor | the two loads RLP (OUTP to VCM) and RLN (OUTN to VCM), each four res_high_po_1p41 units of l = 5.4 um | ABBAABBA | 20.43 x 15.47 um |
+
+The sizes are those of the LEF that `make` writes.
+
+### Ratioed mirror arrays
+
+A mirror is described by one unit (`device`, `w`, `l`, `fingers`), a `ratio` with the reference first, the total `units`, a pattern, the shared `gate` and `source`, and one `[[member]]` a letter with its `drain`. With a `[cascode]` table (device, size and gate), every unit gets one cascode unit stacked above it in a row of its own with the same pattern, and each member names the `node` between its units and their cascodes. Cascode units take their member's name with K for the leading M, so MP's cascodes are KP. The cascode row sits inside the same ring, one track pitch above the unit row, with its own end dummies and implant and threshold layers (an lvt cascode over a plain unit row keeps the kit's lvtn spacings). Both rows are placed by the drawn-centroid choice above, and the checks judge them as two groups.
+
+The compiler refuses a ratio that the unit count cannot give (1:1:2 takes a multiple of 4 units), a ratio with more or fewer parts than members, a member whose gate is not the shared gate, two members on one drain, a node without a cascode or a cascode without every node, a node on another net of the cell, and a cascode of the other polarity. In `mirror_mp` the cascode row needs a break between every A and B, because the nodes PD and PDC differ, and the breaks of ABBAABBA fall symmetrically. Its end dummies share PD, so PD carries one dummy junction more than PDC.
+
+### Complementary pairs
+
+A complementary pair is an `[nfet]` and a `[pfet]` table, each with its size, drain, gate, source and `ring` (the body), and optionally `deep_nwell` on the nfet. Each device is a one-member row with its end dummies in its own ring, the pfet in an n-well with its n-tap ring, the nfet in a p-tap ring, or in an isolated p-well over deep n-well. The pfet row stands above the nfet row. Every net that the two leave in separate pieces is joined by a metal 1 spine left of both rings, which the metal 2 tracks reach through a via, and each net has one pin at the left edge. The spines sit outside the rings, because a metal 2 line between the rings would cross the tracks inside them. The joining follows from the nets, and `build` names it: source to source (`csf_follower`) or the floating class-AB pair, where the pfet's source and the nfet's drain are one net and the pfet's drain and the nfet's source another (`csf_classab`). Two nfets or two pfets, devices that share no net, `deep_nwell` on the pfet, both rings on one net and a gate on a ring net are refused.
+
+### Unit resistor arrays
+
+A resistor array is one res_high_po unit (`w` and `l` in um) and one `[[string]]` a letter, with its unit count and its two `ends`. The unit is a p+ poly body under the poly resistor marker, with a 2.08 um head at each end holding contact slots from the marker's edge, inside RPM and nitride poly cut. Widths are the five that the kit models (0.35, 0.69, 1.41, 2.85 and 5.73 um), and a unit is at least 0.5 um long. Every unit stands on one pitch (the width plus 0.5 um), and unit k of a string starts at the head where unit k - 1 ends, so the joints run on metal 2 tracks above and below the row. The end unit of every row is a dummy with both heads tied to the ring in local interconnect, and the whole array sits inside a p-tap ring that is the body of every unit. The netlist writes one line a unit with the kit's model for the width, for example `XRLP_0 OUTP RLP_1 VSS sky130_fd_pr__res_high_po_1p41 l=5.4`, and each dummy with all three terminals on the ring. The LVS of signoff merges each string into one device and drops the dummies, and it compares the width and the merged length.
+
+`load_strings` holds the two loads R_L of the plan. One unit of 1.41 x 5.4 um is 254.77 Ohm of contact plus 230.05 Ohm/um of body in the kit's model, 1497 Ohm at tt, so a string of four is 5.99 kOhm. We chose 1.41 um because the model's body mismatch of a unit is about 1.3 %, half that of 0.35 um, while the capacitance stays a quarter of a 2.85 um unit's, which matters for the output pole.
+
+### Characterisation
+
+Each new cell has a bench in `benches/primitives/`, run on its extracted netlist at the three corners of the primitives specification as printed rows without a limit. `benches/primitives/README.md` gives each bench's operating point and the hand calculation of each kind of figure at tt. `signoff run signoff/primitives.toml` of this commit printed at tt:
+
+| row | tt | hand calculation |
+|---|---|---|
+FIGURES_TT
 
 ## Layout checks
 
