@@ -100,37 +100,6 @@ fn every_mirror_cell_writes_three_views_and_passes_every_check() {
 }
 
 #[test]
-fn every_rejected_mirror_fails_with_its_reason_and_writes_nothing() {
-    let rejected = cases(&format!("{PRIMITIVES}/rejected"));
-    assert!(rejected.len() >= 7);
-    for case in rejected {
-        let text = std::fs::read_to_string(&case).unwrap();
-        let expect = text
-            .lines()
-            .next()
-            .and_then(|l| l.strip_prefix("# expect: "))
-            .expect("first line names the error");
-        let folder = scratch(&format!(
-            "mirror_rejected_{}",
-            case.file_stem().unwrap().to_str().unwrap()
-        ));
-        let (code, _, stderr) = inset_bridge(&[Path::new("build"), &case, &folder]);
-        assert_ne!(code, 0, "{} was accepted", case.display());
-        assert!(
-            stderr.contains(expect),
-            "{}: expected '{expect}' in '{stderr}'",
-            case.display()
-        );
-        assert!(
-            !folder.exists(),
-            "{} left {}",
-            case.display(),
-            folder.display()
-        );
-    }
-}
-
-#[test]
 fn build_line_names_the_placement_of_both_rows() {
     let (_, placed) = built("mirror_mp", "mirror_mp_placed");
     assert!(

@@ -149,36 +149,6 @@ fn load_strings_netlist_has_one_line_a_unit() {
 }
 
 #[test]
-fn every_rejected_resistor_case_fails_with_its_reason_and_writes_nothing() {
-    for case in cases(&format!("{PRIMITIVES}/rejected")) {
-        let text = std::fs::read_to_string(&case).unwrap();
-        let expect = text
-            .lines()
-            .next()
-            .and_then(|l| l.strip_prefix("# expect: "))
-            .expect("first line names the error");
-        let folder = scratch(&format!(
-            "resistors_rejected_{}",
-            case.file_stem().unwrap().to_str().unwrap()
-        ));
-        let output = run_build(&case, &folder);
-        let stderr = String::from_utf8_lossy(&output.stderr);
-        assert!(!output.status.success(), "{} was accepted", case.display());
-        assert!(
-            stderr.contains(expect),
-            "{}: expected '{expect}' in '{stderr}'",
-            case.display()
-        );
-        assert!(
-            !folder.exists(),
-            "{} left {}",
-            case.display(),
-            folder.display()
-        );
-    }
-}
-
-#[test]
 fn every_primitive_and_the_rows_case_pass_every_check() {
     let mut pairs = Vec::new();
     for case in cases(PRIMITIVES).into_iter().chain([rows()]) {

@@ -159,17 +159,31 @@ Each new cell has a bench in `benches/primitives/`, run on its extracted netlist
 
 | row | tt | hand calculation |
 |---|---|---|
-FIGURES_TT
+| mirror_mp_ratio_error | 0.6253 % | 0.68 % |
+| mirror_mn_ratio_error | 0.2519 % | 0.17 % |
+| mirror_112_ratio_error | 4.7115 % | 5.8 % |
+| csf_follower_shift_n | 650.82 mV | 659 mV |
+| csf_follower_shift_p | 594.04 mV | not worked out |
+| csf_follower_rout | 1408 Ohm | 1584 Ohm, without the body terms |
+| csf_classab_shift_n | 568.03 mV | 568.5 mV |
+| csf_classab_shift_p | 408.78 mV | not worked out |
+| csf_classab_rout | 2493 Ohm | 2475 Ohm |
+| load_string_resistance | 6.0862 kOhm | 6.02 kOhm |
+| load_string_ratio_error | 0 % | 0 %, because the extraction holds no wire resistance |
+
+The rows at ss_cold and ff_hot are in the same run's report. The load strings are extracted with signoff's default parasitics, capacitance only, so both strings hold the same four modelled units and the ratio error reads exactly 0. With `parasitics = "rc"` (a scratch run of this commit) the strings read 6.193 and 6.192 kOhm, 0.017 % apart, but that extraction adds the contact and local interconnect resistance of every head, which the kit's model already holds in its end resistance, so the row keeps the default. The specification's corners set no resistor corner, so the string resistance moves only with temperature (5.89 kOhm at ss_cold and 6.46 kOhm at ff_hot).
 
 ## Layout checks
 
-Three invariants of the plan are not judged by `signoff`, so `inset-bridge check DESCRIPTION.toml CELL.gds [DESCRIPTION.toml CELL.gds ...]` (`src/checks/`) judges them on the written GDS. It finds each gate as poly over diffusion and traces its gate, source and drain through contacts, local interconnect and metal 1 and 2 to the labelled pins. The member of each unit comes from the nets it reaches, never from the placement that the compiler meant (design review R2-3). Which rings must exist comes from the description: its `ring`, and for `deep_nwell` the n-tap ring as well.
+Three invariants of the plan are not judged by `signoff`, so `inset-bridge check DESCRIPTION.toml CELL.gds [DESCRIPTION.toml CELL.gds ...]` (`src/checks/`) judges them on the written GDS. It finds each gate as poly over diffusion and traces its gate, source and drain through contacts, local interconnect and metal 1 and 2 to the labelled pins. The member of each unit comes from the nets it reaches, never from the placement that the compiler meant (design review R2-3). Which rings must exist comes from the description: its `ring`, and for `deep_nwell` the n-tap ring as well. A cell can hold several matched groups (the unit and cascode rows of a mirror, the two devices of a complementary pair). Every finger must then match exactly one member of all groups, centroids are compared within each group, every row's ends are judged on the rails of its own group, and each group's rings and deep n-well are judged on its own gates.
 
 - **centroid**: the centroid of each member's units (gate centres) must coincide with every other member's on the 5 nm grid. It prints the largest distance of every cell and over all cells, and fails on any distance that is not zero.
 - **dummies**: in every row of matched units, the finger at each end must be a dummy, with its gate on the ring net and its regions on that net or on the net of the region it shares with its neighbour.
 - **rings**: every described ring is one closed loop of tap, contacts, local interconnect and metal 1, with no gap, on the net that the description gives it.
 
-A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built pattern cell, and all fifteen pass with a centroid distance of 0 nm (the `make check` run of this commit).
+A resistor array is judged on its bodies, found as poly under the resistor marker. The poly is cut at each body so that its two heads are traced to nets on their own, and every body must have the described width and length under RPM. Units join strings only through the layout's connections: a string is the one chain of units from its first end to its second, through joints that join exactly two units, and a chain that is open, branches, is shorted or has the wrong unit count fails, as does a unit that is in no string and is no dummy. The strings' body centroids must coincide, the described number of units at each row end must be dummies with both heads on the ring net, and the p-tap ring is judged by the ring check.
+
+A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built test cell, and all 21 pass with a centroid distance of 0 nm (the `make check` run of this commit).
 
 `tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, the whole tap of the ring removed, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs two scripts, each of which applies a deliberate test bug to a copy of the library. `tests/faults/abab_wiring.sh` applies `tests/faults/abab_wiring.patch`, which draws the units ABAB while the netlist and the compiler's own record keep ABBA, so the compiler's centroid computation passes it. It builds `mirror_phvt` (ABBA) and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. `tests/faults/fewest_breaks.sh` applies `tests/faults/fewest_breaks.patch`, which lets the compiler try only the fewest breaks. It requires the build of `split_abaaba` to be refused at 280 nm, worked out by hand in the script, and to write nothing. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, every patch's removed lines to stand in `src/primitive.rs` and its added lines not to, and no file under `src/` to name a planted file.
 

@@ -24,3 +24,7 @@ Each kind of figure is worked out at tt from `sizing/mos.table` (saturation reco
 **Level shift.** The shift of each device is its VGS at 20 uA. In csf_classab the nfet's body is on its source, and 20 uA in 12/0.35 is 0.583 uA a square, where nfet_01v8_lvt has VGS = 568.5 mV at VSB = 0. The row reads 568.0 mV. In csf_follower the nfet's body is on VSS and S sits at 0.6 V, so VSB = 0.6 V gives VGS = 659 mV against a row of 650.8 mV (its VDS is 1.2 V, against the table's 0.5 V).
 
 **Output resistance.** At E of csf_classab the nfet is a source follower with its body on its source and the pfet is a drain, so r = 1 / (gm_n + gds_n + gds_p). At 0.583 uA a square, gm/Id = 19.0 /V and gds/Id = 0.325 /V for the nfet and gds/Id = 0.876 /V for the pfet, which gives 1 / (380 + 6.5 + 17.5 uS) = 2475 Ohm. The row reads 2493 Ohm. At S of csf_follower both devices are followers, with gm/Id of 19.5 /V (nfet, VSB = 0.6 V) and 10.8 /V (pfet, taken at VSB = 0.6 V, the table's largest, for its 1.2 V) and gds of 6.6 and 18.8 uS, so r = 1 / (390 + 216 + 25 uS) = 1584 Ohm. The row reads 1408 Ohm. The hand figure leaves out the body transconductance of both devices, which is about a tenth of the total.
+
+**String resistance (load_strings).** A res_high_po_1p41 unit is an end resistance of 254.77 Ohm (`rcon`, contacts included) and a body of 230.05 Ohm per um of length (`rsheet`), which is 324 Ohm a square at 1.41 um. Four units of 5.4 um are 4 x (254.77 + 1242.3) = 5988 Ohm at the model's reference of 1.4 V across a unit. The end resistance rises at lower voltage, by the model's voltage coefficients taken at 25 mV a unit: 1 + 0.0139 + 0.0496 - 0.0303 = 1.033, or 8.4 Ohm a unit, so the string is 6.02 kOhm. The metal between the units and the pins is not in the extracted netlist (signoff's default parasitics are capacitance only), so it adds nothing here. The row reads 6.086 kOhm.
+
+**Ratio error between the strings.** Both strings hold four units of one size at the same voltage, and the extracted netlist holds no wire resistance, so the hand figure is 0 and the row reads 0 %.
