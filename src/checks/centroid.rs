@@ -174,17 +174,6 @@ mod tests {
         );
     }
 
-    fn renamed(spec: PairSpec, suffix: &str) -> PairSpec {
-        let mut spec = spec;
-        for member in &mut spec.members {
-            member.name.push_str(suffix);
-            member.gate.push_str(suffix);
-            member.drain.push_str(suffix);
-            member.source.push_str(suffix);
-        }
-        spec
-    }
-
     /// Group 1 is centred, group 2 (gates GA2 and GB2) is drawn ABAB, one pitch apart
     fn two_groups(centred_first: bool) -> (Option<Figure>, Vec<String>) {
         let mut sketch = Sketch::new("t");
@@ -197,7 +186,7 @@ mod tests {
         let traced = trace(sketch.layout).unwrap();
         let groups = [
             sketch::spec("ABBA", 2, None),
-            renamed(sketch::spec("ABBA", 2, None), "2"),
+            sketch::second_group(sketch::spec("ABBA", 2, None), "2", "VSS2"),
         ];
         check(&groups, &traced, &["VSS", "VSS2"])
     }
@@ -227,7 +216,7 @@ mod tests {
         let traced = trace(sketch.layout).unwrap();
         let groups = [
             sketch::spec("ABBA", 2, None),
-            renamed(sketch::spec("ABBA", 2, None), "2"),
+            sketch::second_group(sketch::spec("ABBA", 2, None), "2", "VSS2"),
         ];
         let (figure, problems) = check(&groups, &traced, &["VSS", "VSS2"]);
         assert!(problems.is_empty(), "{problems:?}");

@@ -133,24 +133,6 @@ mod tests {
         )
     }
 
-    /// Group one on VSS as above, group two of MA2 and MB2 (gates GA2 and GB2 between D2 and
-    /// S2) on VDD
-    fn second_group() -> PairSpec {
-        let mut spec = sketch::spec("AB", 1, None);
-        spec.ring = "VDD".into();
-        for member in &mut spec.members {
-            for net in [
-                &mut member.name,
-                &mut member.drain,
-                &mut member.gate,
-                &mut member.source,
-            ] {
-                net.push('2');
-            }
-        }
-        spec
-    }
-
     /// One row of each group, the second row's right dummy on `right_rail`
     fn two_groups(right_rail: &str) -> Traced {
         let mut sketch = Sketch::new("t");
@@ -172,7 +154,7 @@ mod tests {
     #[test]
     fn each_row_is_judged_on_its_own_group_in_either_order() {
         let first = sketch::spec("AB", 1, None);
-        let second = second_group();
+        let second = sketch::second_group(sketch::spec("AB", 1, None), "2", "VDD");
         for groups in [
             [first.clone(), second.clone()],
             [second.clone(), first.clone()],

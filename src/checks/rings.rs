@@ -556,19 +556,7 @@ mod tests {
     }
 
     fn plain_second_group() -> PairSpec {
-        let mut spec = sketch::spec("AB", 1, None);
-        spec.ring = "VSS2".into();
-        for member in &mut spec.members {
-            for net in [
-                &mut member.name,
-                &mut member.drain,
-                &mut member.gate,
-                &mut member.source,
-            ] {
-                net.push('2');
-            }
-        }
-        spec
+        sketch::second_group(sketch::spec("AB", 1, None), "2", "VSS2")
     }
 
     /// Poly over diffusion of group one, from its left dummy to its right one

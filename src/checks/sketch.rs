@@ -54,6 +54,23 @@ pub fn spec(pattern: &str, units: usize, deep_nwell: Option<&str>) -> PairSpec {
     parse_pair(&text).unwrap()
 }
 
+/// The members of `spec` as a second group: `suffix` on every name and net, in a ring on `ring`
+pub fn second_group(spec: PairSpec, suffix: &str, ring: &str) -> PairSpec {
+    let mut spec = spec;
+    spec.ring = ring.into();
+    for member in &mut spec.members {
+        for net in [
+            &mut member.name,
+            &mut member.drain,
+            &mut member.gate,
+            &mut member.source,
+        ] {
+            net.push_str(suffix);
+        }
+    }
+    spec
+}
+
 pub struct Sketch {
     pub layout: Layout,
 }
