@@ -109,4 +109,20 @@ impl Cell {
             pin.rect = pin.rect.translate(dx, dy);
         }
     }
+
+    /// Refuses a port list that is not exactly the pinned nets
+    pub fn check_ports(&self, listed: &[String]) -> Result<(), String> {
+        let mut wanted = listed.to_vec();
+        wanted.sort();
+        let pinned: Vec<String> = self.pins.iter().map(|p| p.net.clone()).collect();
+        let mut present = pinned.clone();
+        present.sort();
+        if wanted == present {
+            Ok(())
+        } else {
+            Err(format!(
+                "listed {listed:?}, but the cell's nets are {pinned:?}"
+            ))
+        }
+    }
 }

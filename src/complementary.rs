@@ -451,16 +451,8 @@ pub fn draw(spec: &ComplementarySpec) -> Result<(Cell, Joined), PrimitiveError> 
 
     cell.ports = match &spec.ports {
         Some(ports) => {
-            let mut wanted = ports.clone();
-            wanted.sort();
-            let pinned: Vec<String> = cell.pins.iter().map(|p| p.net.clone()).collect();
-            let mut present = pinned.clone();
-            present.sort();
-            if wanted != present {
-                return Err(PrimitiveError::Ports {
-                    detail: format!("listed {:?}, but the cell's nets are {:?}", ports, pinned),
-                });
-            }
+            cell.check_ports(ports)
+                .map_err(|detail| PrimitiveError::Ports { detail })?;
             ports.clone()
         }
         None => all_nets.clone(),

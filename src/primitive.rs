@@ -709,16 +709,8 @@ fn compose_drawn(groups: Vec<Group>) -> Result<Drawn, PrimitiveError> {
 
     cell.ports = match &first.ports {
         Some(ports) => {
-            let mut wanted = ports.clone();
-            wanted.sort();
-            let pinned: Vec<String> = cell.pins.iter().map(|p| p.net.clone()).collect();
-            let mut present = pinned.clone();
-            present.sort();
-            if wanted != present {
-                return Err(PrimitiveError::Ports {
-                    detail: format!("listed {:?}, but the cell's nets are {:?}", ports, pinned),
-                });
-            }
+            cell.check_ports(ports)
+                .map_err(|detail| PrimitiveError::Ports { detail })?;
             ports.clone()
         }
         None => {

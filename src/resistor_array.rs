@@ -357,16 +357,8 @@ pub fn array_placed(spec: &ResistorSpec) -> Result<(Cell, Placed), ArrayError> {
 
     cell.ports = match &spec.ports {
         Some(ports) => {
-            let mut wanted = ports.clone();
-            wanted.sort();
-            let pinned: Vec<String> = cell.pins.iter().map(|p| p.net.clone()).collect();
-            let mut present = pinned.clone();
-            present.sort();
-            if wanted != present {
-                return Err(ArrayError::Ports {
-                    detail: format!("listed {ports:?}, but the cell's nets are {pinned:?}"),
-                });
-            }
+            cell.check_ports(ports)
+                .map_err(|detail| ArrayError::Ports { detail })?;
             ports.clone()
         }
         None => distinct(

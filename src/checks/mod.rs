@@ -87,6 +87,21 @@ fn cell(description: &Path, gds: &Path, report: &mut Report) -> Option<(String, 
     }
 }
 
+/// Reports a cell's centroid figure, a problem unless it is zero
+fn measured(report: &mut Report, name: &str, figure: &centroid::Figure) -> (String, Distance) {
+    let line = format!(
+        "centroid {name}: largest distance {} nm",
+        figure.distance.text()
+    );
+    match &figure.between {
+        Some((a, b)) if !figure.distance.is_zero() => {
+            report.problem(format!("{line}, between {a} and {b}"));
+        }
+        _ => report.note(line),
+    }
+    (name.to_string(), figure.distance)
+}
+
 /// Judges the matched groups of transistors of one cell
 fn transistors(
     name: &str,
@@ -113,19 +128,7 @@ fn transistors(
 
     let (figure, problems) = centroid::check(groups, &traced, &rails);
     let measured = match &figure {
-        Some(figure) => {
-            let line = format!(
-                "centroid {name}: largest distance {} nm",
-                figure.distance.text()
-            );
-            match &figure.between {
-                Some((a, b)) if !figure.distance.is_zero() => {
-                    report.problem(format!("{line}, between {a} and {b}"));
-                }
-                _ => report.note(line),
-            }
-            Some((name.clone(), figure.distance))
-        }
+        Some(figure) => Some(measured(report, &name, figure)),
         None => {
             report.note(format!("centroid {name}: not measured"));
             None

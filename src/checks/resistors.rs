@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 
 use super::Report;
+use super::centroid::Figure;
 use super::gds::{Layout, Mask};
 use super::grid::Grid;
 use super::rings;
@@ -312,12 +313,6 @@ pub fn assign(spec: &ResistorSpec, bodies: &[Body]) -> Strings {
     strings
 }
 
-#[derive(Debug, Clone)]
-pub struct Figure {
-    pub distance: Distance,
-    pub between: Option<(String, String)>,
-}
-
 /// The largest distance between two strings' centroids, none when a string was not found
 pub fn centroid(spec: &ResistorSpec, bodies: &[Body], strings: &Strings) -> Option<Figure> {
     let mut tallies = Vec::new();
@@ -465,19 +460,7 @@ pub(super) fn cell(
     }
 
     let measured = match centroid(spec, &bodies, &strings) {
-        Some(figure) => {
-            let line = format!(
-                "centroid {name}: largest distance {} nm",
-                figure.distance.text()
-            );
-            match &figure.between {
-                Some((a, b)) if !figure.distance.is_zero() => {
-                    report.problem(format!("{line}, between {a} and {b}"));
-                }
-                _ => report.note(line),
-            }
-            Some((name.clone(), figure.distance))
-        }
+        Some(figure) => Some(super::measured(report, &name, &figure)),
         None => {
             report.problem(format!(
                 "centroid {name}: not measured, a string was not found"
