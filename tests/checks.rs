@@ -7,19 +7,13 @@ mod plant;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::cases;
+use common::{Run, built_from, cases, check, scratch};
 use inset_bridge::describe::{self, read_pair};
 use inset_bridge::geometry::{Rect, to_um};
 use plant::{LI, LICON, MCON, MET1, POLY, Planted, TAP, VIA1};
 
 const PATTERNS: &str = "tests/cases/patterns";
 const PRIMITIVES: &str = "tests/cases/primitives";
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
 
 fn description(cell: &str) -> PathBuf {
     Path::new(PATTERNS).join(format!("{cell}.toml"))
@@ -28,41 +22,6 @@ fn description(cell: &str) -> PathBuf {
 /// Builds one pattern cell into the test's own folder and returns its GDS
 fn built(cell: &str, test: &str) -> PathBuf {
     built_from(&description(cell), test)
-}
-
-fn built_from(description: &Path, test: &str) -> PathBuf {
-    let folder = scratch(test);
-    let output = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
-        .arg("build")
-        .arg(description)
-        .arg(&folder)
-        .output()
-        .unwrap();
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let cell = description.file_stem().unwrap().to_str().unwrap();
-    folder.join(format!("{cell}.gds"))
-}
-
-struct Run {
-    code: i32,
-    text: String,
-}
-
-fn check(pairs: &[(PathBuf, PathBuf)]) -> Run {
-    let mut command = Command::new(env!("CARGO_BIN_EXE_inset-bridge"));
-    command.arg("check");
-    for (description, gds) in pairs {
-        command.arg(description).arg(gds);
-    }
-    let output = command.output().unwrap();
-    Run {
-        code: output.status.code().unwrap(),
-        text: String::from_utf8_lossy(&output.stdout).to_string(),
-    }
 }
 
 fn check_one(cell: &str, gds: &Path) -> Run {

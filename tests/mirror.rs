@@ -1,25 +1,19 @@
-// Mirror arrays: the test cells built and checked, their netlist, the refused descriptions and
-// faults planted in either row
+// Mirror arrays: the test cells built and checked, their netlist, and faults planted in either row
 
 mod common;
+#[allow(dead_code)]
 #[path = "faults/plant.rs"]
 mod plant;
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::cases;
+use common::{cases, scratch};
 use inset_bridge::describe::{Described, read};
 use inset_bridge::geometry::Rect;
 use plant::{POLY, Planted};
 
 const PRIMITIVES: &str = "tests/cases/primitives";
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
 
 fn description(cell: &str) -> PathBuf {
     Path::new(PRIMITIVES).join(format!("{cell}.toml"))

@@ -6,29 +6,13 @@ mod common;
 mod plant;
 
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
 
-use common::cases;
+use common::{Run, built_from as built, cases, check, scratch};
 use inset_bridge::geometry::Rect;
 use plant::{LI, MCON, MET1, POLY, Planted, TAP, VIA1};
 
 const PRIMITIVES: &str = "tests/cases/primitives";
 const POLY_RES: (i16, i16) = (66, 13);
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
-
-fn run_build(description: &Path, folder: &Path) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
-        .arg("build")
-        .arg(description)
-        .arg(folder)
-        .output()
-        .unwrap()
-}
 
 fn load_strings() -> PathBuf {
     Path::new(PRIMITIVES).join("load_strings.toml")
@@ -36,37 +20,6 @@ fn load_strings() -> PathBuf {
 
 fn rows() -> PathBuf {
     PathBuf::from("tests/cases/checks/resistor_rows.toml")
-}
-
-/// Builds a description into the test's own folder and returns its GDS
-fn built(description: &Path, test: &str) -> PathBuf {
-    let folder = scratch(test);
-    let output = run_build(description, &folder);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let stem = description.file_stem().unwrap().to_str().unwrap();
-    folder.join(format!("{stem}.gds"))
-}
-
-struct Run {
-    code: i32,
-    text: String,
-}
-
-fn check(pairs: &[(PathBuf, PathBuf)]) -> Run {
-    let mut command = Command::new(env!("CARGO_BIN_EXE_inset-bridge"));
-    command.arg("check");
-    for (description, gds) in pairs {
-        command.arg(description).arg(gds);
-    }
-    let output = command.output().unwrap();
-    Run {
-        code: output.status.code().unwrap(),
-        text: String::from_utf8_lossy(&output.stdout).to_string(),
-    }
 }
 
 fn check_loads(gds: &Path) -> Run {
