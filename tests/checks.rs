@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use common::{Run, built_from, cases, check, scratch};
-use inset_bridge::describe::{self, read_pair};
+use inset_bridge::describe;
 use inset_bridge::geometry::{Rect, to_um};
 use plant::{LI, LICON, MCON, MET1, POLY, Planted, TAP, VIA1};
 
@@ -100,48 +100,11 @@ fn shift_letter(gds: &Path, pattern: &str, fingers: usize, dx: i64) {
     planted.save(gds);
 }
 
-#[test]
-fn every_accepted_cell_passes_every_check() {
-    let cases = cases(PATTERNS);
+/// Builds every transistor cell of `cases`, checks them in one run and compares every line
+fn every_cell_passes_every_check(cases: &[PathBuf], test: &str) {
     let mut pairs = Vec::new();
     let mut expected = Vec::new();
-    for case in &cases {
-        let cell = case.file_stem().unwrap().to_str().unwrap();
-        let spec = read_pair(case).unwrap();
-        let rows = spec.pattern.rows();
-        let mut rings = vec![format!("ring {} closed", spec.ring)];
-        rings.extend(spec.deep_nwell.iter().map(|n| format!("ring {n} closed")));
-        expected.push(format!("centroid {cell}: largest distance 0 nm"));
-        expected.push(format!(
-            "dummies {cell}: {rows} row{}, every end a dummy",
-            if rows == 1 { "" } else { "s" }
-        ));
-        expected.push(format!("rings {cell}: {}", rings.join(", ")));
-        pairs.push((
-            case.clone(),
-            built(cell, &format!("checks_accepted_{cell}")),
-        ));
-    }
-    expected.push(format!(
-        "centroid: largest distance 0 nm over {} cells",
-        cases.len()
-    ));
-    expected.push("check PASS".to_string());
-    let run = check(&pairs);
-    assert_eq!(run.code, 0, "{}", run.text);
-    assert_eq!(run.text.lines().collect::<Vec<_>>(), expected);
-}
-
-#[test]
-/// The resistor arrays have tests of their own in tests/resistors.rs
-fn every_transistor_primitive_passes_every_check() {
-    let cases: Vec<_> = cases(PRIMITIVES)
-        .into_iter()
-        .filter(|case| !matches!(describe::read(case), Ok(describe::Described::Resistor(_))))
-        .collect();
-    let mut pairs = Vec::new();
-    let mut expected = Vec::new();
-    for case in &cases {
+    for case in cases {
         let cell = case.file_stem().unwrap().to_str().unwrap();
         let groups = describe::read(case).unwrap().groups();
         let rows: usize = groups.iter().map(|g| g.pattern.rows()).sum();
@@ -160,10 +123,7 @@ fn every_transistor_primitive_passes_every_check() {
             if rows == 1 { "" } else { "s" }
         ));
         expected.push(format!("rings {cell}: {}", rings.join(", ")));
-        pairs.push((
-            case.clone(),
-            built_from(case, &format!("checks_primitive_{cell}")),
-        ));
+        pairs.push((case.clone(), built_from(case, &format!("{test}_{cell}"))));
     }
     expected.push(format!(
         "centroid: largest distance 0 nm over {} cells",
@@ -173,6 +133,21 @@ fn every_transistor_primitive_passes_every_check() {
     let run = check(&pairs);
     assert_eq!(run.code, 0, "{}", run.text);
     assert_eq!(run.text.lines().collect::<Vec<_>>(), expected);
+}
+
+#[test]
+fn every_accepted_cell_passes_every_check() {
+    every_cell_passes_every_check(&cases(PATTERNS), "checks_accepted");
+}
+
+/// The resistor arrays have tests of their own in tests/resistors.rs
+#[test]
+fn every_transistor_primitive_passes_every_check() {
+    let cases: Vec<_> = cases(PRIMITIVES)
+        .into_iter()
+        .filter(|case| !matches!(describe::read(case), Ok(describe::Described::Resistor(_))))
+        .collect();
+    every_cell_passes_every_check(&cases, "checks_primitive");
 }
 
 #[test]
