@@ -378,7 +378,6 @@ pub fn draw(spec: &ComplementarySpec) -> Result<(Cell, Joined), PrimitiveError> 
 
     // one spine a net, the first nearest the rings
     let via = tech::VIA1_SIZE.value;
-    let via_end = via / 2 + tech::MET1_ENCLOSE_VIA1_ONE.value;
     let track_end = via / 2 + tech::MET2_ENCLOSE_VIA1_ONE.value;
     let half_track = tiler::TRACK_WIDTH / 2;
     let first_spine = -tech::MET1_SPACE.value - device::STRIP / 2;
@@ -403,16 +402,7 @@ pub fn draw(spec: &ComplementarySpec) -> Result<(Cell, Joined), PrimitiveError> 
                 ys.push(y);
             }
         }
-        let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-        cell.add(
-            Layer::Met1,
-            Rect::new(
-                x - device::STRIP / 2,
-                low - via_end,
-                x + device::STRIP / 2,
-                high + via_end,
-            ),
-        );
+        tiler::spine(&mut cell, x, &ys);
         for y in ys {
             cell.add(Layer::Via1, Rect::centred(x, y, via, via));
         }
@@ -551,20 +541,21 @@ ring = "{PB}"
         ("PB", "VDD"),
     ];
 
+    const CLASS_AB: [(&str, &str); 7] = [
+        ("ND", "GP"),
+        ("NS", "E"),
+        ("NB", "E"),
+        ("NWELL", "deep_nwell = \"VDD\""),
+        ("PD", "E"),
+        ("PS", "GP"),
+        ("PB", "GP"),
+    ];
+
     #[test]
     fn follower_and_class_ab_are_accepted() {
         let spec = follower(&SOURCES_JOINED).unwrap();
         assert_eq!(Joining::of(&spec.nfet, &spec.pfet), Joining::SourceToSource);
-        let class_ab = follower(&[
-            ("ND", "GP"),
-            ("NS", "E"),
-            ("NB", "E"),
-            ("NWELL", "deep_nwell = \"VDD\""),
-            ("PD", "E"),
-            ("PS", "GP"),
-            ("PB", "GP"),
-        ])
-        .unwrap();
+        let class_ab = follower(&CLASS_AB).unwrap();
         assert_eq!(
             Joining::of(&class_ab.nfet, &class_ab.pfet),
             Joining::ClassAb
@@ -683,15 +674,7 @@ ring = "{PB}"
 
     #[test]
     fn pfet_well_keeps_its_distance_from_the_deep_nwell() {
-        let (cell, _) = drawn(&[
-            ("ND", "GP"),
-            ("NS", "E"),
-            ("NB", "E"),
-            ("NWELL", "deep_nwell = \"VDD\""),
-            ("PD", "E"),
-            ("PS", "GP"),
-            ("PB", "GP"),
-        ]);
+        let (cell, _) = drawn(&CLASS_AB);
         let deep = Rect::bound(cell.on(Layer::Dnwell)).unwrap();
         let wells: Vec<&Rect> = cell
             .on(Layer::Nwell)

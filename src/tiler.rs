@@ -270,16 +270,7 @@ pub fn route(cell: &mut Cell, rows: &[Row], ring_net: &str) -> Routing {
             .filter(|(n, _)| n == net)
             .map(|(_, y)| *y)
             .collect();
-        let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-        cell.add(
-            Layer::Met1,
-            Rect::new(
-                x - device::STRIP / 2,
-                low - via_end,
-                x + device::STRIP / 2,
-                high + via_end,
-            ),
-        );
+        spine(cell, x, &ys);
         for y in ys {
             drops.push((net.clone(), x, y));
         }
@@ -288,6 +279,21 @@ pub fn route(cell: &mut Cell, rows: &[Row], ring_net: &str) -> Routing {
         cell.add(Layer::Via1, Rect::centred(*x, *y, via, via));
     }
     Routing { tracks, drops }
+}
+
+/// Metal 1 spine at `x` from the lowest to the highest of `ys`, each end enclosing a via 1
+pub fn spine(cell: &mut Cell, x: i64, ys: &[i64]) {
+    let via_end = tech::VIA1_SIZE.value / 2 + tech::MET1_ENCLOSE_VIA1_ONE.value;
+    let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+    cell.add(
+        Layer::Met1,
+        Rect::new(
+            x - device::STRIP / 2,
+            low - via_end,
+            x + device::STRIP / 2,
+            high + via_end,
+        ),
+    );
 }
 
 /// Where a ring was drawn

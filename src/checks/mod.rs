@@ -102,6 +102,19 @@ fn measured(report: &mut Report, name: &str, figure: &centroid::Figure) -> (Stri
     (name.to_string(), figure.distance)
 }
 
+/// Reports the rows whose ends were judged, or the problems found
+fn dummy_rows(report: &mut Report, name: &str, rows: usize, problems: Vec<String>) {
+    if problems.is_empty() {
+        let plural = if rows == 1 { "" } else { "s" };
+        report.note(format!(
+            "dummies {name}: {rows} row{plural}, every end a dummy"
+        ));
+    }
+    for problem in problems {
+        report.problem(format!("dummies {name}: {problem}"));
+    }
+}
+
 /// Judges the matched groups of transistors of one cell
 fn transistors(
     name: &str,
@@ -138,16 +151,8 @@ fn transistors(
         report.problem(format!("centroid {name}: {problem}"));
     }
 
-    let (rows, problems) = dummies::check_groups(&traced, &groups);
-    if problems.is_empty() {
-        let plural = if rows == 1 { "" } else { "s" };
-        report.note(format!(
-            "dummies {name}: {rows} row{plural}, every end a dummy"
-        ));
-    }
-    for problem in problems {
-        report.problem(format!("dummies {name}: {problem}"));
-    }
+    let (rows, problems) = dummies::check_groups(&traced, groups);
+    dummy_rows(report, &name, rows, problems);
 
     let (closed, problems) = rings::check(groups, &traced);
     if problems.is_empty() {

@@ -106,19 +106,7 @@ pub fn trace(layout: Layout) -> Result<(Traced, Vec<Body>), String> {
     }
     let mut found = Vec::new();
     for list in &cells {
-        let rects: Vec<Rect> = list.iter().map(|&k| grid.cell(k)).collect();
-        let bound = Rect::bound(rects.iter()).expect("a body has cells");
-        let area: i64 = rects.iter().map(Rect::area).sum();
-        let place = format!(
-            "x {} to {}, y {} to {} um",
-            to_um(bound.left),
-            to_um(bound.right),
-            to_um(bound.bottom),
-            to_um(bound.top)
-        );
-        if area != bound.area() {
-            return Err(format!("resistor body at {place} is not a rectangle"));
-        }
+        let (bound, place) = trace::rectangle(&grid, list, "resistor body")?;
 
         // the heads beside the body, each by its nearest cell
         let mut beside: Vec<(usize, Rect)> = Vec::new();
@@ -470,15 +458,7 @@ pub(super) fn cell(
     };
 
     let (rows, problems) = dummies(spec, &bodies, &strings);
-    if problems.is_empty() {
-        let plural = if rows == 1 { "" } else { "s" };
-        report.note(format!(
-            "dummies {name}: {rows} row{plural}, every end a dummy"
-        ));
-    }
-    for problem in problems {
-        report.problem(format!("dummies {name}: {problem}"));
-    }
+    super::dummy_rows(report, &name, rows, problems);
 
     let targets: Vec<Rect> = bodies.iter().map(|b| b.rect).collect();
     let problems = rings::substrate_ring(&traced, &spec.ring, &targets);

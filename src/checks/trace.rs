@@ -153,6 +153,25 @@ fn diffusion(layout: &Layout) -> Diffusion {
     }
 }
 
+/// The rectangle that grid cells fill and its place in words, or an error naming `what` when
+/// they fill none
+pub fn rectangle(grid: &Grid, cells: &[usize], what: &str) -> Result<(Rect, String), String> {
+    let rects: Vec<Rect> = cells.iter().map(|&c| grid.cell(c)).collect();
+    let bound = Rect::bound(rects.iter()).expect("cells given");
+    let area: i64 = rects.iter().map(Rect::area).sum();
+    let place = format!(
+        "x {} to {}, y {} to {} um",
+        to_um(bound.left),
+        to_um(bound.right),
+        to_um(bound.bottom),
+        to_um(bound.top)
+    );
+    if area != bound.area() {
+        return Err(format!("{what} at {place} is not a rectangle"));
+    }
+    Ok((bound, place))
+}
+
 pub fn trace(layout: Layout) -> Result<Traced, String> {
     let found = diffusion(&layout);
 
@@ -265,19 +284,7 @@ pub fn trace(layout: Layout) -> Result<Traced, String> {
     let poly = layout.on(Mask::Poly);
     let mut fingers = Vec::new();
     for (gate, cells) in gate_cells.iter().enumerate() {
-        let rects: Vec<Rect> = cells.iter().map(|&c| grid.cell(c)).collect();
-        let bound = Rect::bound(rects.iter()).expect("a gate has cells");
-        let area: i64 = rects.iter().map(Rect::area).sum();
-        let place = format!(
-            "x {} to {}, y {} to {} um",
-            to_um(bound.left),
-            to_um(bound.right),
-            to_um(bound.bottom),
-            to_um(bound.top)
-        );
-        if area != bound.area() {
-            return Err(format!("gate at {place} is not a rectangle"));
-        }
+        let (bound, place) = rectangle(grid, cells, "gate")?;
         let mut beside = borders[gate].clone();
         if beside.len() != 2 {
             return Err(format!(
