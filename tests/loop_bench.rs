@@ -19,9 +19,19 @@ fn scratch(name: &str) -> PathBuf {
 
 /// Runs the bench as signoff does, from the project's root, on `netlist` with `header`
 fn bench(folder: &Path, netlist: &Path, header: &str, points: &[&str]) -> Output {
+    run_script(Path::new(BENCH), folder, netlist, header, points)
+}
+
+fn run_script(
+    script: &Path,
+    folder: &Path,
+    netlist: &Path,
+    header: &str,
+    points: &[&str],
+) -> Output {
     let header_file = folder.join("header.spice");
     std::fs::write(&header_file, header).unwrap();
-    Command::new(BENCH)
+    Command::new(script)
         .args(points)
         .env("SIGNOFF_DIR", folder)
         .env("SIGNOFF_NETLIST", netlist)
@@ -44,9 +54,13 @@ fn stand_in_header(loop_gain: f64) -> String {
     format!("* stand-in header\n.param vdd = 1.8\n.param loopgain = {loop_gain}\n")
 }
 
-// T = 100 / ((1 + jf/15.915 MHz)(1 + jf/159.15 MHz)): u = (f/15.915 MHz)^2 solves
-// (1 + u)(1 + u/100) = 1e4, so u = 950.7, the crossover is 490.7 MHz and the margin
-// 180 - atan(30.83) - atan(3.083) = 19.83 degrees
+// T = 100 (1 + jf/159.15 MHz) / ((1 + jf/79.58 MHz)(1 + jf/15.915 MHz)): u = (f/15.915 MHz)^2
+// solves 1e4 (1 + u/100) = (1 + u/25)(1 + u), so u^2 - 2474 u - 249975 = 0, u = 2571.2, the
+// crossover is 807.0 MHz and the margin 180 + atan(5.071) - atan(10.141) - atan(50.707) = 85.61
+// degrees
+const STAND_IN_CROSSOVER_MHZ: f64 = 807.0;
+const STAND_IN_MARGIN_DEG: f64 = 85.61;
+
 #[test]
 fn stand_in_loops_match_the_hand_calculation_at_every_point() {
     let folder = scratch("stand_in");
@@ -62,11 +76,53 @@ fn stand_in_loops_match_the_hand_calculation_at_every_point() {
         for point in POINTS {
             let crossover = printed(&stdout, &format!("{name}_{point}_ugf_mhz"));
             let margin = printed(&stdout, &format!("{name}_{point}_pm_deg"));
-            assert!((crossover / 490.7 - 1.0).abs() < 0.005, "{stdout}");
-            assert!((margin - 19.83).abs() < 0.1, "{stdout}");
+            assert!(
+                (crossover / STAND_IN_CROSSOVER_MHZ - 1.0).abs() < 0.005,
+                "{stdout}"
+            );
+            assert!((margin - STAND_IN_MARGIN_DEG).abs() < 0.1, "{stdout}");
         }
         let least = printed(&stdout, &format!("{name}_min_pm_deg"));
-        assert!((least - 19.83).abs() < 0.1, "{stdout}");
+        assert!((least - STAND_IN_MARGIN_DEG).abs() < 0.1, "{stdout}");
+    }
+}
+
+// With CF's gate left on D the capacitor path still closes the loop inside the break, and the
+// stand-in reads about 141 MHz, so a bench that breaks one path cannot pass for one that breaks both
+#[test]
+fn stand_in_with_one_path_broken_does_not_match() {
+    let folder = scratch("one_path");
+    let copy = folder.join("copy");
+    std::fs::create_dir_all(copy.join("benches/mbts")).unwrap();
+    std::fs::copy(BENCH, copy.join(BENCH)).unwrap();
+    let patch = std::fs::canonicalize("tests/faults/loop_bench_msf_only.patch").unwrap();
+    let applied = Command::new("patch")
+        .args(["-p1", "--quiet", "-i"])
+        .arg(&patch)
+        .current_dir(&copy)
+        .status()
+        .expect("patch is needed for this test");
+    assert!(applied.success());
+
+    let output = run_script(
+        &copy.join(BENCH),
+        &folder,
+        &std::fs::canonicalize(STAND_IN).unwrap(),
+        &stand_in_header(100.0),
+        &["idle"],
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    for name in LOOPS {
+        let crossover = printed(&stdout, &format!("{name}_idle_ugf_mhz"));
+        assert!(
+            (crossover / STAND_IN_CROSSOVER_MHZ - 1.0).abs() > 0.5,
+            "{name}: {crossover} MHz with CF left on D"
+        );
     }
 }
 

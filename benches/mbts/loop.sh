@@ -23,13 +23,14 @@ for point in "${points[@]}"; do
     fi
 done
 
-# one probe a follower loop, at the gate of the shunt driver MSF
+# One probe a follower loop, at the gate of the shunt driver MSF. CF carries D to GP beside MSF, so
+# its gate is moved to the probe as well, or the loop would not be broken above a few tens of MHz.
 "$bin" loop-break "$SIGNOFF_NETLIST" "$dir/probed_a.spice" --top mbts_multiplier \
-    --path XCSFA --pin XMSF_0:gate --pin XMSF_1:gate --probe csfa >&2
+    --path XCSFA --pin XMSF_0:gate --pin XMSF_1:gate --pin XCF_0:gate --pin XCF_1:gate --probe csfa >&2
 "$bin" loop-break "$dir/probed_a.spice" "$dir/probed_ab.spice" --top mbts_multiplier \
-    --path XCSFB/XCORE --pin XMSF_0:gate --probe csfb >&2
+    --path XCSFB/XCORE --pin XMSF_0:gate --pin XCF_0:gate --probe csfb >&2
 "$bin" loop-break "$dir/probed_ab.spice" "$probed" --top mbts_multiplier \
-    --path XCSFC/XCORE --pin XMSF_0:gate --probe csfc >&2
+    --path XCSFC/XCORE --pin XMSF_0:gate --pin XCF_0:gate --probe csfc >&2
 
 declare -A instance=([csfa]=xdut.xcsfa [csfb]=xdut.xcsfb.xcore [csfc]=xdut.xcsfc.xcore)
 

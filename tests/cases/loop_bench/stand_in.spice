@@ -1,7 +1,9 @@
 * Stand-in for the multiplier with the loop bench's instance paths and linear follower loops
 *
-* Each loop runs from D through the shunt to S (unity gain, pole at 159 MHz) and back to D
-* through GR into RD (gain loopgain, pole at 15.9 MHz), so T(0) = loopgain.
+* Each loop runs from D to S along two parallel paths, a 1 mS transconductor (XMSF) and a 1 pF
+* capacitor behind a buffer (XCF), into 1 kOhm and 1 pF, and back to D through GR into RD (gain
+* loopgain, pole at 15.9 MHz). The buffer keeps the capacitor's load off D, so
+* T = loopgain * (1 + jf/159.15 MHz) / ((1 + jf/79.58 MHz) * (1 + jf/15.915 MHz)).
 
 .subckt shunt drain gate source body
 GS drain source gate 0 1m
@@ -13,8 +15,21 @@ GS drain source gate 0 0.5m
 RB body source 1g
 .ends shunt_half
 
+.subckt bypass drain gate source body
+EB buffered 0 gate 0 1
+CB buffered source 1p
+RB body drain 1g
+.ends bypass
+
+.subckt bypass_half drain gate source body
+EB buffered 0 gate 0 1
+CB buffered source 0.5p
+RB body drain 1g
+.ends bypass_half
+
 .subckt stand_core VSS
 XMSF_0 VSS D S VSS shunt
+XCF_0 S D S S bypass
 RS S VSS 1k
 CS S VSS 1p
 GR D VSS S VSS {loopgain/10k}
@@ -25,6 +40,8 @@ CD D VSS 1p
 .subckt stand_core_x2 VSS
 XMSF_0 VSS D S VSS shunt_half
 XMSF_1 VSS D S VSS shunt_half
+XCF_0 S D S S bypass_half
+XCF_1 S D S S bypass_half
 RS S VSS 1k
 CS S VSS 1p
 GR D VSS S VSS {loopgain/10k}
