@@ -496,3 +496,38 @@ The wider high-VT shunts gave a little more linearity at the cold corners but lo
      - 40
 
 The margins are thin: full scale 1.6 % above its row at ff_hot, the nonlinearity 0.06 % under its row at sf_cold, bandwidth_x 3.7 % above its row at sf_cold. At the cold corners the Vx^2*Vy term has the other sign (+0.7 to +1.2 %), so its cause there is a different one and is not yet found.
+
+Follower compensation with CF
+=============================
+
+The follower loops lost their margin at the surface's peaks because the shunts' gain grows with the load while the shunt driver MSF keeps its fixed current, so the pole at GP (MSF driving MP, its copy and, through CGE, MN and its copy) stays where it was. The planning study of the compensation (Follower loop compensation, sections Cause of the low margin and What worked and why) tried about thirty changes to ``follower_core`` on copies of this netlist and kept one. CD and CN are removed and CF is added in every unit, a pfet_01v8 of 22/10 with its gate on D and its source, drain and n-well on GP. CF is an accumulation capacitor of about 1.5 to 1.7 pF at MSF's gate-source voltage, about four times the gate load at GP, so the pole at GP and the zero at gm(MSF)/CF lie close together and GP follows D at the crossover at every load. CF is a second path from D to GP, so the loop bench breaks CF's gate together with MSF's (the loop bench section of the README).
+
+The netlist with CF was run here at nine corners with ``signoff sim signoff/mbts_multiplier.toml loop ac dc --schematic -j 3`` (commit c334822, 516 core-seconds) and gives the study's figures to the printed digit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure, nine corners
+     - CD and CN (before)
+     - CF
+   * - least margin over the three loops and five points
+     - 16.1 deg (ff_cold)
+     - 48.96 deg (fs_cold, CSF_B at nn)
+   * - least margin at idle
+     - 35.0 deg
+     - 58.19 deg (ss_cold)
+   * - bandwidth_x, least
+     - 103.7 MHz (sf_cold)
+     - 123.6 MHz (sf_cold)
+   * - bandwidth_y, least
+     - 219.9 MHz (sf_hot)
+     - 175.3 MHz (sf_hot)
+   * - peaking_x and peaking_y, worst
+     - 0.16 and 2.77 dB
+     - 1.42 dB (ss_cold) and 1.97 dB (fs_hot)
+   * - full scale, nonlinearity and supply
+     - 152.4 mV, 1.94 %, 1.141 mA
+     - unchanged to the printed digit
+
+The dc rows do not move, because only capacitors changed. The study also found that a small capacitor from the node to D beside CF (CN of 2/5) takes the Vx peaking from 1.42 to 1.28 dB for 7.7 MHz of bandwidth_x (115.9 MHz at sf_cold). No row holds the peaking, while design review R3-2 asks for at least 115 MHz of bandwidth_x on the schematic to leave room for extraction, so the netlist keeps CF alone and that capacitor stays the first lever if extraction raises the peaking.

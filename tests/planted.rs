@@ -1,5 +1,5 @@
 // The planted test bugs under tests/faults: each says in its first lines that it is a deliberate test bug,
-// every patch still applies to the library as it stands, and nothing under src names a planted file.
+// every patch still applies to the file it names as that file stands, and nothing under src names a planted file.
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -61,22 +61,37 @@ fn every_planted_file_says_it_is_a_deliberate_test_bug_in_its_first_lines() {
     }
 }
 
+// the file that a unified diff patches, from its +++ line
+fn target(patch: &str) -> Option<&str> {
+    patch
+        .lines()
+        .find_map(|line| line.strip_prefix("+++ b/"))
+        .map(|rest| rest.split('\t').next().unwrap_or(rest).trim())
+}
+
+const PATCHES: [(&str, &str); 3] = [
+    ("abab_wiring.patch", "src/primitive.rs"),
+    ("fewest_breaks.patch", "src/primitive.rs"),
+    ("loop_bench_msf_only.patch", "benches/mbts/loop.sh"),
+];
+
 #[test]
-fn every_patch_removes_lines_the_library_has_and_adds_lines_it_lacks() {
-    let source = fs::read_to_string(root().join("src/primitive.rs")).expect("source reads");
-    let source_lines: Vec<&str> = source.lines().collect();
+fn every_patch_removes_lines_its_file_has_and_adds_lines_it_lacks() {
     let patches: Vec<PathBuf> = files_under(&root().join("tests/faults"))
         .into_iter()
         .filter(|f| f.extension().is_some_and(|e| e == "patch"))
         .collect();
-    assert_eq!(patches.len(), 2, "{patches:?}");
-    for file in patches {
-        let patch = fs::read_to_string(&file).expect("patch reads");
-        assert!(
-            patch.contains("+++ b/src/primitive.rs"),
-            "{} patches another file",
-            file.display()
-        );
+    let names: Vec<String> = patches
+        .iter()
+        .map(|f| f.file_name().unwrap().to_string_lossy().into_owned())
+        .collect();
+    let listed: Vec<&str> = PATCHES.iter().map(|(name, _)| *name).collect();
+    assert_eq!(names, listed);
+    for (file, (_, expected)) in patches.iter().zip(PATCHES) {
+        let patch = fs::read_to_string(file).expect("patch reads");
+        assert_eq!(target(&patch), Some(expected), "{}", file.display());
+        let source = fs::read_to_string(root().join(expected)).expect("source reads");
+        let source_lines: Vec<&str> = source.lines().collect();
         let (removed, added) = changed_lines(&patch);
         assert!(
             !removed.is_empty() && !added.is_empty(),
@@ -86,14 +101,14 @@ fn every_patch_removes_lines_the_library_has_and_adds_lines_it_lacks() {
         for line in &removed {
             assert!(
                 source_lines.contains(&line.as_str()),
-                "{} removes a line the library lacks: {line}",
+                "{} removes a line that {expected} lacks: {line}",
                 file.display()
             );
         }
         for line in &added {
             assert!(
                 !source_lines.contains(&line.as_str()),
-                "{}: the library already holds a planted line: {line}",
+                "{}: {expected} already holds a planted line: {line}",
                 file.display()
             );
         }
@@ -106,6 +121,8 @@ fn changed_lines_reads_signs_only_inside_hunks() {
     let (removed, added) = changed_lines(patch);
     assert_eq!(removed, vec!["old".to_string()]);
     assert_eq!(added, vec!["new".to_string()]);
+    assert_eq!(target(patch), Some("x"));
+    assert_eq!(target("no header\n"), None);
 }
 
 #[test]
