@@ -93,6 +93,13 @@ fn compare(path: &Path) {
     ] {
         same_mos(core, name, sized);
     }
+    let cf = &follower.cf;
+    let across = candidate::Device {
+        device: cf.device.clone(),
+        w: cf.w,
+        l: cf.l,
+    };
+    same_mos(core, "CF", &across);
     let copy = circuit(&block, "follower_copy");
     same_mos(copy, "MPC", &follower.mp);
     same_mos(copy, "MNC", &follower.mn);
@@ -137,6 +144,16 @@ fn a_shunt_drawn_wider_than_sized_is_caught() {
     assert!(text.contains(drawn));
     let copy = Path::new(env!("CARGO_TARGET_TMPDIR")).join("mbts_multiplier.toml");
     std::fs::write(&copy, text.replace(drawn, &drawn.replace("w=80", "w=81"))).unwrap();
+    assert!(std::panic::catch_unwind(|| compare(&copy)).is_err());
+}
+
+#[test]
+fn a_compensation_drawn_shorter_than_sized_is_caught() {
+    let text = std::fs::read_to_string(BLOCK).unwrap();
+    let drawn = "\"CF GP D GP GP pfet_01v8 w=22 l=10\"";
+    assert!(text.contains(drawn));
+    let copy = Path::new(env!("CARGO_TARGET_TMPDIR")).join("mbts_multiplier_cf.toml");
+    std::fs::write(&copy, text.replace(drawn, &drawn.replace("l=10", "l=9"))).unwrap();
     assert!(std::panic::catch_unwind(|| compare(&copy)).is_err());
 }
 

@@ -1,5 +1,6 @@
 // The [sizing] table of a block description
 
+use std::cmp::Ordering;
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -31,6 +32,23 @@ impl Device {
     }
 }
 
+/// MOS capacitor, its capacitance per gate area given because the table holds no accumulation
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Capacitor {
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub ff_per_um2: f64,
+}
+
+impl Capacitor {
+    /// Farads
+    pub fn capacitance(&self) -> f64 {
+        self.w * self.l * self.ff_per_um2 * 1e-15
+    }
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Resistor {
@@ -47,6 +65,8 @@ pub struct Follower {
     pub isf: f64,
     pub c_node_ff: f64,
     pub c_comp_ff: f64,
+    pub c_drain_ff: f64,
+    pub cf: Capacitor,
     pub m1: Device,
     pub ib1_source: Device,
     pub ib1_sink: Device,
@@ -179,6 +199,13 @@ fn check(sizing: &Sizing) -> Result<(), String> {
     for (name, device) in devices {
         check_device(name, device)?;
     }
+    let cf = &follower.cf;
+    if !DEVICES.contains(&cf.device.as_str()) {
+        return Err(format!(
+            "[sizing] follower.cf: unknown device {}",
+            cf.device
+        ));
+    }
     let positive = [
         ("vdd", sizing.vdd),
         ("input_full", sizing.input_full),
@@ -189,11 +216,15 @@ fn check(sizing: &Sizing) -> Result<(), String> {
         ("follower.isf", follower.isf),
         ("follower.c_node_ff", follower.c_node_ff),
         ("follower.c_comp_ff", follower.c_comp_ff),
+        ("follower.c_drain_ff", follower.c_drain_ff),
+        ("follower.cf.w", cf.w),
+        ("follower.cf.l", cf.l),
+        ("follower.cf.ff_per_um2", cf.ff_per_um2),
         ("driver.tail", sizing.driver.tail),
     ];
-    // negated so that a value that is not a number is refused too
+    // a value that is not a number compares as None and is refused too
     for (name, value) in positive {
-        if !(value > 0.0) {
+        if value.partial_cmp(&0.0) != Some(Ordering::Greater) {
             return Err(format!("[sizing] {name} must be positive"));
         }
     }
@@ -249,6 +280,78 @@ mod tests {
         let error = parse(&text.replace("overdrive =", "overdirve =")).unwrap_err();
         assert!(
             error.contains("overdirve") || error.contains("overdrive"),
+            "{error}"
+        );
+    }
+
+    const CF: &str = r#"cf = { device = "pfet_01v8", w = 22, l = 10, ff_per_um2 = 7.2 }"#;
+
+    fn candidate_with_cf(replacement: &str) -> Result<Sizing, String> {
+        let text = std::fs::read_to_string("tests/cases/sizing/candidate.toml").unwrap();
+        assert!(text.contains(CF));
+        parse(&text.replace(CF, replacement))
+    }
+
+    #[test]
+    fn cf_is_22_by_10_at_its_accumulation_capacitance() {
+        let sizing = candidate_with_cf(CF).unwrap();
+        let farads = sizing.follower.cf.capacitance();
+        assert!((farads - 1.584e-12).abs() < 1e-16, "{farads}");
+    }
+
+    #[test]
+    fn missing_cf_is_refused() {
+        let error = candidate_with_cf("").unwrap_err();
+        assert!(error.contains("missing field `cf`"), "{error}");
+    }
+
+    #[test]
+    fn garbled_cf_is_refused() {
+        let cases = [
+            (r#"cf = "pfet_01v8""#, "expected struct Capacitor"),
+            (
+                r#"cf = { device = "pfet_01v8", w = 22, l = 10 }"#,
+                "missing field `ff_per_um2`",
+            ),
+            (
+                r#"cf = { device = "pfet_01v8", w = 22, l = 10, c = 7.2 }"#,
+                "unknown field `c`",
+            ),
+            (
+                r#"cf = { device = "pfet_01v8", w = 22, l = 10, ff_per_um2 = "7.2" }"#,
+                "expected f64 for key `follower.cf.ff_per_um2`",
+            ),
+            (
+                r#"cf = { device = "nokit_pfet", w = 22, l = 10, ff_per_um2 = 7.2 }"#,
+                "follower.cf: unknown device nokit_pfet",
+            ),
+            (
+                r#"cf = { device = "pfet_01v8", w = -22, l = 10, ff_per_um2 = 7.2 }"#,
+                "follower.cf.w must be positive",
+            ),
+            (
+                r#"cf = { device = "pfet_01v8", w = 22, l = 10, ff_per_um2 = 0 }"#,
+                "follower.cf.ff_per_um2 must be positive",
+            ),
+            (
+                r#"cf = { device = "pfet_01v8", w = 22, l = nan, ff_per_um2 = 7.2 }"#,
+                "follower.cf.l must be positive",
+            ),
+        ];
+        for (replacement, expected) in cases {
+            let error = candidate_with_cf(replacement).unwrap_err();
+            assert!(error.contains(expected), "{replacement}: {error}");
+        }
+    }
+
+    #[test]
+    fn missing_drain_capacitance_is_refused() {
+        let text = std::fs::read_to_string("tests/cases/sizing/candidate.toml").unwrap();
+        let error = parse(&text.replace("c_drain_ff = 120", "")).unwrap_err();
+        assert!(error.contains("missing field `c_drain_ff`"), "{error}");
+        let error = parse(&text.replace("c_drain_ff = 120", "c_drain_ff = -1")).unwrap_err();
+        assert!(
+            error.contains("follower.c_drain_ff must be positive"),
             "{error}"
         );
     }
