@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use inset_bridge::loopgain::Complex;
 use inset_bridge::sizing::follower::FollowerLoop;
 
 const CANDIDATE: &str = "tests/cases/sizing/candidate.toml";
@@ -191,18 +192,25 @@ fn follower_impedance_matches_ngspice() {
         gm_n: value(&values, "gm_n"),
         gm_fp: value(&values, "gm_fp"),
         gm_fn: value(&values, "gm_fn"),
-        c_comp: 200e-15,
+        c_feed: value(&values, "c_feed"),
         c_gate: value(&values, "c_gate"),
+        c_drain: value(&values, "c_drain"),
         c_node: 130e-15,
     };
-    let low = (cell.impedance(1e3), value(&values, "z_1k"));
-    let high = (cell.impedance(100e6), value(&values, "z_100m"));
+
+    // the deck holds the triode pair as a resistor to a fixed X
+    let triode = 1.0 / 2.86e3;
+    let loaded =
+        |frequency: f64| 1.0 / (cell.node_admittance(frequency) + Complex::new(triode, 0.0)).norm();
+    let low = (loaded(1e3), value(&values, "z_1k"));
+    let high = (loaded(100e6), value(&values, "z_100m"));
     println!("1 kHz: model {:.1} Ohm, ngspice {:.1} Ohm", low.0, low.1);
     println!(
         "100 MHz: model {:.1} Ohm, ngspice {:.1} Ohm",
         high.0, high.1
     );
-    // junction capacitance at D is not in the model, so 100 MHz keeps a wider band
+    // GP's load through CGE and the lag of the cascodes are not in the model, so 100 MHz keeps a
+    // wider band
     for ((model, simulated), band) in [(low, 1.1), (high, 1.35)] {
         let ratio = model / simulated;
         assert!(

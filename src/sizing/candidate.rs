@@ -64,7 +64,6 @@ pub struct Follower {
     pub iq: f64,
     pub isf: f64,
     pub c_node_ff: f64,
-    pub c_comp_ff: f64,
     pub c_drain_ff: f64,
     pub cf: Capacitor,
     pub m1: Device,
@@ -215,7 +214,6 @@ fn check(sizing: &Sizing) -> Result<(), String> {
         ("follower.iq", follower.iq),
         ("follower.isf", follower.isf),
         ("follower.c_node_ff", follower.c_node_ff),
-        ("follower.c_comp_ff", follower.c_comp_ff),
         ("follower.c_drain_ff", follower.c_drain_ff),
         ("follower.cf.w", cf.w),
         ("follower.cf.l", cf.l),
@@ -342,6 +340,13 @@ mod tests {
             let error = candidate_with_cf(replacement).unwrap_err();
             assert!(error.contains(expected), "{replacement}: {error}");
         }
+    }
+
+    // a description that still carries the capacitor from D to ground describes the old follower
+    #[test]
+    fn compensation_from_d_to_ground_is_refused() {
+        let error = candidate_with_cf(&format!("{CF}\nc_comp_ff = 200")).unwrap_err();
+        assert!(error.contains("unknown field `c_comp_ff`"), "{error}");
     }
 
     #[test]

@@ -4,6 +4,7 @@ use std::f64::consts::PI;
 
 use super::candidate::{Device, Follower};
 use super::table::{Saturation, Table};
+use crate::loopgain::{self, Complex, Crossing};
 
 #[derive(Clone, Copy, Debug)]
 pub struct Operating {
@@ -32,12 +33,18 @@ pub fn operate(
     })
 }
 
-/// Small-signal loop of one cell. The node is driven by M1's source. The loop senses M1's
-/// drain current at D (rD from the gds of M1 and of the Ib1 source, c_comp to ground) and
-/// drives MP through SF (body on its source, a_sf = gm/(gm + gds)) and MN through the floating
-/// class-AB pair, whose sink holds the pair's sum current, so E follows GP by gm_fp/gm_fn.
-/// The node then sees 1/(gm1*(1 + T)) with c_node across it, where
-/// T = rD*a_sf*(gmP + gmN*gm_fp/gm_fn) / ((1 + s*rD*c_comp)*(1 + s*c_gate/gm_sf)).
+/// Small-signal loop of one cell. M1's source is the node N and its drain current sets D. D drives
+/// GP through SF, with CF (and SF's own gate) from D to GP, and GP drives MP and, through the
+/// floating pair at gm_fp/gm_fn, MN. With gsh = gmP + gmN*gm_fp/gm_fn,
+///
+/// ```text
+/// H  = (gm_sf + s*c_feed) / (gm_sf + gds_sf + s*(c_feed + c_gate))    GP over D
+/// YD = gds1 + gds_source + s*c_drain + s*c_feed*(1 - H)                D with CF's share
+/// Y  = (gm1 + gds1)*(1 + (gsh*H - gds1)/YD) + s*c_node                 node admittance
+/// ```
+///
+/// and the loop gain at the gates of SF and CF, with N also loaded by a conductance g, is
+/// T = gsh*H*(gm1 + gds1) / (YD*(gm1 + gds1 + g + s*c_node) - gds1*(gm1 + gds1)).
 #[derive(Clone, Copy, Debug)]
 pub struct FollowerLoop {
     pub gm1: f64,
@@ -49,9 +56,18 @@ pub struct FollowerLoop {
     pub gm_n: f64,
     pub gm_fp: f64,
     pub gm_fn: f64,
-    pub c_comp: f64,
+    pub c_feed: f64,
     pub c_gate: f64,
+    pub c_drain: f64,
     pub c_node: f64,
+}
+
+const SWEEP_LOWEST: f64 = 1e3;
+const SWEEP_DECADES: usize = 8;
+const SWEEP_PER_DECADE: usize = 200;
+
+fn real(value: f64) -> Complex {
+    Complex::new(value, 0.0)
 }
 
 impl FollowerLoop {
@@ -59,43 +75,76 @@ impl FollowerLoop {
         1.0 / (self.gds1 + self.gds_source)
     }
 
-    pub fn shift_gain(&self) -> f64 {
-        self.gm_sf / (self.gm_sf + self.gds_sf)
-    }
-
     pub fn pair_gain(&self) -> f64 {
         self.gm_fp / self.gm_fn
     }
 
-    pub fn loop_gain(&self) -> f64 {
-        self.drain_resistance() * self.shift_gain() * (self.gm_p + self.pair_gain() * self.gm_n)
+    pub fn shunt_gm(&self) -> f64 {
+        self.gm_p + self.pair_gain() * self.gm_n
     }
 
-    pub fn gate_pole(&self) -> f64 {
-        self.gm_sf / (2.0 * PI * self.c_gate)
+    pub fn gate_transfer(&self, frequency: f64) -> Complex {
+        let omega = 2.0 * PI * frequency;
+        Complex::new(self.gm_sf, omega * self.c_feed)
+            / Complex::new(
+                self.gm_sf + self.gds_sf,
+                omega * (self.c_feed + self.c_gate),
+            )
     }
 
-    pub fn drain_pole(&self) -> f64 {
-        1.0 / (2.0 * PI * self.drain_resistance() * self.c_comp)
+    pub fn drain_admittance(&self, frequency: f64) -> Complex {
+        let omega = 2.0 * PI * frequency;
+        let feed =
+            Complex::new(0.0, omega * self.c_feed) * (real(1.0) - self.gate_transfer(frequency));
+        Complex::new(self.gds1 + self.gds_source, omega * self.c_drain) + feed
+    }
+
+    pub fn node_admittance(&self, frequency: f64) -> Complex {
+        let m1 = self.gm1 + self.gds1;
+        let returned = real(self.shunt_gm()) * self.gate_transfer(frequency) - real(self.gds1);
+        real(m1) * (real(1.0) + returned / self.drain_admittance(frequency))
+            + Complex::new(0.0, 2.0 * PI * frequency * self.c_node)
+    }
+
+    /// Loop gain at the gates of SF and CF with N loaded by `load` (S), positive at DC
+    pub fn loop_gain(&self, frequency: f64, load: f64) -> Complex {
+        let m1 = self.gm1 + self.gds1;
+        let node = Complex::new(m1 + load, 2.0 * PI * frequency * self.c_node);
+        real(self.shunt_gm() * m1) * self.gate_transfer(frequency)
+            / (self.drain_admittance(frequency) * node - real(self.gds1 * m1))
     }
 
     pub fn dc_resistance(&self) -> f64 {
-        1.0 / (self.gm1 * (1.0 + self.loop_gain()))
+        1.0 / self.node_admittance(0.0).re
     }
 
     pub fn impedance(&self, frequency: f64) -> f64 {
-        let x = frequency / self.drain_pole();
-        let y = if self.c_gate > 0.0 {
-            frequency / self.gate_pole()
-        } else {
-            0.0
-        };
-        let (poles_real, poles_imaginary) = (1.0 - x * y, x + y);
-        let magnitude = poles_real * poles_real + poles_imaginary * poles_imaginary;
-        let gain = self.loop_gain() / magnitude;
-        let real = self.gm1 * (1.0 + gain * poles_real);
-        let imaginary = -self.gm1 * gain * poles_imaginary + 2.0 * PI * frequency * self.c_node;
-        1.0 / real.hypot(imaginary)
+        1.0 / self.node_admittance(frequency).norm()
+    }
+
+    /// Pole of GP with CF and SF's gate across SF
+    pub fn gate_pole(&self) -> f64 {
+        (self.gm_sf + self.gds_sf) / (2.0 * PI * (self.c_feed + self.c_gate))
+    }
+
+    pub fn feed_zero(&self) -> f64 {
+        self.gm_sf / (2.0 * PI * self.c_feed)
+    }
+
+    /// Capacitance that D shows at one frequency, CF's share included
+    pub fn drain_capacitance(&self, frequency: f64) -> f64 {
+        self.drain_admittance(frequency).im / (2.0 * PI * frequency)
+    }
+
+    /// Crossing of |T| = 1 with the least phase margin, from 1 kHz to 100 GHz
+    pub fn crossover(&self, load: f64) -> Result<Crossing, String> {
+        let points = SWEEP_DECADES * SWEEP_PER_DECADE + 1;
+        let frequency: Vec<f64> = (0..points)
+            .map(|i| SWEEP_LOWEST * 10f64.powf(i as f64 / SWEEP_PER_DECADE as f64))
+            .collect();
+        let gain: Vec<Complex> = frequency.iter().map(|&f| self.loop_gain(f, load)).collect();
+        let found = loopgain::crossings(&frequency, &gain)?;
+        loopgain::least_margin(&found).ok_or_else(|| "no unity crossing".to_string())
     }
 }
 
@@ -118,7 +167,8 @@ pub fn cell_loop(
     let floating_p = at(&follower.floating_p, follower.isf / 2.0, "floating pfet")?;
     let floating_n = at(&follower.floating_n, follower.isf / 2.0, "floating nfet")?;
 
-    // GP carries MP with its copy, or the doubled MP with two half copies
+    // SF's body is on GP, so all of its gate capacitance lies from D to GP beside CF.
+    // GP carries MP with its copy, or the doubled MP with two half copies.
     Ok(FollowerLoop {
         gm1: m1.gm,
         gds1: m1.gds,
@@ -129,8 +179,9 @@ pub fn cell_loop(
         gm_n: mn.gm,
         gm_fp: floating_p.gm,
         gm_fn: floating_n.gm,
-        c_comp: follower.c_comp_ff * 1e-15 * scale,
+        c_feed: follower.cf.capacitance() * scale + shift.cgg,
         c_gate: 2.0 * mp.cgg,
+        c_drain: follower.c_drain_ff * 1e-15 * scale,
         c_node: follower.c_node_ff * 1e-15 * scale,
     })
 }
@@ -264,64 +315,142 @@ mod tests {
     fn example() -> FollowerLoop {
         FollowerLoop {
             gm1: 1e-3,
-            gds1: 15e-6,
-            gds_source: 5e-6,
-            gm_sf: 0.5e-3,
+            gds1: 0.0,
+            gds_source: 20e-6,
+            gm_sf: 0.8e-3,
             gds_sf: 0.0,
             gm_p: 0.3e-3,
             gm_n: 0.5e-3,
             gm_fp: 0.2e-3,
             gm_fn: 0.2e-3,
-            c_comp: 200e-15,
-            c_gate: 0.0,
-            c_node: 130e-15,
+            c_feed: 1.6e-12,
+            c_gate: 0.4e-12,
+            c_drain: 0.1e-12,
+            c_node: 0.13e-12,
         }
     }
 
-    // rD = 1/20 uS = 50 kOhm, T0 = 50k * 1 * 0.8 mS = 40, so 1/(1 mS * 41) = 24.4 Ohm
+    fn near(value: f64, expected: f64, tolerance: f64) -> bool {
+        (value - expected).abs() <= tolerance * expected.abs()
+    }
+
+    // At 100 MHz s*CF = j1.0053 mS and s*(CF + c_gate) = j1.2566 mS, so
+    // H = (0.8 + j1.0053)/(0.8 + j1.2566) = 0.8577 - j0.0906, |H| = 0.8625 at -6.03 degrees
     #[test]
-    fn dc_resistance_by_hand() {
-        let cell = example();
-        assert!((cell.loop_gain() - 40.0).abs() < 1e-9);
+    fn gate_follows_drain_through_cf() {
+        let h = example().gate_transfer(100e6);
         assert!(
-            (cell.dc_resistance() - 24.39).abs() < 0.01,
+            near(h.re, 0.8577, 1e-3) && near(h.im, -0.0906, 5e-3),
+            "{h:?}"
+        );
+        assert!(near(h.norm(), 0.8625, 1e-3) && near(h.arg_deg(), -6.03, 5e-3));
+        assert!((example().gate_transfer(0.0).re - 1.0).abs() < 1e-12);
+    }
+
+    // gsh = 0.3 + 0.5 = 0.8 mS. At 100 MHz CF's share at D is j1.0053 * (1 - H) = -0.0911 + j0.1431 mS,
+    // YD = 0.020 + j0.0628 + that = -0.0711 + j0.2059 mS, N with G = 0.35 mS is 1.35 + j0.0817 mS,
+    // T = 0.8 mS * H * 1 mS / (YD * N) = 0.6862 - j0.0725 over -0.1128 + j0.2722, |T| = 2.342 at
+    // -118.5 degrees
+    #[test]
+    fn loop_gain_at_100_mhz_by_hand() {
+        let cell = example();
+        let share = cell.drain_admittance(100e6) - Complex::new(20e-6, 62.83e-6);
+        assert!(
+            near(share.re, -0.0911e-3, 2e-3) && near(share.im, 0.1431e-3, 2e-3),
+            "{share:?}"
+        );
+        let t = cell.loop_gain(100e6, 0.35e-3);
+        assert!(near(t.norm(), 2.342, 2e-3), "{}", t.norm());
+        assert!((t.arg_deg() + 118.5).abs() < 0.1, "{}", t.arg_deg());
+    }
+
+    // Y = 1 mS * (1 + 0.8 mS * H / YD) + j0.0817 mS = -0.342 - j2.787 mS, so |Z| = 356.1 Ohm
+    #[test]
+    fn impedance_at_100_mhz_by_hand() {
+        let z = example().impedance(100e6);
+        assert!(near(z, 356.1, 1e-3), "{z}");
+    }
+
+    // With gds1 = 15 uS and N open, M1 is cascoded by its own loop and D sees only the Ib1 source:
+    // T0 = gsh/gds_source = 0.8 mS/5 uS = 160. With G = 0.35 mS on N, g1 = 1.015 mS and
+    // T0 = 0.8m * 1.015m / (20u * 1.365m - 15u * 1.015m) = 0.812e-6 / 12.075e-9 = 67.25.
+    // At the node Y = 1.015 mS * (1 + (0.8 mS - 15 uS)/20 uS) = 40.85 mS, so 24.48 Ohm.
+    #[test]
+    fn dc_loop_gain_and_resistance_by_hand() {
+        let cell = FollowerLoop {
+            gds1: 15e-6,
+            gds_source: 5e-6,
+            ..example()
+        };
+        assert!(near(cell.loop_gain(0.0, 0.0).re, 160.0, 1e-9));
+        assert!(near(cell.loop_gain(0.0, 0.35e-3).re, 67.25, 1e-3));
+        assert!(
+            near(cell.dc_resistance(), 24.48, 1e-3),
             "{}",
             cell.dc_resistance()
         );
     }
 
-    // D pole 1/(2 pi 50k 200f) = 15.92 MHz. At 100 MHz x = 6.283, T = 40/(1 + j x):
-    // Re Y = 1m (1 + 40/40.48) = 1.988 mS, Im Y = -1m*40*6.283/40.48 + 2 pi 1e8 130f
-    // = -6.209 mS + 0.0817 mS, so |Z| = 1/6.442 mS = 155.2 Ohm
-    #[test]
-    fn impedance_at_100_mhz_by_hand() {
-        let cell = example();
-        assert!((cell.drain_pole() / 1e6 - 15.92).abs() < 0.01);
-        let z = cell.impedance(100e6);
-        assert!((z - 155.2).abs() < 0.5, "{z}");
-    }
-
-    // gm_fp/gm_fn = 0.1/0.4 = 0.25, T0 = 50k * (0.3m + 0.25 * 0.5m) = 21.25, so
-    // 1/(1 mS * 22.25) = 44.94 Ohm; GP pole 0.5 mS/(2 pi 0.2 pF) = 397.9 MHz
+    // gm_fp/gm_fn = 0.1/0.4 = 0.25 takes gsh from 0.8 to 0.3 + 0.125 = 0.425 mS
     #[test]
     fn shunt_n_is_driven_through_the_floating_pair() {
         let cell = FollowerLoop {
             gm_fp: 0.1e-3,
             gm_fn: 0.4e-3,
-            c_gate: 0.2e-12,
             ..example()
         };
+        assert!(near(cell.shunt_gm(), 0.425e-3, 1e-9));
+        assert!(cell.impedance(100e6) > example().impedance(100e6));
+    }
+
+    // pole 0.8 mS/(2 pi 2.0 pF) = 63.66 MHz, zero 0.8 mS/(2 pi 1.6 pF) = 79.58 MHz
+    #[test]
+    fn pole_and_zero_of_gp_by_hand() {
+        let cell = example();
         assert!(
-            (cell.dc_resistance() - 44.94).abs() < 0.01,
-            "{}",
-            cell.dc_resistance()
-        );
-        assert!(
-            (cell.gate_pole() / 1e6 - 397.9).abs() < 0.1,
+            near(cell.gate_pole(), 63.66e6, 1e-3),
             "{}",
             cell.gate_pole()
         );
-        assert!(cell.impedance(100e6) > example().impedance(100e6));
+        assert!(
+            near(cell.feed_zero(), 79.58e6, 1e-3),
+            "{}",
+            cell.feed_zero()
+        );
+    }
+
+    // One pole: T = 40/(1 + jf/3.183 MHz) with gsh/gds_source = 40 and 1 pF at D, so |T| = 1 at
+    // 3.183 MHz * sqrt(1599) = 127.3 MHz with 180 - atan(39.99) = 91.43 degrees of margin
+    #[test]
+    fn crossover_of_one_pole_by_hand() {
+        let cell = FollowerLoop {
+            c_feed: 0.0,
+            c_gate: 0.0,
+            c_drain: 1e-12,
+            c_node: 0.0,
+            ..example()
+        };
+        let crossing = cell.crossover(0.0).unwrap();
+        assert!(
+            near(crossing.frequency, 127.3e6, 2e-3),
+            "{}",
+            crossing.frequency
+        );
+        assert!(
+            (crossing.margin_deg - 91.43).abs() < 0.05,
+            "{}",
+            crossing.margin_deg
+        );
+    }
+
+    #[test]
+    fn loop_without_gain_has_no_crossover() {
+        let cell = FollowerLoop {
+            gm_p: 1e-6,
+            gm_n: 1e-6,
+            ..example()
+        };
+        assert!(cell.crossover(0.35e-3).is_err());
     }
 
     // 100 uA sourced at 25 uA idle: Ip = 50 + sqrt(2500 + 625) = 105.9 uA, In = 5.9 uA

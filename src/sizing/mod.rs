@@ -49,6 +49,8 @@ pub struct Figures {
     pub resistance_unit: f64,
     pub resistance_doubled: f64,
     pub impedance_spot: f64,
+    pub crossover_unit: f64,
+    pub margin_unit: f64,
     pub loss: f64,
     pub r_load: f64,
     pub gain: f64,
@@ -68,6 +70,7 @@ pub struct Figures {
     pub output_pole: f64,
     pub gate_pole_unit: f64,
     pub gate_pole_doubled: f64,
+    pub feed_zero_unit: f64,
     pub supply_idle: f64,
     pub supply_peak: f64,
     pub offset_terms: [f64; 4],
@@ -406,6 +409,7 @@ fn gate_poles(
     let doubled = follower::cell_loop(table, corner, &sizing.follower, 2.0)?;
     figures.gate_pole_unit = figures.unit.map_or(0.0, |cell| cell.gate_pole());
     figures.gate_pole_doubled = doubled.gate_pole();
+    figures.feed_zero_unit = figures.unit.map_or(0.0, |cell| cell.feed_zero());
     Ok(())
 }
 
@@ -544,6 +548,13 @@ fn gain(
     figures.resistance_unit = unit.dc_resistance();
     figures.resistance_doubled = doubled.dc_resistance();
     figures.impedance_spot = unit.impedance(SPOT_FREQUENCY);
+
+    // S5 sees X through the triode pair, and X is held by CSF_A
+    let crossing = unit
+        .crossover(figures.conductance)
+        .map_err(|e| format!("{corner}, unit cell loop: {e}"))?;
+    figures.crossover_unit = crossing.frequency;
+    figures.margin_unit = crossing.margin_deg;
     gate_driver(sizing, table, corner, figures)
         .map_err(|e| format!("{corner}, gate driver: {e}"))?;
 

@@ -147,8 +147,21 @@ fn follower_rows(sheet: &mut Sheet, f: &[Figures]) {
     sheet.row(row("floating pair gain gm_fp/gm_fn", f, 3, |x| {
         unit(x).pair_gain()
     }));
-    sheet.row(row("loop gain T0", f, 1, |x| unit(x).loop_gain()));
-    sheet.row(row("D pole (MHz)", f, 2, |x| unit(x).drain_pole() * 1e-6));
+    sheet.row(row("CF with the gate of SF (pF)", f, 3, |x| {
+        unit(x).c_feed * 1e12
+    }));
+    sheet.row(row("loop gain T0, N on the triode pair", f, 1, |x| {
+        unit(x).loop_gain(0.0, x.conductance).re
+    }));
+    sheet.row(row("D capacitance at the crossover (fF)", f, 0, |x| {
+        unit(x).drain_capacitance(x.crossover_unit) * 1e15
+    }));
+    sheet.row(row("crossover at idle, unit cell (MHz)", f, 1, |x| {
+        x.crossover_unit * 1e-6
+    }));
+    sheet.row(row("phase margin at idle, unit cell (deg)", f, 1, |x| {
+        x.margin_unit
+    }));
     sheet.row(row("DC output resistance, unit cell (Ohm)", f, 1, |x| {
         x.resistance_unit
     }));
@@ -251,11 +264,14 @@ fn window_rows(sheet: &mut Sheet, f: &[Figures]) {
 fn pole_rows(sheet: &mut Sheet, f: &[Figures]) {
     sheet.heading("poles");
     sheet.row(row("output pole (MHz)", f, 1, |x| x.output_pole * 1e-6));
-    sheet.row(row("shunt-gate pole, unit cell (MHz)", f, 1, |x| {
+    sheet.row(row("shunt-gate pole with CF, unit cell (MHz)", f, 1, |x| {
         x.gate_pole_unit * 1e-6
     }));
-    sheet.row(row("shunt-gate pole, CSF_A (MHz)", f, 1, |x| {
+    sheet.row(row("shunt-gate pole with CF, CSF_A (MHz)", f, 1, |x| {
         x.gate_pole_doubled * 1e-6
+    }));
+    sheet.row(row("zero gm_sf/CF, unit cell (MHz)", f, 1, |x| {
+        x.feed_zero_unit * 1e-6
     }));
 }
 
@@ -356,10 +372,14 @@ triode current on the surface uses that one fit. G = beta*Vov/(1 + theta*Vov) an
 product slope beta/(1 + theta*Vov)^2 at Vov = the overdrive. gx = gm1/(gm1 + gds1), times the
 N-bias shifter's gain where [sizing.shifter] describes one: gm/(gm + gds + gds_top) of its pfet
 follower over 1 + R*(gds_fixed + gds_sink) of its gate node, at the drop that puts the node at
-the core level. Follower: 1/(gm1*(1 + T)) with c_node across the node, where
-T = rD*a_sf*(gmP + gmN*gm_fp/gm_fn) / ((1 + s*rD*c_comp)*(1 + s*c_gate/gm_sf)), rD from the gds of
-M1 and of the Ib1 source, a_sf = gm/(gm + gds) of SF (body on its source), c_gate the Cgg of MP
-and its copies. Junction capacitance at D and the D-to-node capacitance are not in it.
+the core level. Follower: the node admittance is (gm1 + gds1)*(1 + (gsh*H - gds1)/YD) + s*c_node
+with gsh = gmP + gmN*gm_fp/gm_fn. CF and the gate of SF (body on its source) lie from D to GP, so GP
+follows D as H = (gm_sf + s*CF)/(gm_sf + gds_sf + s*(CF + c_gate)), c_gate the Cgg of MP and its
+copies, and D sees YD = gds1 + gds_source + s*c_drain + s*CF*(1 - H). The loop gain is taken at the
+gates of SF and CF, as the loop bench breaks it, with S5 loaded by G:
+T = gsh*H*(gm1 + gds1)/(YD*(gm1 + gds1 + G + s*c_node) - gds1*(gm1 + gds1)). CF is its W*L times
+its accumulation capacitance per area. The bypass of the floating pair by CGE, junction capacitance
+at GP and the impedance of the shifter at M1's gate are not in it.
 Shunts split a load current as Ip - In = I with sqrt(Ip*In) = iq. Offset terms are 3 sigma against
 the full-scale difference current; the Ib1 term of CSF_A and the shared bias references are
 common mode and drop out.

@@ -17,7 +17,6 @@ ib1 = 50e-6
 iq = 25e-6
 isf = 30e-6
 c_node_ff = 130
-c_comp_ff = 200           # D to ground
 c_drain_ff = 120          # D without SF and CF
 cf = { device = "pfet_01v8", w = 22, l = 10, ff_per_um2 = 7.2 }   # across SF, gate on D
 m1 = { device = "nfet_01v8_lvt", w = 70, l = 0.35 }

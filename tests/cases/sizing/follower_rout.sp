@@ -10,14 +10,15 @@ iigr 0 gr {ib1}
 xgr gr gr 0 0 sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
 bg g 0 v=0.75+v(gr)
 
-* M1 with its Ib1 source and return sink, 0.2 pF from D to ground
-xm1 d g n n sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35
-xib1 d pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1
+* M1 with its Ib1 source and return sink, drains with their junctions
+xm1 d g n n sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35 nf=4 ad=10.15 pd=71.16
+xib1 d pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 pd=322.32
 xsink n nb1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1
-cc d 0 0.2p
 
-* shunt driver follower, floating class-AB pair and its sink, accumulation cap across the pair
+* shunt driver follower with CF across it, floating class-AB pair and its sink, accumulation cap
+* across the pair
 xsf vdd d gp gp sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35
+xcf gp d gp gp sky130_fd_pr__pfet_01v8 w=22 l=10
 xfp e vbp gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35
 xfn gp vbn e e sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35
 xsk e nbb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1
@@ -60,8 +61,10 @@ ickp vkp 0 10u
 xckn vkn vkn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1
 ickn vdd vkn 10u
 
-* node load and the 1 A probe
+* node load, the triode pair to a held X, and the 1 A probe
 cn n 0 130f
+rtriode n x 2.86k
+vx x 0 0.75
 iprobe n 0 dc 0 ac 1
 
 .control
@@ -79,6 +82,8 @@ let idn = @m.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
 let gmfp = @m.xfp.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmfn = @m.xfn.msky130_fd_pr__nfet_01v8_lvt[gm]
 let cgate = @m.xmp.msky130_fd_pr__pfet_01v8[cgg] + @m.xmpc.msky130_fd_pr__pfet_01v8[cgg]
+let cfeed = @m.xcf.msky130_fd_pr__pfet_01v8[cgg] + @m.xsf.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cdrain = @m.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xib1.msky130_fd_pr__pfet_01v8_lvt[capbd]
 let id1 = @m.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "op gm1 $&gm1"
 echo "op gds1 $&gds1"
@@ -90,6 +95,8 @@ echo "op gm_n $&gmn"
 echo "op gm_fp $&gmfp"
 echo "op gm_fn $&gmfn"
 echo "op c_gate $&cgate"
+echo "op c_feed $&cfeed"
+echo "op c_drain $&cdrain"
 echo "op id_p $&idp"
 echo "op id_n $&idn"
 echo "op id_1 $&id1"
