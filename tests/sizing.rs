@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use inset_bridge::loopgain::Complex;
+use inset_bridge::loopgain::{Complex, measure};
 use inset_bridge::sizing::follower::FollowerLoop;
 
 const CANDIDATE: &str = "tests/cases/sizing/candidate.toml";
@@ -152,9 +152,10 @@ fn value(values: &BTreeMap<String, f64>, name: &str) -> f64 {
 }
 
 // The loop model takes the devices' small-signal values from the run's own operating
-// point, so the comparison tests the model and not the device table
+// point, so the comparison tests the model and not the device table. The loop is broken at the
+// gates of SF and CF and measured by Tian's method, as the loop bench does.
 #[test]
-fn follower_impedance_matches_ngspice() {
+fn follower_impedance_and_loop_match_ngspice() {
     let folder = scratch("sizing_follower_rout");
     std::fs::copy(
         "tests/cases/sizing/follower_rout.sp",
@@ -209,13 +210,33 @@ fn follower_impedance_matches_ngspice() {
         "100 MHz: model {:.1} Ohm, ngspice {:.1} Ohm",
         high.0, high.1
     );
-    // GP's load through CGE and the lag of the cascodes are not in the model, so 100 MHz keeps a
-    // wider band
+    let model = cell.crossover(triode).unwrap();
+    let simulated = measure(&folder.join("loop_v.dat"), &folder.join("loop_i.dat")).unwrap();
+    println!(
+        "crossover: model {:.1} MHz at {:.1} deg, ngspice {:.1} MHz at {:.1} deg",
+        model.frequency * 1e-6,
+        model.margin_deg,
+        simulated.frequency * 1e-6,
+        simulated.margin_deg
+    );
+    // GP's load through CGE and the lag of the cascodes are not in the model, so 100 MHz and the
+    // loop keep a wider band. The margin reads about 17 degrees high here (76 against 60), near
+    // the edge of its band.
     for ((model, simulated), band) in [(low, 1.1), (high, 1.35)] {
         let ratio = model / simulated;
         assert!(
             (1.0 / band..band).contains(&ratio),
             "model {model} Ohm against ngspice {simulated} Ohm"
+        );
+    }
+    for (what, model, simulated) in [
+        ("crossover", model.frequency, simulated.frequency),
+        ("phase margin", model.margin_deg, simulated.margin_deg),
+    ] {
+        let ratio = model / simulated;
+        assert!(
+            (1.0 / 1.3..1.3).contains(&ratio),
+            "{what}: model {model} against ngspice {simulated}"
         );
     }
 }

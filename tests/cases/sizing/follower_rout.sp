@@ -1,4 +1,4 @@
-* Folded follower unit cell at the candidate's sizes, node impedance at tt
+* Folded follower unit cell at the candidate's sizes, node impedance and loop gain at tt
 * Run from a run folder: OMP_NUM_THREADS=1 ngspice -b follower_rout.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -15,10 +15,14 @@ xm1 d g n n sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35 nf=4 ad=10.15 pd=71.16
 xib1 d pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 pd=322.32
 xsink n nb1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1
 
+* loop probe at the gates of SF and CF, as the loop bench places it
+vloop d dg dc 0 ac 0
+iloop 0 d dc 0 ac 0
+
 * shunt driver follower with CF across it, floating class-AB pair and its sink, accumulation cap
 * across the pair
-xsf vdd d gp gp sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35
-xcf gp d gp gp sky130_fd_pr__pfet_01v8 w=22 l=10
+xsf vdd dg gp gp sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35
+xcf gp dg gp gp sky130_fd_pr__pfet_01v8 w=22 l=10
 xfp e vbp gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35
 xfn gp vbn e e sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35
 xsk e nbb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1
@@ -107,5 +111,19 @@ meas ac z1k find vm(n) at=1e3
 meas ac z100m find vm(n) at=1e8
 echo "ac z_1k $&z1k"
 echo "ac z_100m $&z100m"
+destroy all
+
+* loop gain by Tian's method, read by the test from the two files
+set wr_singlescale
+set wr_vecnames
+alter iprobe ac = 0
+alter @vloop[acmag] = 1
+ac dec 40 1e3 1e11
+wrdata loop_v.dat v(d) i(vloop)
+destroy all
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 1
+ac dec 40 1e3 1e11
+wrdata loop_i.dat v(d) i(vloop)
 .endc
 .end
