@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use inset_bridge::loopgain::{Complex, measure};
 use inset_bridge::sizing::follower::FollowerLoop;
 
 const CANDIDATE: &str = "tests/cases/sizing/candidate.toml";
@@ -151,9 +152,10 @@ fn value(values: &BTreeMap<String, f64>, name: &str) -> f64 {
 }
 
 // The loop model takes the devices' small-signal values from the run's own operating
-// point, so the comparison tests the model and not the device table
+// point, so the comparison tests the model and not the device table. The loop is broken at the
+// gates of SF and CF and measured by Tian's method, as the loop bench does.
 #[test]
-fn follower_impedance_matches_ngspice() {
+fn follower_impedance_and_loop_match_ngspice() {
     let folder = scratch("sizing_follower_rout");
     std::fs::copy(
         "tests/cases/sizing/follower_rout.sp",
@@ -191,23 +193,50 @@ fn follower_impedance_matches_ngspice() {
         gm_n: value(&values, "gm_n"),
         gm_fp: value(&values, "gm_fp"),
         gm_fn: value(&values, "gm_fn"),
-        c_comp: 200e-15,
+        c_feed: value(&values, "c_feed"),
         c_gate: value(&values, "c_gate"),
+        c_drain: value(&values, "c_drain"),
         c_node: 130e-15,
     };
-    let low = (cell.impedance(1e3), value(&values, "z_1k"));
-    let high = (cell.impedance(100e6), value(&values, "z_100m"));
+
+    // the deck holds the triode pair as a resistor to a fixed X
+    let triode = 1.0 / 2.86e3;
+    let loaded =
+        |frequency: f64| 1.0 / (cell.node_admittance(frequency) + Complex::new(triode, 0.0)).norm();
+    let low = (loaded(1e3), value(&values, "z_1k"));
+    let high = (loaded(100e6), value(&values, "z_100m"));
     println!("1 kHz: model {:.1} Ohm, ngspice {:.1} Ohm", low.0, low.1);
     println!(
         "100 MHz: model {:.1} Ohm, ngspice {:.1} Ohm",
         high.0, high.1
     );
-    // junction capacitance at D is not in the model, so 100 MHz keeps a wider band
+    let model = cell.crossover(triode).unwrap();
+    let simulated = measure(&folder.join("loop_v.dat"), &folder.join("loop_i.dat")).unwrap();
+    println!(
+        "crossover: model {:.1} MHz at {:.1} deg, ngspice {:.1} MHz at {:.1} deg",
+        model.frequency * 1e-6,
+        model.margin_deg,
+        simulated.frequency * 1e-6,
+        simulated.margin_deg
+    );
+    // GP's load through CGE and the lag of the cascodes are not in the model, so 100 MHz and the
+    // loop keep a wider band. The margin reads about 17 degrees high here (76 against 60), near
+    // the edge of its band.
     for ((model, simulated), band) in [(low, 1.1), (high, 1.35)] {
         let ratio = model / simulated;
         assert!(
             (1.0 / band..band).contains(&ratio),
             "model {model} Ohm against ngspice {simulated} Ohm"
+        );
+    }
+    for (what, model, simulated) in [
+        ("crossover", model.frequency, simulated.frequency),
+        ("phase margin", model.margin_deg, simulated.margin_deg),
+    ] {
+        let ratio = model / simulated;
+        assert!(
+            (1.0 / 1.3..1.3).contains(&ratio),
+            "{what}: model {model} against ngspice {simulated}"
         );
     }
 }
