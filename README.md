@@ -381,7 +381,7 @@ A relative table path is taken from the folder the command runs in, which is the
 | `r_load`, `c_out_ff` | output load (`model`, `l` in um, `series` units) and capacitance per output |
 | `r_sense` | optional: the output common-mode sense resistor on each output, taken across R_L |
 | `triode` | M5 and M6 (`device`, `w`, `l`) |
-| `follower` | unit cell: `ib1`, `iq`, `isf` (A), `c_node_ff`, `c_comp_ff`, and the devices `m1`, `ib1_source`, `ib1_sink`, `mp`, `mn`, `kp`, `kn` (cascodes), `sf`, `floating_p`, `floating_n` |
+| `follower` | unit cell: `ib1`, `iq`, `isf` (A), `c_node_ff` (the node), `c_drain_ff` (D without SF and CF), the compensation `cf` (`device`, `w`, `l` and `ff_per_um2`, its accumulation capacitance per area), and the devices `m1`, `ib1_source`, `ib1_sink`, `mp`, `mn`, `kp`, `kn` (cascodes), `sf`, `floating_p`, `floating_n` |
 | `driver` | gate driver: `input` device, `tail` current, `r_load`, `r_deg` and optionally its common-mode sense resistor `r_sense` |
 | `shifter` | optional N-bias shifter: `input_level`, the pfet `follower`, its `top` source and `top_current`, the `fixed` source and `fixed_current`, the core loop's `sink` and the resistor `r_shift` |
 | `budget.other` | branches outside the follower cells, `name` and idle `current` each |
@@ -393,11 +393,11 @@ CSF_A is the unit cell with every device doubled. Its half copies have the unit 
 
 The triode device is fitted per corner at VSB = core - body to I = beta*[(Vgs - VT)*Vds - Vds^2/2] / (1 + theta*(Vgs - VT)), over the `tri` points that are at least 0.1 V inside triode. With VT fixed the fit is linear in beta and theta, and VT is searched around the extrapolated threshold. The mobility term enters both G = beta*Vov/(1 + theta*Vov) and the product slope beta/(1 + theta*Vov)^2 that K uses, so K = R_L * slope * gx * gy * d. We take gx = gm1/(gm1 + gds1), times the N-bias shifter's gain where `[sizing.shifter]` describes one (its pfet follower against its own gds and its source's, and its resistor against the gate node's load, at the drop that puts the node at the core level), and gy = 2 R_load/(R_deg + 2/gm) with the driver's input source at VDD/2 - VGS.
 
-The follower node is driven by M1's source. The loop senses M1's drain current at D, whose resistance rD comes from the gds of M1 and of the Ib1 source, and drives MP through SF and MN through the floating class-AB pair. Because the pair's sink holds its sum current, E follows GP by gm_fp/gm_fn, which in the kit is well below one. The node then sees
+The follower node is driven by M1's source. The loop senses M1's drain current at D, whose conductance gD comes from the gds of M1 and of the Ib1 source, and drives MP through SF and MN through the floating class-AB pair. Because the pair's sink holds its sum current, E follows GP by gm_fp/gm_fn, which in the kit is well below one. CF and SF's own gate lie from D to GP, so GP follows D as
 
-    Z = 1 / (gm1*(1 + T) + s*c_node),   T = rD*a_sf*(gmP + gmN*gm_fp/gm_fn) / ((1 + s*rD*c_comp)*(1 + s*c_gate/gm_sf))
+    H = (gm_sf + s*CF) / (gm_sf + gds_sf + s*(CF + c_gate))
 
-where c_gate is the Cgg of MP and its copies. The class-AB shunts split a load current I as Ip - In = I with sqrt(Ip*In) = iq.
+where c_gate is the Cgg of MP and its copies, and D carries YD = gD + s*c_drain + s*CF*(1 - H). With gsh = gmP + gmN*gm_fp/gm_fn the node admittance is (gm1 + gds1)*(1 + (gsh*H - gds1)/YD) + s*c_node. The loop gain is taken where the loop bench breaks it, at the gates of SF and CF, with S5 on the triode conductance G. The table holds saturated points only, so CF's capacitance is its W*L times the accumulation capacitance per area in the key (7.2 fF/um2, from ngspice at MSF's gate-source voltage). The class-AB shunts split a load current I as Ip - In = I with sqrt(Ip*In) = iq.
 
 The offset terms are taken at each corner's own idle densities and given at three sigma against the full-scale difference current. The copies are matched to their own shunts. The level term is the M1 of CSF_B against that of CSF_C through G. The Ib1 term is the source and the sink of CSF_B against those of CSF_C, because the shared bias references and the Ib1 error of CSF_A reach both outputs alike.
 
@@ -405,14 +405,16 @@ The committed report of the block is `sizing/report.txt`. Its K lies within -4.5
 
 ### Tests and the synthetic table
 
-The block's report runs on the kit's table, `sizing/mos.table`, which `make characterise` writes (see `sizing/README.md`). Most unit tests run on `tests/cases/sizing/mos.table`, made by `tests/cases/sizing/synthetic_table.sh` from textbook square-law numbers, so the test figures are not kit figures. The sense resistors across the loads are tested against the kit's table. The follower model is checked against the kit by `tests/cases/sizing/follower_rout.sp`, one unit cell at the candidate's sizes at tt with 0.2 pF from D to ground and 130 fF on the node. The test takes the small-signal values from that run's own operating point and compares the model with the simulated |Z|:
+The block's report runs on the kit's table, `sizing/mos.table`, which `make characterise` writes (see `sizing/README.md`). Most unit tests run on `tests/cases/sizing/mos.table`, made by `tests/cases/sizing/synthetic_table.sh` from textbook square-law numbers, so the test figures are not kit figures. The sense resistors across the loads are tested against the kit's table. The follower model is checked against the kit by `tests/cases/sizing/follower_rout.sp`, one unit cell at the candidate's sizes at tt with CF, the drain junctions at D, 130 fF on the node and the triode pair as a resistor. The test takes the small-signal values from that run's own operating point, compares the model with the simulated |Z|, and breaks the loop at the gates of SF and CF by Tian's method as the loop bench does:
 
-| frequency | model | ngspice |
+| figure | model | ngspice |
 |---|---|---|
-| 1 kHz | 54.0 Ohm | 54.3 Ohm |
-| 100 MHz | 229 Ohm | 286 Ohm |
+| \|Z\| at 1 kHz | 53.6 Ohm | 53.0 Ohm |
+| \|Z\| at 100 MHz | 287 Ohm | 346 Ohm |
+| idle crossover | 211.7 MHz | 191.7 MHz |
+| idle phase margin | 76.2 deg | 59.5 deg |
 
-(`cargo test --release --test sizing follower_impedance_matches_ngspice -- --nocapture`). The gap at 100 MHz is the junction capacitance of the Ib1 source and M1 at D, which the table does not give. The first model, without the floating pair's gain, predicted 34 Ohm at DC. The deck leaves out the 0.2 pF from D to the node of the study, and loop stability is not checked here.
+(`cargo test --release --test sizing follower_impedance_and_loop_match_ngspice -- --nocapture`). The test holds the crossover and the margin within 30 %. The model leaves out GP's load through CGE (MN, its copy and the junctions at E, about 0.34 pF against the model's 0.25 pF) and the cascodes' lag, so it reads the margin about 17 degrees high. It also takes the shunts' idle current iq at every corner, while the block's class-AB replica gives MP 17 uA at ss_cold and 42 uA at ff_hot, so at the cold corners its crossover is 32 to 81 % above the loop bench's. The loop bench, not the sizing report, is the judge of the margin.
 
 ## Layout
 
