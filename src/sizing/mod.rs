@@ -92,13 +92,36 @@ pub fn load(block: &Path) -> Result<(Sizing, Table), String> {
     Ok((sizing, table))
 }
 
-/// K (1/V) that the dc bench's gain-model row compares against
+/// K (1/V) that the dc bench's gain-model row compares against, at one of the nine corners or at
+/// a crossing
 pub fn predict_k(block: &Path, corner: &str) -> Result<f64, String> {
+    let (sizing, mut table) = load(block)?;
     if !CORNERS.contains(&corner) {
-        return Err(format!("unknown corner {corner}"));
+        let (transistors, resistors) =
+            crossing(corner).ok_or_else(|| format!("unknown corner {corner}"))?;
+        table.cross(corner, transistors, resistors)?;
     }
-    let (sizing, table) = load(block)?;
     Ok(evaluate(&sizing, &table, corner)?.gain)
+}
+
+/// A crossing of passives against transistors is named after the corner of its transistors and
+/// its resistor setting (ss_hot_res_low). The resistors are those of the corner that has the
+/// setting at the same temperature, ff for low and ss for high, because the res records depend
+/// on nothing else.
+pub fn crossing(name: &str) -> Option<(&'static str, &'static str)> {
+    let (transistors, setting) = name.split_once("_res_")?;
+    let transistors = *CORNERS
+        .iter()
+        .find(|&&corner| corner == transistors && corner != "tt")?;
+    let hot = transistors.ends_with("_hot");
+    let resistors = match (setting, hot) {
+        ("low", true) => "ff_hot",
+        ("low", false) => "ff_cold",
+        ("high", true) => "ss_hot",
+        ("high", false) => "ss_cold",
+        _ => return None,
+    };
+    Some((transistors, resistors))
 }
 
 fn resistance(table: &Table, corner: &str, resistor: &Resistor) -> Result<f64, String> {
@@ -664,6 +687,36 @@ mod tests {
         let k = predict_k(block, "tt").unwrap();
         assert!(k > 0.5 && k < 10.0, "{k}");
         let error = predict_k(block, "nokit").unwrap_err();
+        assert!(error.contains("unknown corner"), "{error}");
+    }
+
+    #[test]
+    fn crossings_by_name() {
+        assert_eq!(crossing("ss_hot_res_low"), Some(("ss_hot", "ff_hot")));
+        assert_eq!(crossing("fs_hot_res_low"), Some(("fs_hot", "ff_hot")));
+        assert_eq!(crossing("ff_cold_res_high"), Some(("ff_cold", "ss_cold")));
+        assert_eq!(crossing("sf_cold_res_low"), Some(("sf_cold", "ff_cold")));
+        for refused in [
+            "ss_hot",
+            "tt_res_low",
+            "ss_warm_res_low",
+            "ss_hot_res_nominal",
+            "ss_hot_res_",
+            "_res_low",
+        ] {
+            assert_eq!(crossing(refused), None, "{refused}");
+        }
+    }
+
+    // ss_hot's transistors with ff_hot's resistors: the loads and the driver are lower, so K falls
+    // below ss_hot's; ff_hot's transistors with ss_hot's resistors raise it above ff_hot's
+    #[test]
+    fn predict_k_at_crossings() {
+        let block = Path::new("blocks/mbts_multiplier.toml");
+        let k = |corner: &str| predict_k(block, corner).unwrap();
+        assert!(k("ss_hot_res_low") < k("ss_hot"));
+        assert!(k("ff_hot_res_high") > k("ff_hot"));
+        let error = predict_k(block, "ss_hot_res_nominal").unwrap_err();
         assert!(error.contains("unknown corner"), "{error}");
     }
 }

@@ -300,6 +300,27 @@ impl Table {
         Ok(points)
     }
 
+    /// Adds a corner under `name` with the sat and tri records of `transistors` and the res
+    /// records of `resistors`, and nothing when either corner has none
+    pub fn cross(&mut self, name: &str, transistors: &str, resistors: &str) -> Result<(), String> {
+        let held = |kind: &str, corner: &str, found: bool| {
+            found
+                .then_some(())
+                .ok_or_else(|| format!("{}: no {kind} records at {corner}", self.name))
+        };
+        held(
+            "sat",
+            transistors,
+            has_corner(&self.saturation, transistors),
+        )?;
+        held("tri", transistors, has_corner(&self.triode, transistors))?;
+        held("res", resistors, has_corner(&self.resistor, resistors))?;
+        copy_corner(&mut self.saturation, transistors, name);
+        copy_corner(&mut self.triode, transistors, name);
+        copy_corner(&mut self.resistor, resistors, name);
+        Ok(())
+    }
+
     /// Resistance is linear in L, so the records are fitted to a + b*L
     pub fn resistance(&self, corner: &str, model: &str, length: f64) -> Result<f64, String> {
         let records = self
@@ -316,6 +337,19 @@ impl Table {
         let (offset, slope) = straight_line(records);
         Ok(offset + slope * length)
     }
+}
+
+fn has_corner<T>(records: &BTreeMap<(String, String), Vec<T>>, corner: &str) -> bool {
+    records.keys().any(|(name, _)| name == corner)
+}
+
+fn copy_corner<T: Clone>(records: &mut BTreeMap<(String, String), Vec<T>>, from: &str, to: &str) {
+    let copies: Vec<((String, String), Vec<T>)> = records
+        .iter()
+        .filter(|((corner, _), _)| corner == from)
+        .map(|((_, device), rows)| ((to.to_string(), device.clone()), rows.clone()))
+        .collect();
+    records.extend(copies);
 }
 
 fn same(a: f64, b: f64) -> bool {
@@ -447,6 +481,53 @@ mod tests {
             "{} against {expected}",
             between.vgs
         );
+    }
+
+    #[test]
+    fn crossing_takes_transistors_and_resistors_from_two_corners() {
+        let mut table = synthetic();
+        table.cross("ss_hot_res_low", "ss_hot", "ff_hot").unwrap();
+        let vgs = |table: &Table, corner: &str| {
+            table
+                .saturation(corner, "nfet_01v8_lvt", 1.0, 0.0, 1e-6)
+                .unwrap()
+                .vgs
+        };
+        let ohms = |table: &Table, corner: &str| {
+            table.resistance(corner, "res_high_po_0p35", 23.0).unwrap()
+        };
+        assert_eq!(vgs(&table, "ss_hot_res_low"), vgs(&table, "ss_hot"));
+        assert_ne!(vgs(&table, "ss_hot_res_low"), vgs(&table, "ff_hot"));
+        assert_eq!(ohms(&table, "ss_hot_res_low"), ohms(&table, "ff_hot"));
+        assert_ne!(ohms(&table, "ss_hot_res_low"), ohms(&table, "ss_hot"));
+        let triode = table
+            .triode("ss_hot_res_low", "nfet_01v8_lvt", 1.0, -0.1)
+            .unwrap();
+        assert_eq!(
+            triode,
+            table.triode("ss_hot", "nfet_01v8_lvt", 1.0, -0.1).unwrap()
+        );
+
+        // the other way round
+        table.cross("ff_hot_res_high", "ff_hot", "ss_hot").unwrap();
+        assert_eq!(vgs(&table, "ff_hot_res_high"), vgs(&table, "ff_hot"));
+        assert_eq!(ohms(&table, "ff_hot_res_high"), ohms(&table, "ss_hot"));
+    }
+
+    #[test]
+    fn crossing_with_a_missing_corner_adds_nothing() {
+        let mut table = synthetic();
+        let transistors = table.cross("odd", "nokit", "ff_hot").unwrap_err();
+        assert!(
+            transistors.contains("no sat records at nokit"),
+            "{transistors}"
+        );
+        let resistors = table.cross("odd", "ss_hot", "nokit").unwrap_err();
+        assert!(resistors.contains("no res records at nokit"), "{resistors}");
+        let left = table
+            .saturation("odd", "nfet_01v8_lvt", 1.0, 0.0, 1e-6)
+            .unwrap_err();
+        assert!(left.contains("no sat records"), "{left}");
     }
 
     // Synthetic poly at tt: 400 Ohm per square over 0.35 um and 226 Ohm of ends,
