@@ -10,7 +10,7 @@ NETLISTS := $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 CONFIGS := signoff/primitives.toml signoff/mbts_multiplier.toml
 SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all test clean characterise mc check planted
+.PHONY: all test clean characterise mc check planted crossings
 
 all: $(CELLS) $(NETLISTS)
 
@@ -68,6 +68,14 @@ mc: $(NETLISTS) $(BIN)
 	$(BIN) mc build/mc/signoff/spec/mismatch --limits signoff/mbts_multiplier.limits.toml --samples $(MC_SAMPLES) \
 		--run "make mc, $(MC_RUN), on commit $$(cat build/mc/commit)" > build/mc/report.txt
 	mv build/mc/report.txt mc/report.txt
+
+# The crossings of passives against transistors, dc bench only and outside CI. signoff sim exits 1
+# when a binding row of the bench, full scale among them, misses at either crossing.
+CROSSINGS := ss_hot_res_low,fs_hot_res_low
+
+crossings: build/mbts_multiplier/mbts_multiplier.spice $(BIN)
+	rm -rf build/crossings
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim signoff/mbts_multiplier_crossings.toml dc --schematic --corner $(CROSSINGS) -j 2 --out build/crossings
 
 clean:
 	rm -rf build
