@@ -3,7 +3,9 @@
 // The subcircuits along an instance path are copied under new names, so every other instance of
 // them keeps its loop. In the last copy the chosen device pins move to a new net, and a 0 V source
 // from the old net to the new one and a 0 A source from ground into the old net, both at ac 0, join
-// the two again. A bench alters the ac magnitudes for its two runs.
+// the two again. A bench alters the ac magnitudes for its two runs. An empty path (`.` on the
+// command line) breaks a device of the top cell in place, and is refused when another cell of the
+// netlist calls the top.
 
 use std::collections::HashSet;
 
@@ -14,7 +16,7 @@ const MOS_PINS: [&str; 4] = ["drain", "gate", "source", "body"];
 pub struct Probe {
     /// subcircuit that the path starts in
     pub top: String,
-    /// instance names from the top down, at least one
+    /// instance names from the top down, none for a device of the top itself
     pub path: Vec<String>,
     /// device and pin name pairs in the last subcircuit of the path
     pub pins: Vec<(String, String)>,
@@ -46,6 +48,8 @@ pub struct Broken {
     pub text: String,
     pub net: String,
     pub copies: Vec<String>,
+    /// subcircuit that holds the probe: the last copy, or the top
+    pub cell: String,
 }
 
 struct Subcircuit {
@@ -221,9 +225,6 @@ pub fn break_loop(text: &str, probe: &Probe) -> Result<Broken, String> {
     if !plain(&probe.name) {
         return Err(format!("probe name '{}' is not plain", probe.name));
     }
-    if probe.path.is_empty() {
-        return Err("the instance path is empty".to_string());
-    }
     if probe.pins.is_empty() {
         return Err("no pin to move".to_string());
     }
@@ -264,6 +265,16 @@ pub fn break_loop(text: &str, probe: &Probe) -> Result<Broken, String> {
         parent = cell;
     }
     let leaf = parent;
+    if let Some(caller) = chain
+        .is_empty()
+        .then(|| caller_of(&lines, &cells, &top.name))
+        .flatten()
+    {
+        return Err(format!(
+            "{} is called by {caller} inside the netlist, so a break in place would break every call",
+            top.name
+        ));
+    }
 
     // the pins, all on one net of the last subcircuit
     let mut moves: Vec<(usize, usize)> = Vec::new();
@@ -325,6 +336,29 @@ pub fn break_loop(text: &str, probe: &Probe) -> Result<Broken, String> {
         return Err(format!("{} instantiates itself along the path", top.name));
     }
 
+    // a device of the top breaks in place
+    if chain.is_empty() {
+        for &(index, position) in &moves {
+            lines[index] = replace_word(&lines[index], position, &new_net);
+        }
+        let probe_lines = vec![
+            "* loop probe".to_string(),
+            format!("{} {old_net} {new_net} dc 0 ac 0", probe.voltage_source()),
+            format!("{} 0 {old_net} dc 0 ac 0", probe.current_source()),
+        ];
+        let name = top.name.clone();
+        let end = top.end;
+        lines.splice(end..end, probe_lines);
+        let mut text: String = lines.join("\n");
+        text.push('\n');
+        return Ok(Broken {
+            text,
+            net: old_net,
+            copies,
+            cell: name,
+        });
+    }
+
     // copies of the path's subcircuits under their new names, each calling the next copy
     let mut copied: Vec<Vec<String>> = Vec::new();
     for (cell, copy) in chain.iter().map(|(cell, _)| cell).zip(&copies) {
@@ -373,10 +407,28 @@ pub fn break_loop(text: &str, probe: &Probe) -> Result<Broken, String> {
 
     let mut text: String = lines.join("\n");
     text.push('\n');
+    let cell = copies.last().unwrap().clone();
     Ok(Broken {
         text,
         net: old_net,
         copies,
+        cell,
+    })
+}
+
+/// The first subcircuit that calls `name`
+fn caller_of(lines: &[String], cells: &[Subcircuit], name: &str) -> Option<String> {
+    cells.iter().find_map(|cell| {
+        lines[cell.start + 1..cell.end]
+            .iter()
+            .filter(|line| {
+                line.trim_start()
+                    .chars()
+                    .next()
+                    .is_some_and(|c| c.eq_ignore_ascii_case(&'x'))
+            })
+            .any(|line| called(line).is_some_and(|(_, model)| same(&model, name)))
+            .then(|| cell.name.clone())
     })
 }
 
@@ -390,12 +442,15 @@ pub fn parse_pin(text: &str) -> Result<(String, String), String> {
     }
 }
 
-/// Reads `XA/XB`
+/// Reads `XA/XB`, or `.` for the top cell itself
 pub fn parse_path(text: &str) -> Result<Vec<String>, String> {
+    if text == "." {
+        return Ok(Vec::new());
+    }
     let path: Vec<String> = text.split('/').map(str::to_string).collect();
     if path.iter().all(|step| plain(step)) {
         Ok(path)
     } else {
-        Err(format!("path '{text}' is not INSTANCE/INSTANCE/..."))
+        Err(format!("path '{text}' is not INSTANCE/INSTANCE/... or ."))
     }
 }

@@ -15,7 +15,7 @@ fn usage() -> ExitCode {
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --predicted-k K");
     eprintln!("       inset-bridge dc-fit SURFACE_FILE --block BLOCK.toml --corner CORNER");
     eprintln!(
-        "       inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB --pin DEVICE:PIN [--pin ...] --probe NAME"
+        "       inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB|. --pin DEVICE:PIN [--pin ...] --probe NAME"
     );
     eprintln!("       inset-bridge loop-margin FOLDER LOOP POINT [POINT ...]");
     eprintln!("       inset-bridge mc RUNS_FOLDER --limits LIMITS.toml --samples N [--run TEXT]");
@@ -150,11 +150,14 @@ fn loop_break(arguments: &[&str]) -> Result<String, Vec<String>> {
     let broken =
         loopbreak::break_loop(&text, &probe).map_err(|e| vec![format!("{netlist}: {e}")])?;
     std::fs::write(output, &broken.text).map_err(|e| vec![format!("{output}: {e}")])?;
+    let path = if probe.path.is_empty() {
+        ".".to_string()
+    } else {
+        probe.path.join("/")
+    };
     Ok(format!(
-        "wrote {output}: {} broken at net {} of {}\n",
-        probe.path.join("/"),
-        broken.net,
-        broken.copies.last().unwrap()
+        "wrote {output}: {path} broken at net {} of {}\n",
+        broken.net, broken.cell
     ))
 }
 

@@ -135,45 +135,144 @@ fn several_pins_on_one_net_move_together() {
     assert_eq!(line(&cells, "leaf_p", "m1")[1], "d");
 }
 
+/// Node voltages that `vectors` name at the operating point of `netlist` in `folder`, with its top
+/// called as `call`
+fn operating_point(folder: &Path, netlist: &str, call: &str, vectors: &str) -> Vec<f64> {
+    let deck = format!(
+        "* operating point of {netlist}\n.include {netlist}\nvdd vdd 0 1.8\nva a 0 1.2\n\
+         {call}\n.control\nset num_threads=1\nop\nprint {vectors}\n.endc\n.end\n"
+    );
+    std::fs::write(folder.join("op.sp"), deck).unwrap();
+    let run = Command::new("ngspice")
+        .args(["-b", "op.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice is needed for this test");
+    let log =
+        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
+    assert!(
+        run.status.success() && !log.to_lowercase().contains("error"),
+        "{log}"
+    );
+    let printed: Vec<f64> = log
+        .lines()
+        .filter(|l| l.starts_with("v("))
+        .filter_map(|l| l.split_once(" = "))
+        .map(|(_, v)| v.trim().parse().unwrap())
+        .collect();
+    assert_eq!(printed.len(), vectors.split_whitespace().count(), "{log}");
+    printed
+}
+
 /// At ac 0 the probe is a short, so the probed netlist has the original's operating point
 #[test]
 fn probe_leaves_the_operating_point_alone() {
     let (probed, _) = broken_nested(&["M2:gate"], "operating_point");
     let folder = probed.parent().unwrap();
     std::fs::copy(case("nested.spice"), folder.join("nested.spice")).unwrap();
-    let mut values = Vec::new();
-    for netlist in ["nested.spice", "nested_probed.spice"] {
-        let deck = format!(
-            "* operating point of {netlist}\n.include {netlist}\nvdd vdd 0 1.8\nva a 0 1.2\n\
-             x1 a c e vdd chip\n.control\nset num_threads=1\nop\n\
-             print v(c) v(e) v(x1.xu1.xl2.d) v(x1.xu2.xl2.d)\n.endc\n.end\n"
-        );
-        std::fs::write(folder.join("op.sp"), deck).unwrap();
-        let run = Command::new("ngspice")
-            .args(["-b", "op.sp"])
-            .current_dir(folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .expect("ngspice is needed for this test");
-        let log = String::from_utf8_lossy(&run.stdout).to_string()
-            + &String::from_utf8_lossy(&run.stderr);
-        assert!(
-            run.status.success() && !log.to_lowercase().contains("error"),
-            "{log}"
-        );
-        let printed: Vec<f64> = log
-            .lines()
-            .filter(|l| l.starts_with("v("))
-            .filter_map(|l| l.split_once(" = "))
-            .map(|(_, v)| v.trim().parse().unwrap())
-            .collect();
-        assert_eq!(printed.len(), 4, "{log}");
-        values.push(printed);
-    }
+    let values: Vec<Vec<f64>> = ["nested.spice", "nested_probed.spice"]
+        .iter()
+        .map(|netlist| {
+            operating_point(
+                folder,
+                netlist,
+                "x1 a c e vdd chip",
+                "v(c) v(e) v(x1.xu1.xl2.d) v(x1.xu2.xl2.d)",
+            )
+        })
+        .collect();
     assert!(values[0][2] > 0.1 && values[0][2] < 1.7, "{values:?}");
     for (a, b) in values[0].iter().zip(&values[1]) {
         assert!((a - b).abs() < 1e-9, "{values:?}");
     }
+}
+
+// With the path `.` the top's own device is broken in place: no cell is copied and the instance
+// beside it keeps its loop
+#[test]
+fn a_device_of_the_top_breaks_in_place() {
+    let folder = scratch("top_level");
+    std::fs::copy(case("top_level.spice"), folder.join("top_level.spice")).unwrap();
+    let output = folder.join("top_level_probed.spice");
+    let run = loop_break(
+        &folder.join("top_level.spice"),
+        &output,
+        &[
+            "--top", "chip", "--path", ".", "--pin", "M2:gate", "--probe", "p",
+        ],
+    );
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    assert!(stdout.contains(". broken at net d of chip"), "{stdout}");
+
+    let text = std::fs::read_to_string(&output).unwrap();
+    let cells = subcircuits(&text);
+    assert_eq!(cells.len(), 2);
+    assert_eq!(
+        line(&cells, "chip", "m2"),
+        ["m2", "c", "d_p", "0", "0", "nch", "w=10u", "l=1u"]
+    );
+    assert_eq!(line(&cells, "chip", "m1")[1], "d");
+    assert_eq!(line(&cells, "chip", "xu").last().unwrap(), "leaf");
+    assert_eq!(line(&cells, "leaf", "m2")[2], "d");
+    assert_eq!(
+        line(&cells, "chip", "vloop_p"),
+        ["vloop_p", "d", "d_p", "dc", "0", "ac", "0"]
+    );
+    assert_eq!(
+        line(&cells, "chip", "iloop_p"),
+        ["iloop_p", "0", "d", "dc", "0", "ac", "0"]
+    );
+
+    let values: Vec<Vec<f64>> = ["top_level.spice", "top_level_probed.spice"]
+        .iter()
+        .map(|netlist| operating_point(&folder, netlist, "x1 a c e vdd chip", "v(c) v(e) v(x1.d)"))
+        .collect();
+    assert!(values[0][2] > 0.1 && values[0][2] < 1.7, "{values:?}");
+    for (a, b) in values[0].iter().zip(&values[1]) {
+        assert!((a - b).abs() < 1e-9, "{values:?}");
+    }
+}
+
+#[test]
+fn top_level_breaks_are_refused_where_they_cannot_hold() {
+    let top_level = case("top_level.spice");
+    let with = |top: &'static str, path: &'static str, pin: &'static str| {
+        vec!["--top", top, "--path", path, "--pin", pin, "--probe", "p"]
+    };
+    let cases: Vec<(Vec<&str>, &str)> = vec![
+        (with("chip", ".", "M9:gate"), "chip has no device M9"),
+        (with("chip", ".", "XU:gate"), "XU in chip has no pin gate"),
+        (
+            with("chip", ".", "M1:body"),
+            "the pins are on ground in chip",
+        ),
+        (
+            with("chip", "", "M2:gate"),
+            "is not INSTANCE/INSTANCE/... or .",
+        ),
+        (
+            with("chip", "./XU", "M2:gate"),
+            "is not INSTANCE/INSTANCE/... or .",
+        ),
+        (
+            with("chip", "..", "M2:gate"),
+            "is not INSTANCE/INSTANCE/... or .",
+        ),
+    ];
+    for (options, expected) in cases {
+        refused(&options, &top_level, expected);
+    }
+    refused(
+        &with("chip", ".", "M2:gate"),
+        &case("top_called.spice"),
+        "chip is called by board inside the netlist",
+    );
 }
 
 fn refused(options: &[&str], netlist: &Path, expected: &str) {
