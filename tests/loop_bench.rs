@@ -5,7 +5,8 @@ use inset_bridge::loopgain::{Complex, Crossing, crossings, least_margin};
 
 const BENCH: &str = "benches/mbts/loop.sh";
 const STAND_IN: &str = "tests/cases/loop_bench/stand_in.spice";
-const LOOPS: [&str; 3] = ["csfa", "csfb", "csfc"];
+const FOLLOWERS: [&str; 3] = ["csfa", "csfb", "csfc"];
+const LOOPS: [&str; 4] = ["csfa", "csfb", "csfc", "cm"];
 const POINTS: [&str; 5] = ["idle", "pp", "np", "nn", "pn"];
 
 fn scratch(name: &str) -> PathBuf {
@@ -61,6 +62,12 @@ fn stand_in_header(loop_gain: f64) -> String {
 const STAND_IN_CROSSOVER_MHZ: f64 = 807.0;
 const STAND_IN_MARGIN_DEG: f64 = 85.61;
 
+// T = 100 / ((1 + jf/50 kHz)(1 + jf/5 MHz)): u = (f/5 MHz)^2 solves (1 + 1e4 u)(1 + u) = 1e4, so
+// 1e4 u^2 + 10001 u - 9999 = 0, u = 0.61797, the crossover is 3.9305 MHz and the margin
+// 180 - atan(78.610) - atan(0.78611) = 52.56 degrees
+const STAND_IN_CM_CROSSOVER_MHZ: f64 = 3.9305;
+const STAND_IN_CM_MARGIN_DEG: f64 = 52.56;
+
 #[test]
 fn stand_in_loops_match_the_hand_calculation_at_every_point() {
     let folder = scratch("stand_in");
@@ -71,19 +78,24 @@ fn stand_in_loops_match_the_hand_calculation_at_every_point() {
         "{}",
         String::from_utf8_lossy(&output.stderr)
     );
-    assert_eq!(stdout.lines().count(), 33, "{stdout}");
+    assert_eq!(stdout.lines().count(), 44, "{stdout}");
     for name in LOOPS {
+        let (expected_crossover, expected_margin) = if name == "cm" {
+            (STAND_IN_CM_CROSSOVER_MHZ, STAND_IN_CM_MARGIN_DEG)
+        } else {
+            (STAND_IN_CROSSOVER_MHZ, STAND_IN_MARGIN_DEG)
+        };
         for point in POINTS {
             let crossover = printed(&stdout, &format!("{name}_{point}_ugf_mhz"));
             let margin = printed(&stdout, &format!("{name}_{point}_pm_deg"));
             assert!(
-                (crossover / STAND_IN_CROSSOVER_MHZ - 1.0).abs() < 0.005,
-                "{stdout}"
+                (crossover / expected_crossover - 1.0).abs() < 0.005,
+                "{name}: {stdout}"
             );
-            assert!((margin - STAND_IN_MARGIN_DEG).abs() < 0.1, "{stdout}");
+            assert!((margin - expected_margin).abs() < 0.1, "{name}: {stdout}");
         }
         let least = printed(&stdout, &format!("{name}_min_pm_deg"));
-        assert!((least - STAND_IN_MARGIN_DEG).abs() < 0.1, "{stdout}");
+        assert!((least - expected_margin).abs() < 0.1, "{name}: {stdout}");
     }
 }
 
@@ -117,13 +129,18 @@ fn stand_in_with_one_path_broken_does_not_match() {
         "{}",
         String::from_utf8_lossy(&output.stderr)
     );
-    for name in LOOPS {
+    for name in FOLLOWERS {
         let crossover = printed(&stdout, &format!("{name}_idle_ugf_mhz"));
         assert!(
             (crossover / STAND_IN_CROSSOVER_MHZ - 1.0).abs() > 0.5,
             "{name}: {crossover} MHz with CF left on D"
         );
     }
+    let crossover = printed(&stdout, "cm_idle_ugf_mhz");
+    assert!(
+        (crossover / STAND_IN_CM_CROSSOVER_MHZ - 1.0).abs() < 0.005,
+        "{stdout}"
+    );
 }
 
 #[test]
@@ -214,20 +231,15 @@ fn least(frequency: &[f64], gain: &[Complex]) -> Crossing {
     least_margin(&crossings(frequency, gain).unwrap()).unwrap()
 }
 
-// The same loop broken at the same gate the classic way: 1 GH from D to the gate holds the dc
-// point, and an ac source drives the gate through 1 F. The gate's own load, which the break takes
-// off D, goes back as T = -v(D)/v(gate) / (1 + Z_D * Y_gate), with Y_gate from the current of the
-// drive and Z_D from a current into D with the gate held. This needs no part of Tian's formula.
-#[test]
-fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
+/// The multiplier's netlist in `folder`, and a tt header for it
+fn multiplier_at_tt(folder: &Path) -> String {
     let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(library.is_file(), "{} is missing", library.display());
 
-    let folder = scratch("lc_break");
     let netlist = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
         .args(["netlist", "blocks/mbts_multiplier.toml"])
-        .arg(&folder)
+        .arg(folder)
         .output()
         .unwrap();
     assert!(
@@ -240,54 +252,62 @@ fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
         "set ngbehavior=hsa\nset ng_nomodcheck\n",
     )
     .unwrap();
-    let header = format!(
+    format!(
         "* tt\n.lib {} tt\n.temp 27\n.param vdd=1.8\n",
         library.display()
-    );
+    )
+}
 
-    // Tian: the bench itself at the least-margin point of CSF_B
-    let output = bench(
-        &folder,
-        &folder.join("mbts_multiplier.spice"),
-        &header,
-        &["nn"],
-    );
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let tian_crossover = printed(&stdout, "csfb_nn_ugf_mhz");
-    let tian_margin = printed(&stdout, "csfb_nn_pm_deg");
+/// One loop of the bench's probed netlist: the instance that holds its probe, the broken net as
+/// the netlist spells it, the probe's name and the lowest frequency of its sweep
+struct Loop<'a> {
+    instance: &'a str,
+    net: &'a str,
+    name: &'a str,
+    lowest: &'a str,
+}
 
-    // the L/C break in place of CSF_B's probe source, in the bench's own deck
+/// Least-margin crossing of an L/C break in place of the loop's probe source, with the gate's
+/// load put back and without it, from the bench's own deck at `point`
+fn lc_break(folder: &Path, point: &str, probe: &Loop) -> (Crossing, Crossing) {
+    let Loop {
+        instance,
+        net,
+        name,
+        lowest,
+    } = probe;
     let probed = std::fs::read_to_string(folder.join("probed.spice")).unwrap();
-    let probe = "VLOOP_csfb D D_csfb dc 0 ac 0";
-    assert_eq!(probed.matches(probe).count(), 1);
+    let source = format!("VLOOP_{name} {net} {net}_{name} dc 0 ac 0");
+    assert_eq!(probed.matches(&source).count(), 1, "{source}");
     let broken = probed.replace(
-        probe,
-        "LBRK_csfb D D_csfb 1g\nCBRK_csfb D_csfb T_csfb 1\nVT_csfb T_csfb 0 dc 0 ac 0",
+        &source,
+        &format!(
+            "LBRK_{name} {net} {net}_{name} 1g\nCBRK_{name} {net}_{name} T_{name} 1\n\
+             VT_{name} T_{name} 0 dc 0 ac 0"
+        ),
     );
-    std::fs::write(folder.join("lc_break.spice"), broken).unwrap();
-    let deck = std::fs::read_to_string(folder.join("loop_nn.sp")).unwrap();
+    let netlist = format!("lc_break_{name}.spice");
+    std::fs::write(folder.join(&netlist), broken).unwrap();
+    let deck = std::fs::read_to_string(folder.join(format!("loop_{point}.sp"))).unwrap();
     let circuit = deck.split(".control").next().unwrap().replace(
         &format!("{}/probed.spice", folder.display()),
-        &format!("{}/lc_break.spice", folder.display()),
+        &format!("{}/{netlist}", folder.display()),
     );
-    assert!(circuit.contains("lc_break.spice"));
-    let core = "xdut.xcsfb.xcore";
+    assert!(circuit.contains(&netlist));
+    let drain = format!("{instance}.{}", net.to_lowercase());
     let control = format!(
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt = 10\n\
-         alter @v.{core}.vt_csfb[acmag] = 1\nac dec 40 1e3 1e11\n\
-         wrdata lc_gate.dat v({core}.d) v({core}.d_csfb) i(v.{core}.vt_csfb)\ndestroy all\n\
-         alter @v.{core}.vt_csfb[acmag] = 0\nalter @i.{core}.iloop_csfb[acmag] = 1\n\
-         ac dec 40 1e3 1e11\nwrdata lc_drain.dat v({core}.d)\n.endc\n.end\n"
+         alter @v.{instance}.vt_{name}[acmag] = 1\nac dec 40 {lowest} 1e11\n\
+         wrdata lc_gate_{name}.dat v({drain}) v({drain}_{name}) i(v.{instance}.vt_{name})\n\
+         destroy all\nalter @v.{instance}.vt_{name}[acmag] = 0\n\
+         alter @i.{instance}.iloop_{name}[acmag] = 1\nac dec 40 {lowest} 1e11\n\
+         wrdata lc_drain_{name}.dat v({drain})\n.endc\n.end\n"
     );
-    std::fs::write(folder.join("lc_nn.sp"), circuit + &control).unwrap();
+    let deck = format!("lc_{name}_{point}.sp");
+    std::fs::write(folder.join(&deck), circuit + &control).unwrap();
     let run = Command::new("ngspice")
-        .args(["-b", "lc_nn.sp"])
-        .current_dir(&folder)
+        .args(["-b", &deck])
+        .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .output()
         .expect("ngspice is needed for this test");
@@ -298,8 +318,9 @@ fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
         "{log}"
     );
 
-    let (frequency, gate_run) = read_columns(&folder.join("lc_gate.dat"), 3);
-    let (drain_frequency, drain_run) = read_columns(&folder.join("lc_drain.dat"), 1);
+    let (frequency, gate_run) = read_columns(&folder.join(format!("lc_gate_{name}.dat")), 3);
+    let (drain_frequency, drain_run) =
+        read_columns(&folder.join(format!("lc_drain_{name}.dat")), 1);
     assert_eq!(frequency, drain_frequency);
     let one = Complex::new(1.0, 0.0);
     let minus = Complex::new(-1.0, 0.0);
@@ -312,10 +333,32 @@ fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
         unloaded.push(open);
         loaded.push(open / (one + drain_run[0][i] * gate_admittance));
     }
-    let lc = least(&frequency, &loaded);
-    let bare = least(&frequency, &unloaded);
+    (least(&frequency, &loaded), least(&frequency, &unloaded))
+}
+
+/// Runs the bench at `point` and compares its figures for `probe` with an L/C break
+fn tian_against_lc_break(test: &str, point: &str, probe: &Loop) {
+    let folder = scratch(test);
+    let header = multiplier_at_tt(&folder);
+    let output = bench(
+        &folder,
+        &folder.join("mbts_multiplier.spice"),
+        &header,
+        &[point],
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let name = probe.name;
+    let tian_crossover = printed(&stdout, &format!("{name}_{point}_ugf_mhz"));
+    let tian_margin = printed(&stdout, &format!("{name}_{point}_pm_deg"));
+
+    let (lc, bare) = lc_break(&folder, point, probe);
     println!(
-        "csfb nn at tt: Tian {tian_crossover:.2} MHz {tian_margin:.2} degrees, \
+        "{name} {point} at tt: Tian {tian_crossover:.2} MHz {tian_margin:.2} degrees, \
          L/C break {:.2} MHz {:.2} degrees, without the gate's load {:.2} MHz {:.2} degrees",
         lc.frequency / 1e6,
         lc.margin_deg,
@@ -332,4 +375,31 @@ fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
         "{} degrees against {tian_margin} degrees",
         lc.margin_deg
     );
+}
+
+// The same loop broken at the same gate the classic way: 1 GH from D to the gate holds the dc
+// point, and an ac source drives the gate through 1 F. The gate's own load, which the break takes
+// off D, goes back as T = -v(D)/v(gate) / (1 + Z_D * Y_gate), with Y_gate from the current of the
+// drive and Z_D from a current into D with the gate held. This needs no part of Tian's formula.
+#[test]
+fn tian_matches_an_lc_break_on_the_multiplier_at_tt() {
+    let probe = Loop {
+        instance: "xdut.xcsfb.xcore",
+        net: "D",
+        name: "csfb",
+        lowest: "1e3",
+    };
+    tian_against_lc_break("lc_break", "nn", &probe);
+}
+
+// The common-mode loop the same way at the sink's gate, where VCG stands for D
+#[test]
+fn tian_matches_an_lc_break_of_the_common_mode_loop_at_tt() {
+    let probe = Loop {
+        instance: "xdut",
+        net: "VCG",
+        name: "cm",
+        lowest: "10",
+    };
+    tian_against_lc_break("lc_break_cm", "idle", &probe);
 }

@@ -1,5 +1,6 @@
 #!/bin/bash
-# Loop gain of the multiplier's three folded followers by Tian's method, one signoff corner a run
+# Loop gain of the multiplier's three folded followers and its output common-mode loop by Tian's
+# method, one signoff corner a run
 #
 # Usage: benches/mbts/loop.sh [POINT ...], with the points out of idle pp np nn pn (default all)
 set -euo pipefail
@@ -29,10 +30,19 @@ done
     --path XCSFA --pin XMSF_0:gate --pin XMSF_1:gate --pin XCF_0:gate --pin XCF_1:gate --probe csfa >&2
 "$bin" loop-break "$dir/probed_a.spice" "$dir/probed_ab.spice" --top mbts_multiplier \
     --path XCSFB/XCORE --pin XMSF_0:gate --pin XCF_0:gate --probe csfb >&2
-"$bin" loop-break "$dir/probed_ab.spice" "$probed" --top mbts_multiplier \
+"$bin" loop-break "$dir/probed_ab.spice" "$dir/probed_abc.spice" --top mbts_multiplier \
     --path XCSFC/XCORE --pin XMSF_0:gate --pin XCF_0:gate --probe csfc >&2
 
-declare -A instance=([csfa]=xdut.xcsfa [csfb]=xdut.xcsfb.xcore [csfc]=xdut.xcsfc.xcore)
+# The common-mode loop passes through the gate of the sink MCS alone, in the top cell
+"$bin" loop-break "$dir/probed_abc.spice" "$probed" --top mbts_multiplier \
+    --path . --pin XMCS_0:gate --probe cm >&2
+
+# The common-mode loop's dominant pole lies at a few kHz, so its sweep starts at 10 Hz, where its
+# phase is still near zero and the gain at DC shows
+loops=(csfa csfb csfc cm)
+declare -A instance=([csfa]=xdut.xcsfa [csfb]=xdut.xcsfb.xcore [csfc]=xdut.xcsfc.xcore [cm]=xdut)
+declare -A net=([csfa]=d [csfb]=d [csfc]=d [cm]=vcg)
+declare -A lowest=([csfa]=1e3 [csfb]=1e3 [csfc]=1e3 [cm]=10)
 
 # Two ac runs a loop: the 0 V source at ac 1, then the current source at ac 1. Every plot is
 # destroyed after it is written, so an ac run that fails leaves nothing for wrdata to write.
@@ -40,15 +50,15 @@ tian_runs() {
     local loop=$1 point=$2
     local voltage=v.${instance[$loop]}.vloop_$loop
     local current=i.${instance[$loop]}.iloop_$loop
-    local vectors="v(${instance[$loop]}.d) i($voltage)"
+    local vectors="v(${instance[$loop]}.${net[$loop]}) i($voltage)"
     cat <<EOF
 alter @$voltage[acmag] = 1
-ac dec 40 1e3 1e11
+ac dec 40 ${lowest[$loop]} 1e11
 wrdata ${loop}_${point}_v.dat $vectors
 destroy all
 alter @$voltage[acmag] = 0
 alter @$current[acmag] = 1
-ac dec 40 1e3 1e11
+ac dec 40 ${lowest[$loop]} 1e11
 wrdata ${loop}_${point}_i.dat $vectors
 destroy all
 alter @$current[acmag] = 0
@@ -61,7 +71,7 @@ deck() {
     local vx vy
     read -r vx vy <<<"${input[$point]}"
     cat <<EOF
-* MBTS multiplier: follower loop gain at Vx = $vx V, Vy = $vy V
+* MBTS multiplier: loop gains at Vx = $vx V, Vy = $vy V
 .include $header
 .include $probed
 Vdd vdd 0 {vdd}
@@ -86,7 +96,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 10
 EOF
-    for loop in csfa csfb csfc; do
+    for loop in "${loops[@]}"; do
         tian_runs "$loop" "$point"
     done
     printf '.endc\n.end\n'
@@ -111,7 +121,7 @@ if ((failed)); then
     exit 1
 fi
 
-for loop in csfa csfb csfc; do
+for loop in "${loops[@]}"; do
     "$bin" loop-margin "$dir" "$loop" "${points[@]}" || failed=1
 done
 exit $failed

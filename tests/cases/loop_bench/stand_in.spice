@@ -1,9 +1,13 @@
-* Stand-in for the multiplier with the loop bench's instance paths and linear follower loops
+* Stand-in for the multiplier with the loop bench's instance paths and linear loops
 *
-* Each loop runs from D to S along two parallel paths, a 1 mS transconductor (XMSF) and a 1 pF
-* capacitor behind a buffer (XCF), into 1 kOhm and 1 pF, and back to D through GR into RD (gain
-* loopgain, pole at 15.9 MHz). The buffer keeps the capacitor's load off D, so
+* Each follower loop runs from D to S along two parallel paths, a 1 mS transconductor (XMSF) and a
+* 1 pF capacitor behind a buffer (XCF), into 1 kOhm and 1 pF, and back to D through GR into RD
+* (gain loopgain, pole at 15.9 MHz). The buffer keeps the capacitor's load off D, so
 * T = loopgain * (1 + jf/159.15 MHz) / ((1 + jf/79.58 MHz) * (1 + jf/15.915 MHz)).
+*
+* The common-mode loop runs from VCG through the sink XMCS_0 (1 mS) into 1 kOhm and 31.831 pF at
+* VCM, and back to VCG through GCG into 10 kOhm and 318.31 pF, so
+* T = loopgain / ((1 + jf/50 kHz) * (1 + jf/5 MHz)).
 
 .subckt shunt drain gate source body
 GS drain source gate 0 1m
@@ -65,4 +69,12 @@ ROP OUTP VSS 10k
 RON OUTN VSS 10k
 RIB IBIAS VSS 10k
 RDD VDD VSS 10k
+
+* common-mode loop
+XMCS_0 VCM VCG VSS VSS shunt
+RCM VCM VSS 1k
+CCM VCM VSS 31.831p
+GCG VSS VCG VCM VSS {loopgain/10k}
+RCG VCG VSS 10k
+CCG VCG VSS 318.31p
 .ends mbts_multiplier
