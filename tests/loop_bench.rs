@@ -99,15 +99,12 @@ fn stand_in_loops_match_the_hand_calculation_at_every_point() {
     }
 }
 
-// With CF's gate left on D the capacitor path still closes the loop inside the break, and the
-// stand-in reads about 141 MHz, so a bench that breaks one path cannot pass for one that breaks both
-#[test]
-fn stand_in_with_one_path_broken_does_not_match() {
-    let folder = scratch("one_path");
+/// Runs a copy of the bench with `patch` applied on the stand-in at `points`
+fn patched_bench(folder: &Path, patch: &str, points: &[&str]) -> Output {
     let copy = folder.join("copy");
     std::fs::create_dir_all(copy.join("benches/mbts")).unwrap();
     std::fs::copy(BENCH, copy.join(BENCH)).unwrap();
-    let patch = std::fs::canonicalize("tests/faults/loop_bench_msf_only.patch").unwrap();
+    let patch = std::fs::canonicalize(patch).unwrap();
     let applied = Command::new("patch")
         .args(["-p1", "--quiet", "-i"])
         .arg(&patch)
@@ -116,13 +113,21 @@ fn stand_in_with_one_path_broken_does_not_match() {
         .expect("patch is needed for this test");
     assert!(applied.success());
 
-    let output = run_script(
+    run_script(
         &copy.join(BENCH),
-        &folder,
+        folder,
         &std::fs::canonicalize(STAND_IN).unwrap(),
         &stand_in_header(100.0),
-        &["idle"],
-    );
+        points,
+    )
+}
+
+// With CF's gate left on D the capacitor path still closes the loop inside the break, and the
+// stand-in reads about 141 MHz, so a bench that breaks one path cannot pass for one that breaks both
+#[test]
+fn stand_in_with_one_path_broken_does_not_match() {
+    let folder = scratch("one_path");
+    let output = patched_bench(&folder, "tests/faults/loop_bench_msf_only.patch", &["idle"]);
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(
         output.status.success(),
@@ -140,6 +145,24 @@ fn stand_in_with_one_path_broken_does_not_match() {
     assert!(
         (crossover / STAND_IN_CM_CROSSOVER_MHZ - 1.0).abs() < 0.005,
         "{stdout}"
+    );
+}
+
+// With one of the sink's two units left on VCG, that half closes the loop inside the break and
+// the probe reads T/2 / (1 + T/2), below unity at every frequency
+#[test]
+fn stand_in_with_one_sink_unit_broken_fails() {
+    let folder = scratch("one_sink_unit");
+    let output = patched_bench(
+        &folder,
+        "tests/faults/loop_bench_one_sink_unit.patch",
+        &["idle"],
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "accepted");
+    assert!(
+        stderr.contains("cm_idle_v.dat and") && stderr.contains("no unity crossing"),
+        "{stderr}"
     );
 }
 
@@ -206,6 +229,25 @@ fn missing_netlist_and_unknown_point_fail() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "accepted");
     assert!(stderr.contains("unknown point 'zero'"), "{stderr}");
+}
+
+#[test]
+fn netlist_without_the_sink_fails() {
+    let folder = scratch("no_sink");
+    let text = std::fs::read_to_string(STAND_IN).unwrap();
+    let without: String = text
+        .lines()
+        .filter(|line| !line.starts_with("XMCS_"))
+        .map(|line| format!("{line}\n"))
+        .collect();
+    assert_eq!(text.lines().count(), without.lines().count() + 2);
+    let netlist = folder.join("no_sink.spice");
+    std::fs::write(&netlist, without).unwrap();
+    let output = bench(&folder, &netlist, &stand_in_header(100.0), &["idle"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "accepted");
+    assert!(stderr.contains("no unit of the sink MCS"), "{stderr}");
+    assert!(output.stdout.is_empty());
 }
 
 /// Columns of a wrdata file after the frequency, as complex pairs

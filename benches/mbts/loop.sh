@@ -33,9 +33,18 @@ done
 "$bin" loop-break "$dir/probed_ab.spice" "$dir/probed_abc.spice" --top mbts_multiplier \
     --path XCSFC/XCORE --pin XMSF_0:gate --pin XCF_0:gate --probe csfc >&2
 
-# The common-mode loop passes through the gate of the sink MCS alone, in the top cell
+# The common-mode loop passes through the gate of the sink MCS alone, in the top cell. Every unit
+# of MCS is moved to the probe, or the units left on VCG would close the loop inside the break.
+sink_pins=()
+while read -r unit; do
+    sink_pins+=(--pin "$unit:gate")
+done < <(grep -oiE '^XMCS_[0-9]+' "$dir/probed_abc.spice")
+if ((${#sink_pins[@]} == 0)); then
+    echo "error: no unit of the sink MCS in $SIGNOFF_NETLIST" >&2
+    exit 1
+fi
 "$bin" loop-break "$dir/probed_abc.spice" "$probed" --top mbts_multiplier \
-    --path . --pin XMCS_0:gate --probe cm >&2
+    --path . "${sink_pins[@]}" --probe cm >&2
 
 # The common-mode loop's dominant pole lies at a few kHz, so its sweep starts at 10 Hz, where its
 # phase is still near zero and the gain at DC shows

@@ -5,8 +5,8 @@
 * (gain loopgain, pole at 15.9 MHz). The buffer keeps the capacitor's load off D, so
 * T = loopgain * (1 + jf/159.15 MHz) / ((1 + jf/79.58 MHz) * (1 + jf/15.915 MHz)).
 *
-* The common-mode loop runs from VCG through the sink XMCS_0 (1 mS) into 1 kOhm and 31.831 pF at
-* VCM, and back to VCG through GCG into 10 kOhm and 318.31 pF, so
+* The common-mode loop runs from VCG through the sink, two units of 0.5 mS, into 1 kOhm and
+* 31.831 pF at VCM, and back to VCG through GCG into 10 kOhm and 318.31 pF, so
 * T = loopgain / ((1 + jf/50 kHz) * (1 + jf/5 MHz)).
 
 .subckt shunt drain gate source body
@@ -71,7 +71,8 @@ RIB IBIAS VSS 10k
 RDD VDD VSS 10k
 
 * common-mode loop
-XMCS_0 VCM VCG VSS VSS shunt
+XMCS_0 VCM VCG VSS VSS shunt_half
+XMCS_1 VCM VCG VSS VSS shunt_half
 RCM VCM VSS 1k
 CCM VCM VSS 31.831p
 GCG VSS VCG VCM VSS {loopgain/10k}
