@@ -531,3 +531,65 @@ The netlist with CF was run here at nine corners with ``signoff sim signoff/mbts
      - unchanged to the printed digit
 
 The dc rows do not move, because only capacitors changed. The study also found that a small capacitor from the node to D beside CF (CN of 2/5) takes the Vx peaking from 1.42 to 1.28 dB for 7.7 MHz of bandwidth_x (115.9 MHz at sf_cold). No row holds the peaking, while design review R3-2 asks for at least 115 MHz of bandwidth_x on the schematic to leave room for extraction, so the netlist keeps CF alone and that capacitor stays the first lever if extraction raises the peaking.
+
+Full scale at the crossings
+===========================
+
+The nine corners pair slow transistors with high resistors and fast ones with low, and the first netlist held full scale there with 152.4 mV at ff_hot. The crossings of passives against transistors were not run, and there the dc bench gave 128.6 mV at ss 125 C with low resistors and 141.5 mV at fs 125 C with low resistors (design review DR-40). Full scale was therefore raised about 20 % at every corner with gy still fixed. Each step below was run with the dc bench at the nine corners and both crossings and with the ac and loop benches at the nine corners (``signoff sim signoff/mbts_multiplier.toml dc ac loop --schematic`` and ``make crossings``), all with CF in the followers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 12
+
+   * - change
+     - full scale, least
+     - nonlinearity, worst
+     - supply, worst
+     - bandwidth_x, least
+     - bandwidth_y, least
+     - crossings, ss and fs
+     - gain model at the ss crossing
+   * - CF netlist, driver loads 23 um
+     - 152.4 mV (ff_hot)
+     - 1.94 % (sf_cold)
+     - 1.141 mA (ff_hot)
+     - 123.6 MHz
+     - 175.3 MHz
+     - 128.6 and 141.5 mV
+     - +19.3 %
+   * - loads 28.5 um
+     - 182.5 mV
+     - 1.90 %
+     - 1.142 mA
+     - 123.4 MHz
+     - 147.4 MHz
+     - 153.8 and 169.3 mV
+     - +19.71 %
+   * - degeneration 55 um, loads 23 um
+     - 178.1 mV
+     - 1.92 %
+     - 1.142 mA
+     - 123.4 MHz
+     - 152.4 MHz
+     - 150.2 and 164.7 mV
+     - +22.2 % (missed)
+   * - M5 and M6 units 2.4 um wide (beta up 20 %)
+     - 183.0 mV
+     - 1.90 %
+     - 1.221 mA at ff_cold (missed)
+     - 116.2 MHz
+     - 169.2 MHz
+     - 156.0 and 170.6 mV
+     - +17.7 %
+   * - loads 29 um (kept)
+     - 185.1 mV (ff_hot)
+     - 1.89 % (sf_cold)
+     - 1.142 mA (ff_hot)
+     - 123.6 MHz (sf_cold)
+     - 145.2 MHz (sf_hot)
+     - 156.0 and 171.8 mV
+     - +19.75 %
+
+A shorter degeneration gives less than its ratio, because the input pair's 1/gm takes a larger share of it, and the sizing model overstates the gain there. A wider triode pair raises the pair's common current with the product and breaks the supply row at ff_cold. Longer loads change only the product current, so the supply, bandwidth_x and the follower peaks hardly move, and bandwidth_y pays, because the load node's pole falls (its peaking falls with it, from 1.97 to 1.05 dB at worst). Full scale rose by 20.3 to 21.4 % at every corner. The nonlinearity at sf_cold fell to 1.89 %, and at ff_cold it rose from 1.09 to 1.40 % with its worst point at Vx = Vy = -0.3 V, where the larger gate swing meets the core (the driver's own G5 - G6 stays within 0.42 % of its swing). The supply at ff_hot and ff_cold is 1.142 and 1.139 mA. The loop margins moved by less than 0.6 degrees.
+
+The gain-model row limits any further step on the loads. At the ss crossing it was already +19.3 % before any change, because the sizing model scales K with the load resistors exactly, while in the netlist gy falls about 5 % with low resistors (0.624 to 0.593 at ss 125 C) and K falls about 4 % more for a reason not yet traced. The dc bench judges the gain model at the crossings with the sizing code's prediction for the transistors of ss_hot or fs_hot and the resistors of ff_hot.
