@@ -69,11 +69,12 @@ fn target(patch: &str) -> Option<&str> {
         .map(|rest| rest.split('\t').next().unwrap_or(rest).trim())
 }
 
-const PATCHES: [(&str, &str); 4] = [
+const PATCHES: [(&str, &str); 5] = [
     ("abab_wiring.patch", "src/primitive.rs"),
     ("fewest_breaks.patch", "src/primitive.rs"),
     ("loop_bench_msf_only.patch", "benches/mbts/loop.sh"),
     ("loop_bench_one_sink_unit.patch", "benches/mbts/loop.sh"),
+    ("m6_half_width.patch", "blocks/mbts_multiplier.toml"),
 ];
 
 #[test]
