@@ -4,7 +4,7 @@ Design review
 
 The design is the four-quadrant multiplier in the modified bridged-triode scheme, moved to a single 1.8 V supply in SKY130, as the architecture plan describes it. Two reviews have raised cases against that plan. This table records each case with the run or arithmetic behind it, what the plan changed and what covers it.
 
-The first review (DR-1 to DR-32) was of the plan itself, held in rounds before any part was built. Each round had fresh reviewers who saw the requirements, the plan, the specification and the planning studies under ``shared/studies/``, and a figure in doubt was rerun on the study decks. DR-11 and DR-12 came from the signal-path studies that checked the first fixes. DR-18 to DR-32 came after case R2-1 and cover the folded followers, their design point and the tuning of K. The first five were simulated on the folded-follower study's decks, and DR-28 to DR-32 come from short runs on copies of its scripts. Every finding changed the plan, and the fix column names the section of the architecture plan that now holds the change.
+The first review (DR-1 to DR-32) was of the plan itself, held in rounds before any part was built. Each round had fresh reviewers who saw the requirements, the plan, the specification and the planning studies under ``shared/studies/``, and a figure in doubt was rerun on the study decks. DR-11 and DR-12 came from the signal-path studies that checked the first fixes. DR-18 to DR-32 came after case R2-1 and cover the folded followers, their design point and the tuning of K. The plan's compensation, output common-mode loop and offset trim had one more review by a fresh reviewer, which gave DR-38 to DR-41 from short schematic runs. DR-40 stands in the table, and DR-38, DR-39 and DR-41 join it with the offset trim that they concern. DR-33 to DR-37 concern the block layout and join it with the layout. The first five were simulated on the folded-follower study's decks, and DR-28 to DR-32 come from short runs on copies of its scripts. Every finding changed the plan, and the fix column names the section of the architecture plan that now holds the change.
 
 The second review came from an outside reader, who raised three cases (R2-1 to R2-3). We settled them with the planning triode study (``triode_core.sp`` with its fit script, corner, temperature and levels set per run) and the new ``studies/triode_margin.sp``, both with W/L = 2/1, gx = 0.7, gy = 0.5 and the body 0.15 V below Vc. The study first gave the plan's own rows again (tt 27 C at Vc = 0.75 V gives 1.01 %). Case R2-2 needed only K from the same study, and nothing was simulated for R2-3. Every run and its figures are listed in ``studies/README.md``. All three cases hold.
 
@@ -14,7 +14,7 @@ The work on the ac bench and the nonlinearity row departed from the plan in thre
 
 A held-out run of 140 random pair and array descriptions, built and judged as a new user would, raised one more case against the layout library (H-1). Its fix follows the plan's section Placement strings.
 
-The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The pattern cells, with the common-centroid arrays and the deep n-well pair, are drawn and pass signoff's drc, lvs, lef and pex and our centroid, dummy and ring checks. The tran and noise benches, the four faults of the block and the K tuning loop do not exist yet. Rows that wait for them say "not yet", or "not built yet" for the tuning loop.
+The covered-by column says what exists today and what does not. Today there is the sizing code (``inset-bridge size blocks/mbts_multiplier.toml``, whose report at nine corners is committed as ``sizing/report.txt``) with its unit tests, the schematic of the whole block in ``blocks/mbts_multiplier.toml``, and the dc, ac, loop and mismatch benches under ``benches/mbts/``, which ``signoff`` runs on that schematic at all nine corners (the mismatch bench on 30 seeds, and ``make mc`` on 500). There is no block layout or extraction yet, so every bench figure comes from the schematic. The pattern cells, with the common-centroid arrays and the deep n-well pair, are drawn and pass signoff's drc, lvs, lef and pex and our centroid, dummy and ring checks. The M6 fault is a ``[[fault]]`` of the block's configuration, and ``make crossings`` runs the dc bench at two crossings of passives against transistors. The tran and noise benches and the other three faults of the block do not exist yet, and rows that wait for them say "not yet". The plan no longer builds the K tuning loop, so its rows say that they do not arise.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The nonlinearity budget does not close at ss -40 C. The pair alone gives 1.52 % with its gates at 1.70 V (``triode_core.sp``), and at that level the gate driver's loads drop only about 0.1 V and split 1:7 at full Vy, which adds 0.7 to 1.4 %. While the row is open, the M6 fault that names it has no passing figure to break.
      - high
      - The cold slow corner became the first risk, with three levers: a smaller gx with a larger beta, a gate driver whose swing stays inside its load drop, and a VBODY that tracks the replica. The row follows the three-attempt rule, and the M6 fault is added once the nonlinearity row passes (sections Nonlinearity budget, Risks).
-     - The dc bench's nonlinearity row at ss_cold. Not yet: the M6 ``[[fault]]`` entry, which waits for that row to pass.
+     - The dc bench's nonlinearity row at ss_cold, and the M6 ``[[fault]]`` of ``signoff/mbts_multiplier.toml``, which plants M6 at half width and must fail the nonlinearity row. Its hand figure and the measured one at tt stand beside the entry, and ``tests/m6_fault.rs`` holds them within 25 % of each other.
    * - DR-8
      - A rule of point symmetry over the whole array rejects ABBA/BAAB, although both of its centroids lie at (1.5, 0.5). A rule applied row by row accepts ABA/BAB, whose A and B centroids lie on different rows, so an accepted pattern would break the centroid invariant.
      - medium
@@ -164,27 +164,32 @@ The covered-by column says what exists today and what does not. Today there is t
      - The low end of the gy trim falls into weak inversion or out of range. The trimmed driver still had 20 uA tails, where its common-mode loop rails at 125 C (1.441 V against 1.400 V at ff 125 C). With the 28 uA tails of DR-26 and the trim off, gy is 0.284 at ss -40 C, 0.281 at sf -40 C with high resistors and 0.276 at fs -40 C. The target of 0.291 at fs -40 C needs the trim gate at 0.86 V, in weak inversion, where the driver alone has 3.6 % of nonlinearity and the signal path 3.43 % with K on target. At the other two cold corners the loop rails at zero trim and full scale is 168 and 179 mV.
      - high
      - The degeneration is lengthened until the lowest gy needed, with the replica's spread below it (DR-29), is reached with the trim device at least 0.2 V above threshold over its whole source swing, and the trim range is shown again with the 28 uA tails (section Holding K over the corners).
-     - Not built yet. The tuning loop is not in the block schematic, so the dc bench's nonlinearity and full_scale rows at fs_cold, ss_cold and sf_cold run with an untuned gy. They cover the case once the loop is closed in the schematic.
+     - Does not arise: the plan no longer builds the tuning loop (section Holding K over the corners), so gy stays fixed and full scale is held by sizing at the crossings (DR-40).
    * - DR-29
      - The replica turns its own offsets into a gain error. The loop holds ``beta*Vds*(gy*Vsplit + e)`` at the reference, so a DC error e in the replica's gate split becomes a gain error of ``e/(gy*Vsplit)``, and at fs -40 C the split is only 87 mV. A 3/1 lvt replica pair has 4.45 mV of threshold difference, its driver's 20 kOhm loads add 2.25 mV and its input pair 0.56 mV, 5.0 mV in all or 5.75 % of K at one sigma. With an ideal loop set at tt the mean full scale at fs -40 C is 158.3 mV, about 18 % of parts fall below 150 mV, and minus three sigma is 131 mV (124 mV at sf -40 C with high resistors). The tracking itself holds, with 157.2 to 162.1 mV over eleven corners.
      - high
      - The replica devices and the loads of the replica driver are large series-parallel arrays of the main units (8 in series by 2 in parallel of 3/1 gives about 1.1 mV), the target K keeps minus three sigma of the residual at or above 150 mV, and the sizing code budgets the residual. Chopping the replica would come next, but it needs a clock that the block does not have (section Holding K over the corners).
-     - Not built yet. The mismatch bench's full_scale with 30 seeds at the cold corners once the replica is in the schematic, and a K-error budget in the sizing code, which ``sizing/report.txt`` does not print yet.
+     - Does not arise: the plan no longer builds the tuning loop (section Holding K over the corners), so gy stays fixed and full scale is held by sizing at the crossings (DR-40).
    * - DR-30
      - The gate driver is not flat at the low end of the trim. Its source capacitors were sized for 67.6 kOhm of degeneration, which is now 180 um long with the trim device's capacitance beside it. At sf -40 C with high resistors and 60 fF per gate it peaks 6.8 dB at 294 MHz with the trim at 0.81 V and 7.45 dB with the trim off, and its gain is 1.72 to 1.82 times the DC value at 100 MHz and 1.8 to 2.1 % high at 10 MHz. At fs 125 C with low resistors it peaks only 0.85 dB.
      - medium
      - The source capacitors are sized against the degeneration and the trim device together, and the driver is shown flat within 1.3 dB at both ends of the trim at all nine corners (section Holding K over the corners).
-     - Not built yet. The ac bench's bandwidth_y row with its peaking at all nine corners and the tran bench's thd_y stretch row, once the trim device is in the schematic.
+     - Does not arise: the plan no longer builds the tuning loop (section Holding K over the corners), so gy stays fixed and full scale is held by sizing at the crossings (DR-40).
    * - DR-31
      - The supply row has no room for the tuning loop. A full-size 3/1 replica pair at Vds = 0.145 V draws 104 uA at ff -40 C (101 uA at fs -40 C), so the cells' 864 uA, the other branches' 180 uA, a 60 uA replica driver and the replica reach 1208 uA at ff -40 C before the reference and the loop amplifier are counted.
      - medium
      - The replica is a series-parallel array that keeps the main device's model bin at about a quarter of the current (about 25 uA for the pair, which also serves DR-29), and the replica driver and the loop have their own lines in the current budget (section Current budget).
-     - Not built yet. The dc bench's supply_current row at ff_cold and fs_cold runs without the loop's budgeted 100 uA and covers the case once the loop is in the schematic.
+     - Does not arise: the plan no longer builds the tuning loop (section Holding K over the corners), so gy stays fixed and full scale is held by sizing at the crossings (DR-40).
    * - DR-32
      - Trimming gy down to 0.25 magnifies the main driver's offset into Vx feedthrough. Its load offset (2.98 mV at one sigma at sf -40 C with high resistors) acts as a Vy of offset/gy = 11.9 mV, which gives 4.0 % of feedthrough at one sigma and 11.9 % at mean plus three sigma against the 5 % stretch row, twice the figure at gy = 0.5.
      - low
      - The loads of the main driver are drawn as series-parallel units large enough to match within 0.4 % (section Holding K over the corners).
-     - Not built yet. The mismatch bench's feedthrough stretch row with 30 seeds at sf_cold, once the tuning loop and the mismatch bench exist.
+     - Does not arise: the plan no longer builds the tuning loop (section Holding K over the corners), so gy stays fixed and full scale is held by sizing at the crossings (DR-40).
+   * - DR-40
+     - With the tuning loop dropped, full scale misses at the crossings of passives against transistors, which the nine corners do not pair. The dc bench on the first netlist gave 128.6 mV at ss 125 C with low resistors and 141.5 mV at fs 125 C with low resistors, against the 150 mV row. A flat K would not mend it for free, because it would scale the trimmed offset's share of full scale at the cold corners.
+     - high
+     - Full scale is raised about 20 % at every corner with gy fixed, through the driver's load-to-degeneration ratio or the triode's beta, with the nonlinearity and the supply shown again, and both crossings become rows of the crossings run (section Holding K over the corners). The driver's loads went from 23 to 29 um (``doc/attempts.rst``, Full scale at the crossings): full scale rose 20.3 to 21.4 % at the nine corners, the crossings give 156.0 and 171.8 mV, sf_cold 1.89 % and ff_hot 1.142 mA.
+     - ``make crossings`` (``signoff/mbts_multiplier_crossings.toml``, the dc bench at ss and fs 125 C with low resistors, outside CI), and the full_scale row at nine corners. ``tests/crossings.rs`` runs that configuration on two ideal stand-ins with one crossing just under 150 mV, which must be reported as missed.
    * - R2-1
      - The pair's distortion figures were taken at core levels that the follower stacks cannot reach. The section Headroom budget puts the lowest terminal at 0.75 V at tt, and the terminals span Vc ± 0.105 V (0.21 V), so Vc must be at least 0.855 V. The tt row used 0.75 V, a terminal at 0.645 V. At Vc = 0.855 V the triode study gives 1.16 % with the gates at 1.625 V (1.03 % at 1.70 V) against 1.01 %, and M5's overdrive at the highest terminal falls from 0.198 V to 0.093 V (``triode_margin.sp``, tt 27 C). At ss -40 C the peak-current levels allow terminals from 0.82 V to 0.90 V, 0.08 V against 0.21 V, so no Vc fits (the closed window of DR-16 in the first design review). The replica moves Vc and leaves the width alone. At the window centre (ss -40 C, Vc = 0.86 V) the pair gives 2.47 % at 1.625 V gates and 1.60 % at 1.70 V, with terminals still outside the window. At 1.625 V M5 sits at the edge of triode (Vgd - VT = 6 mV, Vds 0.209 V against the model's Vdsat of 0.185 V).
      - high
@@ -229,13 +234,13 @@ The covered-by column says what exists today and what does not. Today there is t
    * - R3-1
      - The driver's load capacitors slow the gate driver on its own. The 3/2 nfet capacitor is in inversion at the gate level and adds 47 to 48 fF to each of G5 and G6, and without the source capacitors nothing puts a zero back on the load pole. In the reviewer's driver subcircuit its own -3 dB falls from 85 to 118 MHz to 49 to 67 MHz over the corners (49 MHz at ss_hot), so a bandwidth_y that meets its row rests on the followers' peaking. The block's 2.1 dB of Vy peaking is also over the plan's 1.3 dB flatness rule for the driver (DR-30).
      - high
-     - Not fixed yet. Source capacitors sized against the degeneration and the trim as DR-30 asks (about 60 fF in the subcircuit is flat to 517 MHz), the Vy peaking dealt with in the followers' loop, and the driver shown alone at nine corners.
+     - Not fixed. The followers' compensation with CF took the Vy peaking from 2.77 to 1.97 dB, and the longer driver loads of DR-40 (29 um) lowered the load pole further, so bandwidth_y is now 145.2 MHz at sf_hot on the schematic with at most 1.05 dB of peaking at any corner. The row therefore no longer leans on peaking, but the driver's own bandwidth is lower than the review's figure, and no source capacitors are drawn.
      - The ac bench's bandwidth_y and peaking_y at nine corners on the schematic. Not yet: a run of the driver alone.
    * - R3-2
      - Both bandwidth rows have almost no margin for extraction. bandwidth_x is 103.7 MHz at sf_cold on the schematic. Scaled by DR-23's loss from nominal to high resistors (8.3 %), sf_cold with high resistors comes to about 95 MHz, before the drawn copy drains lower the output pole. The followers' 16 to 26 degrees at the surface's peaks also feed the peaking that both rows lean on (arithmetic on the reported figures).
      - high
-     - Not fixed yet. Raise the followers' margin at the peaks first, then size the bandwidth levers for at least 115 MHz on the schematic, and run the resistor crossings and an extracted-capacitance estimate.
-     - The ac and loop benches at nine corners on the schematic. Not yet: the crossings run and extraction.
+     - Partly answered on the schematic. CF raised the followers' least margin at the peaks from 16.1 to 48.9 degrees, and bandwidth_x is 123.6 MHz at sf_cold with at most 1.42 dB of peaking. A scratch run of the ac bench at sf -40 C with high resistors gave 119.2 MHz of bandwidth_x and 144.3 MHz of bandwidth_y (``signoff sim`` with a one-corner configuration that was not kept). Extraction is not done.
+     - The ac and loop benches at nine corners on the schematic, and ``make crossings`` for the dc bench at two crossings. Not yet: the ac bench at the crossings as a committed run, and extraction.
    * - R3-3
      - The feed-forward MOS capacitor sits at its C-V knee. With 0.27 to 0.45 V across it, the two 10/5 pfet units give 708 fF at tt and 746 fF at ss_cold but 484 fF at ff_hot, so the X path's high-frequency gain no longer matches the shifter's DC gain when hot. In the reviewer's X-path subcircuit the gain relative to DC at 100 MHz is 0.92 at tt and 0.72 to 0.74 at ff_hot and fs_hot.
      - medium

@@ -14,6 +14,7 @@ The cells are matched device pairs in one row, common-centroid arrays of several
 | `make test` | `make check`, `make planted`, `cargo test`, the tests of the characterisation scripts, then `signoff run` on `signoff/primitives.toml` and `signoff/mbts_multiplier.toml`; it fails when any of them fails |
 | `make characterise` | reruns the device characterisation and rewrites `sizing/mos.table` (about a minute, not part of `make test`) |
 | `make mc` | runs the mismatch bench on 500 seeds at tt and fs_hot and rewrites `mc/report.txt` (about an hour on three cores, not part of `make test`) |
+| `make crossings` | runs the dc bench at the crossings of passives against transistors in `signoff/mbts_multiplier_crossings.toml`, and fails when a row misses there (about a minute on two cores, not part of `make test`) |
 
 `make test` is the test command, and `.ci/run` runs it from a clean clone.
 
@@ -185,7 +186,7 @@ A resistor array is judged on its bodies, found as poly under the resistor marke
 
 A check that cannot read its input fails: a missing or garbled GDS, a GDS whose top cell is not the described one, a polygon that is not a rectangle, a ring net that the GDS lacks, or an odd argument count. `make check` runs all three on every built test cell, and all 21 pass with a centroid distance of 0 nm (the `make check` run of this commit).
 
-`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, the whole tap of the ring removed, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs two scripts, each of which applies a deliberate test bug to a copy of the library. `tests/faults/abab_wiring.sh` applies `tests/faults/abab_wiring.patch`, which draws the units ABAB while the netlist and the compiler's own record keep ABBA, so the compiler's centroid computation passes it. It builds `mirror_phvt` (ABBA) and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. `tests/faults/fewest_breaks.sh` applies `tests/faults/fewest_breaks.patch`, which lets the compiler try only the fewest breaks. It requires the build of `split_abaaba` to be refused at 280 nm, worked out by hand in the script, and to write nothing. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, every patch's removed lines to stand in `src/primitive.rs` and its added lines not to, and no file under `src/` to name a planted file.
+`tests/checks.rs` plants faults in copies of built cells: the left end dummy removed, the right end dummy removed, a dummy whose gate is wired to G5, the B group moved one grid step, a ring with a one-grid-step gap, a ring side removed by `tests/faults/open_ring.py`, the whole tap of the ring removed, and a ring labelled with another net. Each must fail with its message, and two cells with unequal centroid distances, given in both orders, must report the larger. `make planted` runs two scripts, each of which applies a deliberate test bug to a copy of the library. `tests/faults/abab_wiring.sh` applies `tests/faults/abab_wiring.patch`, which draws the units ABAB while the netlist and the compiler's own record keep ABBA, so the compiler's centroid computation passes it. It builds `mirror_phvt` (ABBA) and requires the centroid check to report 1280 nm, one unit pitch of two fingers of 350 nm gates and 290 nm regions, worked out by hand in the script. `tests/faults/fewest_breaks.sh` applies `tests/faults/fewest_breaks.patch`, which lets the compiler try only the fewest breaks. It requires the build of `split_abaaba` to be refused at 280 nm, worked out by hand in the script, and to write nothing. The ring fault of `signoff/primitives.toml` runs `tests/faults/open_ring.py` on signoff's copy of `triode_nlvt` and requires the ring check to name the open ring; signoff's faults check shows it caught. `tests/planted.rs` requires every file under `tests/faults/` to say in its first three lines that it is a deliberate test bug, every patch's removed lines to stand in the file it patches and its added lines not to, and no file under `src/` to name a planted file.
 
 ## Block descriptions
 
@@ -239,24 +240,26 @@ A description is refused, and nothing is written, for an unknown model, a kit ot
 | part | what is in the netlist |
 |---|---|
 | triode pair | M5 and M6, nfet_01v8_lvt 4/1 as two 2/1 units each, body on VBODY = 0.85 V |
-| followers | `follower_core` (M1 70/0.35 at Ib1 = 50 uA with its return sink, MP 80/0.35 high-VT and MN 20/0.35 with cascodes, the shunt driver and the floating class-AB pair); CSF_A is that cell at scale 2 with one loop, CSF_B and CSF_C add a `follower_copy` into OUTN and OUTP, and two unit copies of CSF_A's shunts go into both outputs |
+| followers | `follower_core` (M1 70/0.35 at Ib1 = 50 uA with its return sink, MP 80/0.35 high-VT and MN 20/0.35 with cascodes, the shunt driver and the floating class-AB pair, and CF, a pfet_01v8 capacitor of 22/10 across the shunt driver, which compensates the loop); CSF_A is that cell at scale 2 with one loop, CSF_B and CSF_C add a `follower_copy` into OUTN and OUTP, and two unit copies of CSF_A's shunts go into both outputs |
 | N-bias shifters | one for XP and one shared by CSF_B and CSF_C: an lvt pfet follower and a poly resistor whose drop runs either way, with a pfet capacitor from the input past the resistor; a quarter-size replica with an amplifier holds the core at 0.75 V |
-| gate driver | the degenerated lvt pair with cascodes, poly loads (L = 23 um) with a small nfet capacitor each, pfet bleed and a common-mode loop, 27.5 uA tails; gy is fixed at about 0.6 |
+| gate driver | the degenerated lvt pair with cascodes, poly loads (L = 29 um) with a small nfet capacitor each, pfet bleed and a common-mode loop, 27.5 uA tails; gy is fixed at about 0.73 |
 | gate level | a diode-connected M5 replica (four 2/1 units in series) at 6.25 uA on the core replica |
-| outputs | R_L of res_high_po_0p35 (L = 5 um) to VCM; an output common-mode loop pulls VCM down until the outputs sit at 0.9 V |
+| outputs | R_L of res_high_po_0p35 (L = 5 um) to VCM; an output common-mode loop senses the outputs' mean through two long poly resistors, and a slow pfet-pair amplifier (about 0.2 uA of tail) drives a sink that pulls VCM down until the mean sits at the 0.9 V tap |
 | references and bias | a poly divider for 0.75, 0.85 and 0.9 V, and every current from IBIAS through lvt mirrors |
 
-The K tuning loop of the plan is not built, so full scale follows beta over the corners. `signoff run signoff/mbts_multiplier.toml` gives, on the schematic:
+gy is fixed, so full scale follows beta over the corners. It is sized at the weakest corner with about 20 % to spare, so that it also holds where low resistors meet slow or skewed transistors at 125 C, which the nine corners do not pair (`make crossings`). `signoff run signoff/mbts_multiplier.toml` gives, on the schematic of the netlist of commit f4ff916:
 
 | row | limit | tt | worst |
 |---|---|---|---|
-| full_scale | at least 150 mV | 263 mV | 152 mV at ff_hot |
-| nonlinearity | at most 2 % | 0.74 % | 1.94 % at sf_cold |
-| supply_current | at most 1.2 mA | 1.082 mA | 1.141 mA at ff_hot |
-| gain_model | within 20 % | +1.2 % | +8.5 % at ss_hot |
-| bandwidth_x | at least 100 MHz | 130 MHz | 104 MHz at sf_cold |
-| bandwidth_y | at least 100 MHz | 268 MHz | 220 MHz at sf_hot |
-| offset (30 samples, 3 sigma) | within 10 % | -20.1 to 17.2 % | -42.7 % at fs_hot (missed) |
+| full_scale | at least 150 mV | 318 mV | 185 mV at ff_hot |
+| nonlinearity | at most 2 % | 0.72 % | 1.89 % at sf_cold |
+| supply_current | at most 1.2 mA | 1.077 mA | 1.136 mA at ff_hot |
+| gain_model | within 20 % | +1.7 % | +8.9 % at ss_hot |
+| bandwidth_x | at least 100 MHz | 141 MHz | 124 MHz at sf_cold |
+| bandwidth_y | at least 100 MHz | 194 MHz | 145 MHz at sf_hot |
+| offset (30 samples, 3 sigma) | within 10 % | -12.7 to 11.8 % | -23.9 % at fs_hot (missed) |
+
+`make crossings` gives 156.0 mV of full scale at ss 125 C with low resistors and 171.8 mV at fs 125 C with low resistors, where the gain model is +19.7 % and +11.5 %. The first netlist gave 128.6 and 141.5 mV there (design review DR-40).
 
 `doc/attempts.rst` records how the netlist got there and what the missed rows need next, and `doc/design_review.rst` holds the review of the plan and of this netlist's departures from it (C-1 to C-5).
 
@@ -280,6 +283,10 @@ Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command
 
 `cargo test` also runs the bench with ngspice on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V.
 
+`--corner` also takes a crossing of passives against transistors, such as `ss_hot_res_low`: the sizing code then takes the transistors of ss_hot and the resistors of the corner with low resistors at the same temperature (ff_hot). `signoff/mbts_multiplier_crossings.toml` adds the two crossings `ss_hot_res_low` and `fs_hot_res_low` (125 C, resistors and capacitors low) to the specification's corners, and `make crossings` runs the dc bench at those two alone, where every row of the bench must hold. Its `[vars]` name the netlist and the block description, so `tests/crossings.rs` runs the same configuration on two ideal stand-ins under `tests/cases/crossings/` whose K follows the kit's nfet mobility factor. In each, one crossing lands just under 150 mV (149.6 mV at fs in one, 148.5 mV at ss in the other) and must be reported as missed, and the other as met. A missing or garbled netlist and a missing block description fail.
+
+The fault of M6 drawn at half width is a `[[fault]]` of `signoff/mbts_multiplier.toml`. `tests/faults/m6_half_width.patch`, a deliberate test bug, halves M6's width in a copy of the block description, and signoff's faults check requires the nonlinearity row to fail on the netlist built from it. With beta of M6 halved, I5 - I6 keeps a term in Vx alone that the fit cannot take up, and the hand calculation beside the entry gives 20/9 * Vov/gy, 95.3 % at tt. The patched netlist measures 106.0 % there, and in signoff's faults check 84 to 140 % at the nine corners (139.7 % at ss_hot). `tests/m6_fault.rs` runs the dc bench at tt on the description with and without the patch and holds the measured figure within 25 % of the hand figure computed from that run's own overdrive and gy.
+
 ## The multiplier's ac bench
 
 `benches/mbts/ac.sp` drives one port at a time with the other port held at 0.3 V DC, with the supply, bias and 100 fF output loads of the dc bench. It prints the -3 dB frequency from the Vx port (bandwidth_x_mhz) and from the Vy port (bandwidth_y_mhz), the peak of each response above its 100 kHz gain, the impedance of CSF_B at S5 at 100 kHz and at 100 MHz (a 1 A ac current into S5 with both inputs at zero), and the pole of one output node with its load (a differential ac current into the outputs).
@@ -291,15 +298,17 @@ Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command
 | rout_s5_ohm, zout_s5_100mhz_ohm | \|Z\| at S5 at 100 kHz and 100 MHz (design review DR-11, DR-15) |
 | output_pole_mhz, r_out_ohm | -3 dB point and low-frequency value of one output's load |
 
-The output pole is the bench's hand check. The sizing code takes R_L across its sense resistor and 175 fF (`c_out_ff`, the 100 fF load and the copies' and sense resistors' share), which gives 162 MHz at tt, and the bench finds 164 MHz on the schematic. `doc/attempts.rst` has the figures at every corner next to the sizing code's.
+The output pole is the bench's hand check. The sizing code takes R_L across its sense resistor and 175 fF (`c_out_ff`, the 100 fF load and the copies' and sense resistors' share), which gives 162 MHz at tt, and the bench finds 162.9 MHz on the schematic. `doc/attempts.rst` has the figures at every corner next to the sizing code's.
+
+On the netlist of commit f4ff916 (the `signoff run` above) the Vx response peaks by at most 1.41 dB (ss_cold) and the Vy response by at most 1.05 dB (fs_hot). CF in the followers took the Vx peaking up from 0.16 dB and the Vy peaking down from 2.77 dB, and the longer driver loads took bandwidth_y from 175 to 145 MHz at sf_hot, because they lower the pole at the triode gates. A scratch run of the bench at sf -40 C with high resistors, a crossing that the nine corners do not hold, gave 119.2 MHz of bandwidth_x and 144.3 MHz of bandwidth_y.
 
 The netlister writes every MOS unit with the kit's own source and drain areas and perimeters (0.29 um diffusion strips, (nf+1)/2 drain strips and (nf+2)/2 source strips of W/nf each), so the schematic carries the junction capacitance that a layout will have at least.
 
 ## The multiplier's loop bench
 
-Every folded follower closes a local loop around its node. M1 senses the node at its source, its drain D drives the gate of the shunt driver SF, and SF's source GP drives MP directly and MN through the floating pair, which return current to the node. `benches/mbts/loop.sh` breaks that loop at the gate of SF in each of the three followers (XCSFA, XCSFB/XCORE and XCSFC/XCORE) and measures its gain by Tian's method with the whole block around it. It runs five points: idle (Vx = Vy = 0) and the four corners of the surface at +/-0.3 V, named pp, np, nn and pn after the signs of Vx and Vy. Supply, bias and output load are those of the dc bench. signoff runs the script once a corner as the `loop` bench. The script reads SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER as signoff sets them and calls `target/release/inset-bridge` unless INSET_BRIDGE names another build. With those set by hand, `benches/mbts/loop.sh nn` runs a single point.
+Every folded follower closes a local loop around its node. M1 senses the node at its source, its drain D drives the gate of the shunt driver SF, and SF's source GP drives MP directly and MN through the floating pair, which return current to the node. CF, the pfet capacitor from D to GP, is a second path from D to GP beside SF. The output common-mode loop runs from the outputs through the sense resistors to the amplifier, whose output VCG drives the sink MCS on VCM, and back to the outputs through R_L. `benches/mbts/loop.sh` breaks each follower's loop at the gates of SF and CF together, in the three followers (XCSFA, XCSFB/XCORE and XCSFC/XCORE), and the common-mode loop at the gate of every unit of MCS, and measures the loop gain by Tian's method with the whole block around it. A path left unbroken would close the loop inside the break, so the bench would measure a different loop. It runs five points: idle (Vx = Vy = 0) and the four corners of the surface at +/-0.3 V, named pp, np, nn and pn after the signs of Vx and Vy. Supply, bias and output load are those of the dc bench. signoff runs the script once a corner as the `loop` bench. The script reads SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER as signoff sets them and calls `target/release/inset-bridge` unless INSET_BRIDGE names another build. With those set by hand, `benches/mbts/loop.sh nn` runs a single point.
 
-Two subcommands do the work. `inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB --pin DEVICE:PIN [--pin ...] --probe NAME` copies the subcircuits along the instance path under new names (CELL_NAME), so every other instance keeps its loop, and in the last copy moves the given pins onto a new net. A 0 V source VLOOP_NAME from the old net to the new one and a current source ILOOP_NAME from ground into the old net join the two again, both at ac 0. It refuses a path, device or pin that is not there, pins on different nets or on ground, and a name that is already taken, and it then writes nothing. The bench makes two ac runs a loop from 1 kHz to 100 GHz, one with VLOOP at ac 1 and one with ILOOP at ac 1, and writes the old net's voltage and VLOOP's current to NAME_POINT_v.dat and NAME_POINT_i.dat. `inset-bridge loop-margin FOLDER NAME POINT [POINT ...]` combines each pair into
+Two subcommands do the work. `inset-bridge loop-break NETLIST OUTPUT --top CELL --path XA/XB --pin DEVICE:PIN [--pin ...] --probe NAME` copies the subcircuits along the instance path under new names (CELL_NAME), so every other instance keeps its loop, and in the last copy moves the given pins onto a new net. The path `.` breaks devices of the top cell in place, and it is refused when another cell calls the top. A 0 V source VLOOP_NAME from the old net to the new one and a current source ILOOP_NAME from ground into the old net join the two again, both at ac 0. It refuses a path, device or pin that is not there, pins on different nets or on ground, and a name that is already taken, and it then writes nothing. The bench makes two ac runs a loop, one with VLOOP at ac 1 and one with ILOOP at ac 1, from 1 kHz to 100 GHz for the followers and from 10 Hz for the common-mode loop, whose dominant pole lies at a few kHz. It writes the old net's voltage and VLOOP's current to NAME_POINT_v.dat and NAME_POINT_i.dat. `inset-bridge loop-margin FOLDER NAME POINT [POINT ...]` combines each pair into
 
     T = -1 / (1 - 1 / (2*(Ip1*Vp2 - Vp1*Ip2) + Vp1 + Ip2))
 
@@ -311,25 +320,27 @@ finds every crossing of |T| = 1, interpolating in log frequency, and prints:
 | NAME_POINT_ugf_mhz | crossover of that crossing |
 | NAME_min_pm_deg | least phase margin over the points |
 
-A loop that never reaches unity, is still above it at 100 GHz, or starts with more than 90 degrees of phase at 1 kHz fails with its files named, as does a missing, empty or garbled run, and nothing is printed for that loop. The script also fails when ngspice exits non-zero or its log reports an error.
+NAME is csfa, csfb, csfc or cm. A loop that never reaches unity, is still above it at 100 GHz, or starts with more than 90 degrees of phase at the start of its sweep fails with its files named, as does a missing, empty or garbled run, and nothing is printed for that loop. The script also fails when ngspice exits non-zero or its log reports an error, and when the netlist has no MCS unit to break.
 
-`signoff sim signoff/mbts_multiplier.toml loop --schematic` gives, on the high-VT netlist with junctions, the least phase margin of each follower in degrees, with its point and crossover:
+`signoff run signoff/mbts_multiplier.toml` on the netlist of commit f4ff916 gives the least phase margin of each loop over the five points, in degrees, with its point and crossover:
 
-| corner | CSF_A | CSF_B | CSF_C |
-|---|---|---|---|
-| tt | 21.0 at pp and pn, 297 MHz | 19.6 at nn, 291 MHz | 19.6 at np, 291 MHz |
-| ss_cold | 25.7 at pp and pn, 317 MHz | 22.4 at nn, 283 MHz | 22.4 at np, 283 MHz |
-| ss_hot | 24.0 at pp and pn, 234 MHz | 23.1 at nn, 234 MHz | 23.1 at np, 234 MHz |
-| ff_cold | 19.5 at pp and pn, 359 MHz | 16.1 at nn, 346 MHz | 16.1 at np, 346 MHz |
-| ff_hot | 25.6 at pp and pn, 247 MHz | 22.7 at nn, 249 MHz | 22.7 at np, 249 MHz |
-| sf_cold | 25.2 at pp and pn, 315 MHz | 19.8 at nn, 297 MHz | 19.8 at np, 297 MHz |
-| sf_hot | 25.4 at pp and pn, 235 MHz | 23.5 at nn, 235 MHz | 23.5 at np, 235 MHz |
-| fs_cold | 20.6 at pp and pn, 344 MHz | 16.6 at nn, 330 MHz | 16.6 at np, 330 MHz |
-| fs_hot | 24.0 at pp and pn, 248 MHz | 22.1 at nn, 250 MHz | 22.1 at np, 250 MHz |
+| corner | CSF_A | CSF_B | CSF_C | common mode |
+|---|---|---|---|---|
+| tt | 53.5 at pp and pn, 338 MHz | 51.1 at nn, 323 MHz | 51.1 at np, 323 MHz | 71.3 at idle, 1.92 MHz |
+| ss_cold | 60.0 at pp and pn | 53.7 at nn | 53.7 at np | 62.2 at idle, 2.89 MHz |
+| ss_hot | 52.9 at pp and pn | 51.4 at nn | 51.4 at np | 70.6 at idle, 1.57 MHz |
+| ff_cold | 54.5 at pp and pn | 50.5 at nn | 50.5 at np | 72.9 at idle, 2.13 MHz |
+| ff_hot | 54.2 at pp and pn | 51.2 at nn | 51.2 at np | 81.1 at idle, 0.87 MHz |
+| sf_cold | 60.4 at pp and pn | 53.5 at nn | 53.5 at np | 70.3 at idle, 2.22 MHz |
+| sf_hot | 55.4 at pp and pn | 53.0 at nn | 53.0 at np | 77.9 at idle, 1.08 MHz |
+| fs_cold | 54.0 at pp and pn | 48.9 at nn | 48.9 at np | 65.2 at idle, 2.79 MHz |
+| fs_hot | 52.0 at pp and pn | 49.8 at nn | 49.8 at np | 75.9 at idle, 1.23 MHz |
 
-At idle CSF_A has 35 to 54 degrees at 154 to 208 MHz, and CSF_B and CSF_C have 35 to 59 degrees at 144 to 204 MHz. CSF_A's loop follows Vx alone, and CSF_C at one point is CSF_B at the point with Vy reversed. Every follower stays below 45 degrees at its least point at every corner, so `signoff/pending` carries the margin as a project row. The rows are stretch rows without a limit, so they gate nothing yet, and `doc/attempts.rst` records the compensation attempts.
+At idle the followers keep 58.3 to 68.1 degrees at 128 to 215 MHz. CSF_A's loop follows Vx alone, and CSF_C at one point is CSF_B at the point with Vy reversed. Every loop keeps at least 45 degrees at every point and corner on the schematic. The rows are stretch rows without a limit, and `doc/attempts.rst` records the compensation of both kinds of loop.
 
-As a second method, `tian_matches_an_lc_break_on_the_multiplier_at_tt` in `tests/loop_bench.rs` breaks CSF_B at the same gate the classic way, with 1 GH from D to the gate for the dc point and an ac source through 1 F. The L/C break takes the gate's own load off D, so it is put back as T = T_LC / (1 + Z_D * Y_gate), with Y_gate from the drive current and Z_D from a current into D with the gate held. At nn and tt Tian gives 290.92 MHz and 19.58 degrees, the L/C break 290.94 MHz and 19.59 degrees, and the bare L/C break, which leaves D without the gate's load, 324.83 MHz and 20.41 degrees (`cargo test --release --test loop_bench tian_matches -- --nocapture`). The other tests of that file run the script on `tests/cases/loop_bench/stand_in.spice`, which has the block's instance paths around linear two-pole loops. At a loop gain of 100 every loop and point must match the hand calculation of 490.7 MHz and 19.83 degrees, and at 0.5 the script must fail. `tests/loopgain.rs` checks loop-margin on a two-pole loop of behavioural transconductors against its own hand calculation.
+As a second method, `tests/loop_bench.rs` breaks a loop at the same gate the classic way, with 1 GH from the old net to the gate for the dc point and an ac source through 1 F. The L/C break takes the gate's own load off the old net, so it is put back as T = T_LC / (1 + Z * Y_gate), with Y_gate from the drive current and Z from a current into the old net with the gate held. At tt CSF_B at nn gives 323.44 MHz and 51.09 degrees by Tian's method and 323.68 MHz and 51.11 degrees by the L/C break (937 MHz and 1.3 degrees without the gate's load put back), and the common-mode loop at idle 1.92 MHz and 71.33 degrees by both (2.00 MHz and 70.44 degrees without the gate's load put back). The tests hold the two methods within 1 % in crossover and 0.5 degrees in margin (`cargo test --release --test loop_bench tian_matches -- --nocapture`).
+
+The other tests of that file run the script on `tests/cases/loop_bench/stand_in.spice`, which has the block's instance paths around linear loops. Each follower loop runs from D to S along two parallel paths, a transconductor in place of SF and a buffered capacitor in place of CF, and back to D through a second stage, so T = 100 (1 + jf/159.15 MHz) / ((1 + jf/79.58 MHz)(1 + jf/15.915 MHz)), whose hand calculation in the test gives 807.0 MHz and 85.61 degrees at every point. The stand-in's common-mode loop has a sink of two units, and its hand calculation gives 3.93 MHz and 52.56 degrees. A loop gain of 0.5 must fail every loop. Two deliberate test bugs are applied to copies of the bench: `tests/faults/loop_bench_msf_only.patch` leaves CF's gate on D, and the stand-in then reads about 141 MHz, which must not match; `tests/faults/loop_bench_one_sink_unit.patch` moves only the first unit of MCS to the probe, which must fail. `tests/loopgain.rs` checks loop-margin on a two-pole loop of behavioural transconductors against its own hand calculation.
 
 ## The multiplier's mismatch bench
 
