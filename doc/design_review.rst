@@ -10,7 +10,7 @@ The second review came from an outside reader, who raised three cases (R2-1 to R
 
 The first block netlist filled in what the plan leaves open and departed from it in five points (the output common mode, the N-bias shifters, the gate level, the fixed gy and the bias network). One fresh reviewer saw only the specification, the plan and a description of those points, built the parts from the description with ideal sources around them, and reported C-1 to C-5. Where the block's own dc runs differ from the reviewer's subcircuit runs, the row says so.
 
-The work on the ac bench and the nonlinearity row departed from the plan in three more points: a MOS capacitor from each X input past its N-bias shifter's resistor to the M1 gate node, small MOS capacitors on the gate driver's load nodes in place of those on its source nodes, and the high-VT pfet for the shunt MP, its copies and its replica (``doc/attempts.rst``). One fresh reviewer was given the specification, the plan and a description of those three points, built the parts from the description with ideal sources around them, and reported R3-1 to R3-5. Its figures come from those subcircuits, not from the block, and none of the five is fixed yet.
+The work on the ac bench and the nonlinearity row departed from the plan in three more points: a MOS capacitor from each X input past its N-bias shifter's resistor to the M1 gate node, small MOS capacitors on the gate driver's load nodes in place of those on its source nodes, and the high-VT pfet for the shunt MP, its copies and its replica (``doc/attempts.rst``). One fresh reviewer was given the specification, the plan and a description of those three points, built the parts from the description with ideal sources around them, and reported R3-1 to R3-5. Its figures come from those subcircuits, not from the block, and none of the five is fixed yet, though R3-2 is partly answered on the schematic.
 
 A held-out run of 140 random pair and array descriptions, built and judged as a new user would, raised one more case against the layout library (H-1). Its fix follows the plan's section Placement strings.
 
@@ -208,8 +208,8 @@ The covered-by column says what exists today and what does not. Today there is t
    * - C-1
      - The output common-mode loop on VCM is barely stable. Broken at the sink gate at ss_cold with 30 uA of common-mode current per output, it has 59 dB at DC, crosses over at 28 MHz and has 2.6 degrees of phase margin, and 2.6 to 27 degrees over the nine corners at 10 to 30 uA. VCM is a high-resistance node that sees both outputs' capacitance through R_L, and the sense node adds a pole near crossover, so the sink gate's 1.7 pF is not the dominant pole. The sense resistors also cost 5.6 % of K.
      - high
-     - Not fixed yet. The levers are to remove the common-mode current where it arises (C-5), or to inject the correction into the outputs instead of through VCM and bypass the sense resistors.
-     - Nothing in the project runs it yet; the reviewer's loop-break runs stand. The loop bench breaks only the followers' loops. Not yet: a loop-break ac run of the VCM loop at nine corners.
+     - Fixed by slowing the loop down. The loop bench broke it at the sink's gate and found 1.1 to 33 degrees at idle on the block, least at ss_cold (1.12 degrees at 23.1 MHz), because the amplifier's own unity gain (about 3.7 MHz) lay beyond the pole at VCM (about 11.5 MHz). Its tail went from about 5.4 uA to 0.2 uA (MCT 1/5), its pair to 16/2 and its mirror to 0.5/4, so the loop crosses over at 0.9 to 2.9 MHz, and the outputs' mean stays within 2 mV of 0.9 V (``doc/attempts.rst``, Output common-mode loop). The sense resistors' share of K is unchanged.
+     - The loop bench's common-mode probe, at the gate of every MCS unit at five points and nine corners: at least 62.2 degrees (ss_cold at idle, 2.89 MHz) on the schematic. ``tests/loop_bench.rs`` holds Tian's figure at tt against an L/C break at the same gate (1.92 MHz and 71.33 degrees by both). Not yet: the loop on the extracted block, and with the trim DAC of the plan on the outputs.
    * - C-2
      - The N-bias shifter's range would be too narrow at the skew corners. With a plain M1 of the plan's size the core spans 0.40 V (fs_hot) to 0.95 V (sf_cold) before the resistor's drop, and the drop moves it by about 0.4 V, so fs_hot stops at 0.57 V.
      - high

@@ -352,21 +352,21 @@ The other tests of that file run the script on `tests/cases/loop_bench/stand_in.
 | feedthrough_pct | 100 * largest \|Vo(Vx, 0) - Vo(0, 0)\| / \|FS\| |
 | full_scale_mv | FS, signed |
 
-signoff runs it on seeds 1 to 30 at each of the nine corners and holds the mean plus and minus three sigma to the offset row (within 10 %) and the feedthrough stretch row (at most 5 %). Without mismatch both figures come out zero. `signoff run signoff/mbts_multiplier.toml` gives on the schematic of the high-VT netlist (commit e1dcf10's block):
+signoff runs it on seeds 1 to 30 at each of the nine corners and holds the mean plus and minus three sigma to the offset row (within 10 %) and the feedthrough stretch row (at most 5 %). Without mismatch both figures come out zero. `signoff run signoff/mbts_multiplier.toml` gives on the schematic of the netlist of commit f4ff916:
 
 | corner | offset, mean - 3 sigma | offset, mean + 3 sigma | feedthrough, mean + 3 sigma |
 |---|---|---|---|
-| tt | -20.1 % | 17.2 % | 30.5 % |
-| ss_cold | -10.1 % | 9.6 % | 30.2 % |
-| ss_hot | -36.5 % | 29.8 % | 33.0 % |
-| ff_cold | -12.0 % | 10.8 % | 28.7 % |
-| ff_hot | -41.4 % | 33.1 % | 32.5 % |
-| sf_cold | -11.2 % | 10.7 % | 30.7 % |
-| sf_hot | -36.4 % | 29.9 % | 33.7 % |
-| fs_cold | -11.6 % | 10.4 % | 27.9 % |
-| fs_hot | -42.7 % | 34.0 % | 31.6 % |
+| tt | -12.7 % | 11.8 % | 23.2 % |
+| ss_cold | -7.5 % | 7.2 % | 24.8 % |
+| ss_hot | -21.7 % | 19.5 % | 23.8 % |
+| ff_cold | -8.1 % | 7.6 % | 22.7 % |
+| ff_hot | -23.1 % | 20.8 % | 22.4 % |
+| sf_cold | -8.2 % | 8.1 % | 24.8 % |
+| sf_hot | -21.2 % | 19.2 % | 23.9 % |
+| fs_cold | -8.1 % | 7.6 % | 22.7 % |
+| fs_hot | -23.9 % | 21.5 % | 22.0 % |
 
-Both rows miss at every corner. On the earlier netlist of commit c5e943f the output offset had 14 to 20 mV of sigma everywhere, so the hot corners, with the least full scale, come out worst, and the feedthrough was linear in Vx and came mostly from the gate driver's own offset, which leaves G5 and G6 apart at Vy = 0. `doc/attempts.rst` records the offset attempts. `signoff/pending` says what the runs show of design review C-5.
+The offset row misses at the five warm corners and the feedthrough row at every corner. The cold corners fall inside 10 %, but a set of 30 samples is not enough to call that a margin. Scratch runs of the same bench with `signoff sim` at fs_hot on netlists that are the same circuit at DC (CD, CN and CF carry no DC current) gave -42.7 to +34.0 % on commit e1dcf10's block, -45.6 to +38.1 % with CF added at the end of that block's `follower_core`, and -29.4 to +26.1 % on the CF netlist of commit c334822, so the draws alone move the three-sigma figure by about a third when devices are added or removed. The longer driver loads then took the figures from -15.5 to 14.2 % and -29.4 to 26.1 % (tt and fs_hot) to -12.7 to 11.8 % and -23.9 to 21.5 %, because the offset current stays while full scale grows by a fifth. On the earlier netlist of commit c5e943f the output offset had 14 to 20 mV of sigma everywhere, so the hot corners, with the least full scale, come out worst, and the feedthrough was linear in Vx and came mostly from the gate driver's own offset, which leaves G5 and G6 apart at Vy = 0. `doc/attempts.rst` records the offset attempts. `signoff/pending` says what the runs show of design review C-5.
 
 `make mc` runs the same bench through `signoff sim` on seeds 1 to 500 at tt and at fs_hot, the offset's worst corner, and `target/release/inset-bridge mc` turns the run folder into the committed `mc/report.txt`. For each corner and figure the report gives the mean, sigma, mean minus and plus three sigma, the least and greatest sample and how many samples lie beyond the limits, under lines that name the command, the run and its commit, and above the seeds of each corner. The command refuses a folder with a missing or extra sample, a figure line that is missing, repeated or unreadable, a deck without its seed, two samples of one corner on one seed, and a run that signoff voided, which shows as a row without a value in signoff's `values.csv`. Its tests run on the folders in `tests/cases/mc/` and run the bench itself on an ideal stand-in.
 
