@@ -3,6 +3,10 @@ use std::process::{Command, Output};
 
 use inset_bridge::loopgain::{Complex, Crossing, crossings, least_margin};
 
+mod common;
+
+use common::printed;
+
 const BENCH: &str = "benches/mbts/loop.sh";
 const STAND_IN: &str = "tests/cases/loop_bench/stand_in.spice";
 const FOLLOWERS: [&str; 3] = ["csfa", "csfb", "csfc"];
@@ -39,15 +43,6 @@ fn run_script(
         .env("SIGNOFF_HEADER", &header_file)
         .env("INSET_BRIDGE", env!("CARGO_BIN_EXE_inset-bridge"))
         .output()
-        .unwrap()
-}
-
-fn printed(stdout: &str, name: &str) -> f64 {
-    stdout
-        .lines()
-        .find_map(|line| line.strip_prefix(&format!("{name} = ")))
-        .unwrap_or_else(|| panic!("{name} not printed in '{stdout}'"))
-        .parse()
         .unwrap()
 }
 
@@ -275,20 +270,9 @@ fn least(frequency: &[f64], gain: &[Complex]) -> Crossing {
 
 /// The multiplier's netlist in `folder`, and a tt header for it
 fn multiplier_at_tt(folder: &Path) -> String {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    assert!(library.is_file(), "{} is missing", library.display());
+    let library = common::kit_library();
 
-    let netlist = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
-        .args(["netlist", "blocks/mbts_multiplier.toml"])
-        .arg(folder)
-        .output()
-        .unwrap();
-    assert!(
-        netlist.status.success(),
-        "{}",
-        String::from_utf8_lossy(&netlist.stderr)
-    );
+    common::block_netlist(Path::new("blocks/mbts_multiplier.toml"), folder);
     std::fs::write(
         folder.join(".spiceinit"),
         "set ngbehavior=hsa\nset ng_nomodcheck\n",
@@ -347,18 +331,7 @@ fn lc_break(folder: &Path, point: &str, probe: &Loop) -> (Crossing, Crossing) {
     );
     let deck = format!("lc_{name}_{point}.sp");
     std::fs::write(folder.join(&deck), circuit + &control).unwrap();
-    let run = Command::new("ngspice")
-        .args(["-b", &deck])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice is needed for this test");
-    let log =
-        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
-    assert!(
-        run.status.success() && !log.to_lowercase().contains("error"),
-        "{log}"
-    );
+    common::ngspice(folder, &deck);
 
     let (frequency, gate_run) = read_columns(&folder.join(format!("lc_gate_{name}.dat")), 3);
     let (drain_frequency, drain_run) =

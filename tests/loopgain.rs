@@ -1,6 +1,10 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+mod common;
+
+use common::printed;
+
 const CASES: &str = "tests/cases/probe";
 
 fn scratch(name: &str) -> PathBuf {
@@ -17,15 +21,6 @@ fn inset_bridge(args: &[&str], folder: &Path) -> Output {
         .args(args)
         .current_dir(folder)
         .output()
-        .unwrap()
-}
-
-fn printed(stdout: &str, name: &str) -> f64 {
-    stdout
-        .lines()
-        .find_map(|line| line.strip_prefix(&format!("{name} = ")))
-        .unwrap_or_else(|| panic!("{name} not printed in '{stdout}'"))
-        .parse()
         .unwrap()
 }
 
@@ -57,18 +52,7 @@ fn simulate(deck: &str, test: &str) -> PathBuf {
         String::from_utf8_lossy(&probe.stderr)
     );
 
-    let run = Command::new("ngspice")
-        .args(["-b", deck])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice is needed for this test");
-    let log =
-        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
-    assert!(
-        run.status.success() && !log.to_lowercase().contains("error"),
-        "{log}"
-    );
+    common::ngspice(&folder, deck);
     folder
 }
 

@@ -1,8 +1,12 @@
 // The M6 half-width fault of signoff/mbts_multiplier.toml at tt, run by hand on the dc bench
 
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 use std::sync::OnceLock;
+
+mod common;
+
+use common::printed;
 
 const BLOCK: &str = "blocks/mbts_multiplier.toml";
 const PATCH: &str = "tests/faults/m6_half_width.patch";
@@ -27,13 +31,6 @@ fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn pdk_library() -> PathBuf {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let library = Path::new(&pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    assert!(library.is_file(), "{} is missing", library.display());
-    library
-}
-
 fn nonlinearity_limit() -> f64 {
     let text = std::fs::read_to_string(root().join(LIMITS)).unwrap();
     let limits: toml::Value = toml::from_str(&text).unwrap();
@@ -47,17 +44,6 @@ fn nonlinearity_limit() -> f64 {
         .expect("the limits give the nonlinearity row a max")
 }
 
-/// The value printed as `name = number`
-fn printed(stdout: &str, name: &str) -> f64 {
-    stdout
-        .lines()
-        .find_map(|line| line.trim().strip_prefix(&format!("{name} = ")))
-        .unwrap_or_else(|| panic!("{name} not printed in '{stdout}'"))
-        .trim()
-        .parse()
-        .unwrap()
-}
-
 /// The w= of a device line of the description, in um
 fn width(description: &str, device: &str) -> f64 {
     let line = description
@@ -69,22 +55,6 @@ fn width(description: &str, device: &str) -> f64 {
         .unwrap_or_else(|| panic!("{device} has no width: {line}"))
         .parse()
         .unwrap()
-}
-
-fn ngspice(folder: &Path, deck: &str) -> String {
-    let run = Command::new("ngspice")
-        .args(["-b", deck])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice is needed for this test");
-    let log =
-        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
-    assert!(
-        run.status.success() && !log.to_lowercase().contains("error"),
-        "{deck}: {log}"
-    );
-    log
 }
 
 /// Copies the description into its own folder, patched or not, builds the netlist there and runs
@@ -112,17 +82,7 @@ fn measure(name: &str, patched: bool) -> Measured {
     let ratio = width(&text, "M6") / width(&text, "M5");
     assert_eq!(ratio, if patched { 0.5 } else { 1.0 }, "M6 against M5");
 
-    let netlist = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
-        .arg("netlist")
-        .arg(&description)
-        .arg(&folder)
-        .output()
-        .unwrap();
-    assert!(
-        netlist.status.success(),
-        "{}",
-        String::from_utf8_lossy(&netlist.stderr)
-    );
+    common::block_netlist(&description, &folder);
 
     // the bench as signoff runs it at tt, with the kit's models and the netlist included
     std::fs::write(
@@ -132,7 +92,7 @@ fn measure(name: &str, patched: bool) -> Measured {
     .unwrap();
     let header = format!(
         ".lib {} tt\n.temp 27\n.param vdd=1.8\n.include mbts_multiplier.spice\n",
-        pdk_library().display()
+        common::kit_library().display()
     );
     std::fs::write(
         folder.join("dc.sp"),
@@ -142,7 +102,7 @@ fn measure(name: &str, patched: bool) -> Measured {
         ),
     )
     .unwrap();
-    ngspice(&folder, "dc.sp");
+    common::ngspice(&folder, "dc.sp");
     let fit = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
         .arg("dc-fit")
         .arg(folder.join("dc_surface.dat"))
@@ -173,7 +133,7 @@ fn measure(name: &str, patched: bool) -> Measured {
          .endc\n.end\n"
     );
     std::fs::write(folder.join("op.sp"), op).unwrap();
-    let log = ngspice(&folder, "op.sp");
+    let log = common::ngspice(&folder, "op.sp");
 
     Measured {
         nonlinearity_pct: printed(&stdout, "nonlinearity_pct"),

@@ -2,6 +2,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+mod common;
+
 const CASES: &str = "tests/cases/probe";
 
 fn scratch(name: &str) -> PathBuf {
@@ -143,18 +145,7 @@ fn operating_point(folder: &Path, netlist: &str, call: &str, vectors: &str) -> V
          {call}\n.control\nset num_threads=1\nop\nprint {vectors}\n.endc\n.end\n"
     );
     std::fs::write(folder.join("op.sp"), deck).unwrap();
-    let run = Command::new("ngspice")
-        .args(["-b", "op.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice is needed for this test");
-    let log =
-        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
-    assert!(
-        run.status.success() && !log.to_lowercase().contains("error"),
-        "{log}"
-    );
+    let log = common::ngspice(folder, "op.sp");
     let printed: Vec<f64> = log
         .lines()
         .filter(|l| l.starts_with("v("))

@@ -65,3 +65,55 @@ pub fn check(pairs: &[(PathBuf, PathBuf)]) -> Run {
         text: String::from_utf8_lossy(&output.stdout).to_string(),
     }
 }
+
+/// The kit's combined model library under PDK_ROOT; a machine without it fails the test
+pub fn kit_library() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(library.is_file(), "{} is missing", library.display());
+    library
+}
+
+/// Runs `deck` in `folder` with one ngspice thread and returns its log. ngspice often exits 0
+/// after a failed analysis, so an error in the log fails the test as well.
+pub fn ngspice(folder: &Path, deck: &str) -> String {
+    let run = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice is needed for this test");
+    let log =
+        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
+    assert!(
+        run.status.success() && !log.to_lowercase().contains("error"),
+        "{deck}: {log}"
+    );
+    log
+}
+
+/// The value printed on a line `name = number`
+pub fn printed(stdout: &str, name: &str) -> f64 {
+    stdout
+        .lines()
+        .find_map(|line| line.strip_prefix(&format!("{name} = ")))
+        .unwrap_or_else(|| panic!("{name} not printed in '{stdout}'"))
+        .trim()
+        .parse()
+        .unwrap()
+}
+
+/// Writes the schematic netlist of a block description into `folder`
+pub fn block_netlist(description: &Path, folder: &Path) {
+    let output = Command::new(env!("CARGO_BIN_EXE_inset-bridge"))
+        .arg("netlist")
+        .arg(description)
+        .arg(folder)
+        .output()
+        .unwrap();
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+}
