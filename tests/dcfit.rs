@@ -3,6 +3,11 @@ use std::process::Command;
 
 use inset_bridge::dcfit::{self, Figures, Point};
 
+mod common;
+
+// every figure is read the way signoff reads it, from a line `name = number`
+use common::printed;
+
 const CASES: &str = "tests/cases/dcfit";
 
 fn case(name: &str) -> PathBuf {
@@ -19,16 +24,6 @@ fn dc_fit(file: &Path) -> std::process::Output {
         .arg(file)
         .args(["--predicted-k", "1.778"])
         .output()
-        .unwrap()
-}
-
-/// The value printed as `name = number`, so that every figure is read the way signoff reads it
-fn printed(stdout: &str, name: &str) -> f64 {
-    stdout
-        .lines()
-        .find_map(|line| line.strip_prefix(&format!("{name} = ")))
-        .unwrap_or_else(|| panic!("{name} not printed in '{stdout}'"))
-        .parse()
         .unwrap()
 }
 

@@ -156,27 +156,31 @@ fn operating_point(folder: &Path, netlist: &str, call: &str, vectors: &str) -> V
     printed
 }
 
+/// The original and the probed netlist at the same operating point, the third vector (a loop's
+/// gate net) away from both rails
+fn same_operating_point(folder: &Path, netlists: [&str; 2], call: &str, vectors: &str) {
+    let values: Vec<Vec<f64>> = netlists
+        .iter()
+        .map(|netlist| operating_point(folder, netlist, call, vectors))
+        .collect();
+    assert!(values[0][2] > 0.1 && values[0][2] < 1.7, "{values:?}");
+    for (a, b) in values[0].iter().zip(&values[1]) {
+        assert!((a - b).abs() < 1e-9, "{values:?}");
+    }
+}
+
 /// At ac 0 the probe is a short, so the probed netlist has the original's operating point
 #[test]
 fn probe_leaves_the_operating_point_alone() {
     let (probed, _) = broken_nested(&["M2:gate"], "operating_point");
     let folder = probed.parent().unwrap();
     std::fs::copy(case("nested.spice"), folder.join("nested.spice")).unwrap();
-    let values: Vec<Vec<f64>> = ["nested.spice", "nested_probed.spice"]
-        .iter()
-        .map(|netlist| {
-            operating_point(
-                folder,
-                netlist,
-                "x1 a c e vdd chip",
-                "v(c) v(e) v(x1.xu1.xl2.d) v(x1.xu2.xl2.d)",
-            )
-        })
-        .collect();
-    assert!(values[0][2] > 0.1 && values[0][2] < 1.7, "{values:?}");
-    for (a, b) in values[0].iter().zip(&values[1]) {
-        assert!((a - b).abs() < 1e-9, "{values:?}");
-    }
+    same_operating_point(
+        folder,
+        ["nested.spice", "nested_probed.spice"],
+        "x1 a c e vdd chip",
+        "v(c) v(e) v(x1.xu1.xl2.d) v(x1.xu2.xl2.d)",
+    );
 }
 
 // With the path `.` the top's own device is broken in place: no cell is copied and the instance
@@ -220,14 +224,12 @@ fn a_device_of_the_top_breaks_in_place() {
         ["iloop_p", "0", "d", "dc", "0", "ac", "0"]
     );
 
-    let values: Vec<Vec<f64>> = ["top_level.spice", "top_level_probed.spice"]
-        .iter()
-        .map(|netlist| operating_point(&folder, netlist, "x1 a c e vdd chip", "v(c) v(e) v(x1.d)"))
-        .collect();
-    assert!(values[0][2] > 0.1 && values[0][2] < 1.7, "{values:?}");
-    for (a, b) in values[0].iter().zip(&values[1]) {
-        assert!((a - b).abs() < 1e-9, "{values:?}");
-    }
+    same_operating_point(
+        &folder,
+        ["top_level.spice", "top_level_probed.spice"],
+        "x1 a c e vdd chip",
+        "v(c) v(e) v(x1.d)",
+    );
 }
 
 #[test]
