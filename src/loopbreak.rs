@@ -33,6 +33,15 @@ impl Probe {
         format!("ILOOP_{}", self.name)
     }
 
+    /// The probe's comment and its two sources, which join `old` and `new` again at ac 0
+    fn source_lines(&self, old: &str, new: &str) -> [String; 3] {
+        [
+            "* loop probe".to_string(),
+            format!("{} {old} {new} dc 0 ac 0", self.voltage_source()),
+            format!("{} 0 {old} dc 0 ac 0", self.current_source()),
+        ]
+    }
+
     pub fn broken_net(&self, old: &str) -> String {
         format!("{old}_{}", self.name)
     }
@@ -341,11 +350,7 @@ pub fn break_loop(text: &str, probe: &Probe) -> Result<Broken, String> {
         for &(index, position) in &moves {
             lines[index] = replace_word(&lines[index], position, &new_net);
         }
-        let probe_lines = vec![
-            "* loop probe".to_string(),
-            format!("{} {old_net} {new_net} dc 0 ac 0", probe.voltage_source()),
-            format!("{} 0 {old_net} dc 0 ac 0", probe.current_source()),
-        ];
+        let probe_lines = probe.source_lines(&old_net, &new_net);
         let name = top.name.clone();
         let end = top.end;
         lines.splice(end..end, probe_lines);
@@ -384,12 +389,7 @@ pub fn break_loop(text: &str, probe: &Probe) -> Result<Broken, String> {
         last[offset] = replace_word(&last[offset], position, &new_net);
     }
     let ends = last.pop().unwrap();
-    last.push("* loop probe".to_string());
-    last.push(format!(
-        "{} {old_net} {new_net} dc 0 ac 0",
-        probe.voltage_source()
-    ));
-    last.push(format!("{} 0 {old_net} dc 0 ac 0", probe.current_source()));
+    last.extend(probe.source_lines(&old_net, &new_net));
     last.push(ends);
 
     // the top calls the first copy in place, and each copy follows its original
