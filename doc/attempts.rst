@@ -646,6 +646,6 @@ Each step below was run with the loop bench at nine corners, and the kept one wi
      - 123.4 MHz
      - as the kept loop
 
-The loop is now slowed down instead of rebuilt. Its amplifier crosses unity near 0.25 MHz, so the loop crosses over at 0.9 to 2.9 MHz, well below the pole at VCM, and the long mirror keeps the amplifier's internal node near the sink's gate level, which holds the mean within 2 mV of 0.9 V. Degenerating the sink gave more margin but moved the mean by up to 22 mV and left VCG near its rail at the cold corners. The zero resistor in series with CCG is the next lever if extraction takes margin away. The bypass capacitors across the sense resistors and the plan's fixed VCM with matched sinks were not needed, so they were not tried. The dc and ac rows did not move (the supply fell by about 6 uA with the smaller tail), and the follower loops moved by less than 0.1 degree.
+The loop is now slowed down instead of rebuilt. Its amplifier crosses unity near 0.25 MHz, so the loop crosses over at 0.9 to 2.9 MHz, well below the pole at VCM, and the long mirror keeps the amplifier's internal node near the sink's gate level, which holds the mean within 2 mV of 0.9 V on the nominal schematic. Degenerating the sink gave more margin but moved the mean by up to 22 mV and left VCG near its rail at the cold corners. The zero resistor in series with CCG is the next lever if extraction takes margin away. The bypass capacitors across the sense resistors and the plan's fixed VCM with matched sinks were not needed, so they were not tried. The dc and ac rows did not move (the supply fell by about 6 uA with the smaller tail), and the follower loops moved by less than 0.1 degree.
 
 The larger full scale also lowers the offset's share of it, which is how the plan counts it. The mismatch bench on 30 seeds (``signoff sim`` with one-netlist configurations that were not kept) gave -15.5 to +14.2 % at tt and -29.4 to +26.1 % at fs_hot on the CF netlist, and -12.7 to +11.8 % and -23.9 to +21.5 % with the 29 um loads. The same bench on netlists that differ only in devices that carry no DC current (commit e1dcf10's block, the same block with CF added at the end of ``follower_core``, and the CF netlist) gave -42.7, -45.6 and -29.4 % at fs_hot, so adding or removing devices moves a 30-sample figure by about a third through the draws alone, and the offset's next attempt is judged on ``make mc``.

@@ -208,7 +208,7 @@ The covered-by column says what exists today and what does not. Today there is t
    * - C-1
      - The output common-mode loop on VCM is barely stable. Broken at the sink gate at ss_cold with 30 uA of common-mode current per output, it has 59 dB at DC, crosses over at 28 MHz and has 2.6 degrees of phase margin, and 2.6 to 27 degrees over the nine corners at 10 to 30 uA. VCM is a high-resistance node that sees both outputs' capacitance through R_L, and the sense node adds a pole near crossover, so the sink gate's 1.7 pF is not the dominant pole. The sense resistors also cost 5.6 % of K.
      - high
-     - Fixed by slowing the loop down. The loop bench broke it at the sink's gate and found 1.1 to 33 degrees at idle on the block, least at ss_cold (1.12 degrees at 23.1 MHz), because the amplifier's own unity gain (about 3.7 MHz) lay beyond the pole at VCM (about 11.5 MHz). Its tail went from about 5.4 uA to 0.2 uA (MCT 1/5), its pair to 16/2 and its mirror to 0.5/4, so the loop crosses over at 0.9 to 2.9 MHz, and the outputs' mean stays within 2 mV of 0.9 V (``doc/attempts.rst``, Output common-mode loop). The sense resistors' share of K is unchanged.
+     - Fixed by slowing the loop down. The loop bench broke it at the sink's gate and found 1.1 to 33 degrees at idle on the block, least at ss_cold (1.12 degrees at 23.1 MHz), because the amplifier's own unity gain (about 3.7 MHz) lay beyond the pole at VCM (about 11.5 MHz). Its tail went from about 5.4 uA to 0.2 uA (MCT 1/5), its pair to 16/2 and its mirror to 0.5/4, so the loop crosses over at 0.9 to 2.9 MHz, and on the nominal schematic the outputs' mean stays within 2 mV of 0.9 V (``doc/attempts.rst``, Output common-mode loop). The loop can only pull VCM down, so in mismatch samples whose copies draw a net current out of the outputs the sink turns off and the outputs' mean falls well below 0.9 V. The sense resistors' share of K is unchanged.
      - The loop bench's common-mode probe, at the gate of every MCS unit at five points and nine corners: at least 62.2 degrees (ss_cold at idle, 2.89 MHz) on the schematic. ``tests/loop_bench.rs`` holds Tian's figure at tt against an L/C break at the same gate (1.92 MHz and 71.33 degrees by both). Not yet: the loop on the extracted block, and with the trim DAC of the plan on the outputs.
    * - C-2
      - The N-bias shifter's range would be too narrow at the skew corners. With a plain M1 of the plan's size the core spans 0.40 V (fs_hot) to 0.95 V (sf_cold) before the resistor's drop, and the drop moves it by about 0.4 V, so fs_hot stops at 0.57 V.
@@ -250,7 +250,7 @@ The covered-by column says what exists today and what does not. Today there is t
      - The high-VT shunts take headroom from the cold corners. At the peak shunt current the threshold step lowers D by 62 mV at sf_cold and 81 mV at ss_cold, so in the reviewer's subcircuit M1 of CSF_B keeps 112 to 144 mV at sf_cold instead of 185 to 216 mV, where its output conductance is 2.0 to 2.6 times that at 0.4 V. sf_cold is the worst nonlinearity corner at 1.94 %.
      - medium
      - Not fixed yet. The reviewer's alternative is the standard-VT shunt with a higher class-AB floor current, counted against the supply row, or a longer Ib1 source.
-     - The dc bench's nonlinearity row at sf_cold and ss_cold on the schematic.
+     - The dc bench's nonlinearity row at sf_cold and ss_cold on the schematic, on the grid's points only, which step over the class-AB handover of CSF_B at sf_cold (``README.md``, The multiplier's dc bench).
    * - R3-5
      - The feed-forward capacitor loads the inputs with about 0.1 pF each and the capacitor's n-well junction, against about 30 fF of shifter gate before. The benches drive the inputs from ideal sources, so no row sees it (arithmetic).
      - low

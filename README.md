@@ -244,7 +244,7 @@ A description is refused, and nothing is written, for an unknown model, a kit ot
 | N-bias shifters | one for XP and one shared by CSF_B and CSF_C: an lvt pfet follower and a poly resistor whose drop runs either way, with a pfet capacitor from the input past the resistor; a quarter-size replica with an amplifier holds the core at 0.75 V |
 | gate driver | the degenerated lvt pair with cascodes, poly loads (L = 29 um) with a small nfet capacitor each, pfet bleed and a common-mode loop, 27.5 uA tails; gy is fixed at about 0.73 |
 | gate level | a diode-connected M5 replica (four 2/1 units in series) at 6.25 uA on the core replica |
-| outputs | R_L of res_high_po_0p35 (L = 5 um) to VCM; an output common-mode loop senses the outputs' mean through two long poly resistors, and a slow pfet-pair amplifier (about 0.2 uA of tail) drives a sink that pulls VCM down until the mean sits at the 0.9 V tap |
+| outputs | R_L of res_high_po_0p35 (L = 5 um) to VCM; an output common-mode loop senses the outputs' mean through two long poly resistors, and a slow pfet-pair amplifier (about 0.2 uA of tail) drives a sink that pulls VCM down until the mean sits at the 0.9 V tap on the nominal schematic. The loop can only pull VCM down, so in mismatch samples whose copies draw a net current out of the outputs the sink turns off and the outputs' mean falls well below 0.9 V |
 | references and bias | a poly divider for 0.75, 0.85 and 0.9 V, and every current from IBIAS through lvt mirrors |
 
 gy is fixed, so full scale follows beta over the corners. It is sized at the weakest corner with about 20 % to spare, so that it also holds where low resistors meet slow or skewed transistors at 125 C, which the nine corners do not pair (`make crossings`). `signoff run signoff/mbts_multiplier.toml` gives, on the schematic of the netlist of commit f4ff916:
@@ -252,12 +252,14 @@ gy is fixed, so full scale follows beta over the corners. It is sized at the wea
 | row | limit | tt | worst |
 |---|---|---|---|
 | full_scale | at least 150 mV | 318 mV | 185 mV at ff_hot |
-| nonlinearity | at most 2 % | 0.72 % | 1.89 % at sf_cold |
+| nonlinearity | at most 2 % | 0.72 % | 1.89 % at sf_cold, the largest residual on the dc bench's grid points, and missed at sf_cold between them (Vx between +0.05 and +0.1 V at \|Vy\| = 0.3 V) |
 | supply_current | at most 1.2 mA | 1.077 mA | 1.136 mA at ff_hot |
 | gain_model | within 20 % | +1.7 % | +8.9 % at ss_hot |
 | bandwidth_x | at least 100 MHz | 141 MHz | 124 MHz at sf_cold |
 | bandwidth_y | at least 100 MHz | 194 MHz | 145 MHz at sf_hot |
 | offset (30 samples, 3 sigma) | within 10 % | -12.7 to 11.8 % | -23.9 % at fs_hot (missed) |
+
+The figures hold at VDD = 1.8 V, IBIAS = 20 uA and inputs centred on VDD/2, and rows fail away from that point: at 5 % below 1.8 V the nonlinearity row fails at the cold corners and bandwidth_x at ss_cold, 10 % more IBIAS fails the supply row at ff_hot (every branch scales with the bias), and inputs centred 50 mV below VDD/2 fail the nonlinearity row at ss_cold.
 
 `make crossings` gives 156.0 mV of full scale at ss 125 C with low resistors and 171.8 mV at fs 125 C with low resistors, where the gain model is +19.7 % and +11.5 %. The first netlist gave 128.6 and 141.5 mV there (design review DR-40).
 
@@ -279,7 +281,7 @@ After each run signoff calls `target/release/inset-bridge dc-fit FILE --block bl
 | gain_k_per_v | fitted K |
 | offset_mv | fitted Vos |
 
-Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. `--predicted-k K` in place of the block and corner takes a given K.
+Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The 0.05 V grid does not sample the class-AB handover of CSF_B at sf_cold, where MP cuts off between Vx = +0.025 and +0.075 V while the N side takes the current, and the residual between the grid's points at +0.05 and +0.1 V exceeds the nonlinearity row there. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. `--predicted-k K` in place of the block and corner takes a given K.
 
 `cargo test` also runs the bench with ngspice on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V.
 
