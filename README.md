@@ -281,7 +281,7 @@ After each run signoff calls `target/release/inset-bridge dc-fit FILE --block bl
 | gain_k_per_v | fitted K |
 | offset_mv | fitted Vos |
 
-Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The 0.05 V grid does not sample the class-AB handover of CSF_B at sf_cold, where MP cuts off between Vx = +0.025 and +0.075 V while the N side takes the current, and the residual between the grid's points at +0.05 and +0.1 V exceeds the nonlinearity row there. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. `--predicted-k K` in place of the block and corner takes a given K.
+Percentages are taken against the fitted full scale \|K\| * 0.09 V2. The 0.05 V grid does not sample the class-AB handover of CSF_B at sf_cold, where MP cuts off while the N side takes the current, and the residual between the grid's points at Vx = +0.05 and +0.1 V exceeds the nonlinearity row there. The command refuses a file with a missing, repeated or off-grid point, an unparsed line or a NaN, and a fit whose full scale is below 1 uV, and it names the file and the line. `--predicted-k K` in place of the block and corner takes a given K.
 
 `cargo test` also runs the bench with ngspice on `tests/cases/dcfit/ideal_multiplier.spice`, a stand-in of ideal B sources with K = 1.6 per V.
 
